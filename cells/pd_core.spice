@@ -1,0 +1,53 @@
+* =============================================================================
+* pd_core.spice      Half-rate linear phase detector and pump
+* =============================================================================
+.subckt pd_core D_P D_N CK_P CK_N TRIM2 TRIM1 TRIM0 VC Q_P Q_N IB IB_CP VDD VSS
+
+* -----------------------------------------------------------------------------
+* Bias
+* -----------------------------------------------------------------------------
+XMB IB IB VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ bias unit, 50 uA
+
+* -----------------------------------------------------------------------------
+* Samplers
+* -----------------------------------------------------------------------------
+XL1 D_P D_N CK_P CK_N X_P X_N VDD VSS cml_latch      $ open while CK high
+XL2 D_P D_N CK_N CK_P Y_P Y_N VDD VSS cml_latch      $ open while CK low
+
+* -----------------------------------------------------------------------------
+* Retimers
+* -----------------------------------------------------------------------------
+XL3 X_P X_N CK_N CK_P X3_P X3_N VDD VSS cml_latch
+XL4 Y_P Y_N CK_P CK_N Y4_P Y4_N VDD VSS cml_latch
+
+* -----------------------------------------------------------------------------
+* Error and reference
+* -----------------------------------------------------------------------------
+XERR Y_P Y_N X_P X_N ERR_P ERR_N IB VDD VSS cml_xor
+XREF Y4_P Y4_N X3_P X3_N REF_P REF_N IB VDD VSS cml_xor
+
+* -----------------------------------------------------------------------------
+* Data
+* -----------------------------------------------------------------------------
+* Y enters crossed, so bits taken on the falling edge come out inverted
+XMUX Y_N Y_P X_P X_N CK_P CK_N Q_P Q_N VDD VSS cml_mux
+
+* -----------------------------------------------------------------------------
+* Charge pump
+* -----------------------------------------------------------------------------
+XCP ERR_P ERR_N REF_P REF_N TRIM2 TRIM1 TRIM0 VC IB_CP VDD VSS charge_pump
+
+* -----------------------------------------------------------------------------
+* Wire estimates
+* -----------------------------------------------------------------------------
+Cwire_x_p   X_P   VSS 10f    $ sampler to XOR, retimer and MUX
+Cwire_x_n   X_N   VSS 10f
+Cwire_y_p   Y_P   VSS 10f
+Cwire_y_n   Y_N   VSS 10f
+Cwire_ck_p  CK_P  VSS 20f    $ clock spine to five pairs
+Cwire_ck_n  CK_N  VSS 20f
+Cwire_err_p ERR_P VSS 8f     $ into the pump array
+Cwire_err_n ERR_N VSS 8f
+Cwire_ref_p REF_P VSS 8f
+Cwire_ref_n REF_N VSS 8f
+.ends pd_core

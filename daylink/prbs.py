@@ -1,0 +1,134 @@
+# =============================================================================
+# daylink/prbs.py    whole-macro PRBS7 recovery bench
+# =============================================================================
+import sys
+
+import numpy as np
+
+from daylink import checker, measure, oscillator, pump_null, stimulus
+from daylink.bench import BenchError, Context, arguments, report
+
+STOP_S = 60e-9
+RELEASE_S = 3e-9
+RELEASE_EDGE_S = 50e-12
+STEP_S = 4e-12
+SOURCE_CM_V = 0.6
+TANK_SEED_V = 0.25
+POWER_FROM_S = 20e-9
+TRIM_TEMP = 27.0
+TESTER_VIN = 0.040
+PRBS_STATE = 0x5A
+BITS = int(STOP_S * stimulus.BIT_RATE) + 8
+
+
+def macro_body(coarse_code, trim_code, pwl_file):
+    coarse = "\n".join(f"Vcoarse{bit} coarse{bit} 0 dc {'{vdd}' if (coarse_code >> bit) & 1 else '0'}"
+                       for bit in range(4))
+    trim = "\n".join(f"Vtrim{bit} trim{bit} 0 dc {'{vdd}' if (trim_code >> bit) & 1 else '0'}"
+                     for bit in range(3))
+    saves = "v(out_p) v(out_n) v(xdut.vc) v(lc_p) v(lc_n) i(vdd)"
+    return f"""
+Vdd       vdd 0 dc {{vdd}}
+Iref      vdd iref dc {{iref}}
+Vtest     test 0 pwl(0 {{vdd}} {RELEASE_S:.4e} {{vdd}} {RELEASE_S + RELEASE_EDGE_S:.4e} 0)
+Vtune     vtune 0 dc {{vdd/2}}
+Vlo_sel   lo_sel 0 dc 0
+Rtclk_p   tclk_p vtclk 50
+Rtclk_n   tclk_n vtclk 50
+Vtclk     vtclk 0 dc {{vdd/2}}
+{coarse}
+{trim}
+
+* band-limited BPSK, 50 ohm per side
+Vcm       cm 0 dc {SOURCE_CM_V}
+Asrc_p    %vd([src_p cm]) half_p
+Asrc_n    %vd([src_n cm]) half_n
+.model half_p filesource (file="{pwl_file}" amploffset=[0] amplscale=[0.5] timeoffset=0 timescale=1 timerelative=false amplstep=false)
+.model half_n filesource (file="{pwl_file}" amploffset=[0] amplscale=[-0.5] timeoffset=0 timescale=1 timerelative=false amplstep=false)
+Rin_p     src_p in_p 50
+Rin_n     src_n in_n 50
+
+Xcoil     lc_p lc_n vdd coil
+Xdut      vdd 0 in_p in_n out_p out_n lc_p lc_n iref coarse3 coarse2 coarse1 coarse0
++         trim2 trim1 trim0 test vtune lo_sel tclk_p tclk_n daylink
+Cout_p    out_p 0 100f
+Cout_n    out_n 0 100f
+.ic v(lc_p)={{vdd+{TANK_SEED_V}}} v(lc_n)={{vdd-{TANK_SEED_V}}}
+.option method=gear reltol=1e-4
+.control
+save {saves}
+tran 1p {STOP_S * 1e9:.3f}n 0 2p
+set wr_singlescale
+set wr_vecnames
+wrdata macro.dat {saves}
+.endc
+"""
+
+
+def evaluate(data, sent, vdd):
+    time = data["time"]
+    out = data["v(out_p)"] - data["v(out_n)"]
+    bits, details = checker.error_free_bits(time, out, sent, 1 / stimulus.BIT_RATE,
+                                            start=RELEASE_S)
+    tank = data["v(lc_p)"] - data["v(lc_n)"]
+    # the error-free run ends at the last whole bit, so it starts bits periods before that
+    last = RELEASE_S + details["offset"] + (details["window_bits"] - 1) / stimulus.BIT_RATE
+    lock_s = last - (bits - 1) / stimulus.BIT_RATE
+    supply = measure.mean(time, -data["i(vdd)"], POWER_FROM_S, time[-1])
+    return {
+        "error_free_bits": bits,
+        "lock_ns": lock_s * 1e9,
+        "tank_release_mv": 1e3 * measure.peak_amplitude(time, tank, RELEASE_S - 0.5e-9,
+                                                        RELEASE_S),
+        "vc_release_v": float(np.interp(RELEASE_S, time, data["v(xdut.vc)"])),
+        "vc_end_v": measure.mean(time, data["v(xdut.vc)"], time[-1] - 2e-9, time[-1]),
+        "power_mw": 1e3 * vdd * supply,
+        "latency_bits": details["latency"],
+        "inverted": int(details["inverted"]),
+    }
+
+
+def main(argv=None):
+    parser = arguments("PRBS7 recovery by the whole macro")
+    parser.add_argument("--coarse", type=int, default=None, help="skip the coarse search")
+    parser.add_argument("--trim", type=int, default=None, help="skip the trim search")
+    args = parser.parse_args(argv)
+    context = Context(args.corner, args.out, vin=args.vin)
+    vdd = context.vdd
+
+    # production trim on blocks at 27 C
+    coarse_code = args.coarse
+    if coarse_code is None:
+        coarse_code, _ = oscillator.nearest_code(
+            lambda code: oscillator.frequency(context, code, vdd / 2, TRIM_TEMP))
+    trim_code = args.trim
+    if trim_code is None:
+        trim_code = pump_null.trim(context, TESTER_VIN, coarse_code, TRIM_TEMP)["code"]
+    report("coarse_code", coarse_code, "{:d}")
+    report("trim_code", trim_code, "{:d}")
+
+    # stimulus
+    sent = stimulus.prbs7(BITS, PRBS_STATE)
+    time, value = stimulus.bpsk(sent, context.vin, STEP_S, STOP_S)
+    pwl = context.folder.resolve() / "bpsk.pwl"
+    stimulus.write_pwl(pwl, time, value)
+
+    _, folder = context.run("macro", macro_body(coarse_code, trim_code, pwl))
+    names = ["time", "v(out_p)", "v(out_n)", "v(xdut.vc)", "v(lc_p)", "v(lc_n)", "i(vdd)"]
+    data = measure.read_columns(folder / "macro.dat", names)
+    if data["time"][-1] < STOP_S * 0.999:
+        raise BenchError(f"run ended at {data['time'][-1] * 1e9:.2f} ns")
+    outcome = evaluate(data, sent, vdd)
+    for name in ("error_free_bits", "latency_bits", "inverted"):
+        report(name, outcome[name], "{:d}")
+    for name in ("lock_ns", "tank_release_mv", "vc_release_v", "vc_end_v", "power_mw"):
+        report(name, outcome[name])
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError, checker.CheckError) as error:
+        print(f"prbs: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,144 @@
+.. ============================================================================
+.. design_review.rst    DAYLINK design review findings and their coverage
+.. ============================================================================
+
+==============================
+DAYLINK design review findings
+==============================
+
+1. Review of the architecture
+============================
+
+The architecture was reviewed before design work by reading and hand
+calculation. Each finding below was fixed in the architecture, and each is
+covered by a bench row or a recorded design run. The table lists the failing
+case, its severity, the fix, and the test or run that covers it. Design runs
+are make targets, and their recorded results are in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A pump that sources on REF and sinks on ERR lowers the frequency when the
+       clock is late, so the loop runs away to a phase error of pi/2.
+     - critical
+     - The pump drives +I_R (2 ERR - REF) into the fine-control net. The ERR
+       dischargers sink from a PMOS mirror that charges the net, and the REF
+       sink discharges it directly.
+     - ``make closed-loop`` (locks 20 MHz off, final phase error under 10 ps)
+   * - R2
+     - About 2 pF of varactor capacitance on the fine-control net, left out of
+       C2, drops the phase margin to about 24 degrees.
+     - critical
+     - The varactor capacitance counts in C2. R = 300 ohm, C1 = 30 pF, I_R =
+       0.6 mA.
+     - ``make closed-loop``; ``prbs`` prints ``lock_ns``. The loop_margin bench
+       is not built yet and stands in the pending list.
+   * - R3
+     - A three-level latch does not fit at ss, 1.14 V, -40 C.
+     - critical
+     - Every gate in pd_core is two levels high, with the latch clock pair at
+       VSS as the switched current source.
+     - ``make headroom`` and ``make latch``
+   * - R4
+     - ERR is widened by the latch delay difference Delta, which moves the
+       untrimmed null by 19 % to 33 %.
+     - critical
+     - Delta is budgeted, code 4 is pre-centred on the simulated Delta, and the
+       trim step is about 3.5 %.
+     - ``make latch`` prints Delta; ``pump_null`` prints the code and Delta;
+       ``pump_untrimmed``
+   * - R5
+     - A symmetric tank never starts in a noiseless simulation, and the run had
+       no start-up budget.
+     - critical
+     - The prbs bench seeds the tank at t = 0, holds the net at VDD/2 until
+       3 ns, and counts bits after lock.
+     - ``prbs`` prints the tank amplitude and fine-control voltage at release,
+       and ``lock_ns``; ``vco_startup``
+   * - R6
+     - The lock-in range at the slow corner was below the worst initial
+       frequency error of 85 MHz.
+     - critical
+     - The loop of R2 with K_VCO of at least 600 MHz/V.
+     - ``prbs`` at every corner prints ``lock_ns``. The model's acquisition
+       sweep is not built yet and stands in the pending list.
+   * - R7
+     - The bench and the tester defined zero phase error differently, a few
+       picoseconds apart.
+     - major
+     - Zero phase error is taken from the sampler's decision flip, and LO_SEL
+       turns the VCO tail off during trim.
+     - ``pump_null`` prints ``pin_offset_ps``; the flip search has known-answer
+       tests in ``tests/test_searches.py``
+   * - R8
+     - A short-channel test gate is off at mid-rail at the slow corner, so the
+       preset sags by 0.12 V to 0.17 V.
+     - major
+     - Long-channel devices with balanced charge injection.
+     - ``make testgate``; ``prbs`` prints ``vc_release_v``
+   * - R9
+     - The locked corners hide ff at -40 C and ss at 105 C.
+     - major
+     - The loop margin is evaluated at both temperature ends, and the crossed
+       corners are run once outside CI.
+     - Not run yet. The crossed corners are taken with the corner work and
+       stand in the pending list.
+   * - R10
+     - Production trim on the whole macro would take over an hour of CI.
+     - major
+     - Trim searches run on blocks by bisection.
+     - The CPU time of one slow-corner ``prbs`` run is recorded in the design
+       notes.
+   * - R11
+     - A binary coarse bank spanning 3.02 GHz to 3.55 GHz at the capacitor's
+       best case has a top step above 50 MHz at its worst case.
+     - minor
+     - The span is required at typical, and at every corner the bank holds
+       3.285 GHz plus or minus 200 MHz with steps of 50 MHz or less.
+     - ``tuning`` prints the span and the largest step in the band
+
+2. Second review of the plan
+============================
+
+A second reading of the plan gave three more cases. Each is listed with its
+status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - An input offset of 8 mV at 40 mV moves the decisions of the two
+       samplers 9.8 ps apart, so a tester that takes the first or last output
+       change trims about four codes off.
+     - major
+     - The decision flip is the midpoint of the window in which the two
+       samplers disagree. The pump_null bench runs through the whole limiter.
+     - ``pump_null`` prints ``flip_window_ps``; ``make pump-offset`` runs it
+       with 8 mV of input offset
+   * - S2
+     - At ff, 1.26 V, a REF switch driven at CML levels from VDD cannot pull
+       the net down to 0.30 V.
+     - major
+     - The pump's switch drive is level-shifted.
+     - ``make pump-dc`` prints the REF and ERR currents over the fine-control
+       range at every corner
+   * - S3
+     - The off test gate adds capacitance to the fine-control net that the
+       loop margin leaves out.
+     - major
+     - The off capacitance of the test gate and the pump output count in C2.
+     - ``make testgate`` prints the off capacitance. The loop_margin bench is
+       not built yet and stands in the pending list.
