@@ -28,3 +28,44 @@ sim:
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Design runs
+# -----------------------------------------------------------------------------
+# Each target prints its figures at the corners named and records them, with
+# any failure, in design/results/TARGET.txt.
+CORNERS  := tt_1v20_27C ss_1v14_m40C ff_1v26_105C
+RESULTS  := design/results
+RECORD    = $(PYTHON) -m daylink.record
+
+design: closed-loop latch headroom testgate pump-dc pump-offset limiter outbuf
+
+closed-loop:
+	$(RECORD) $@ -- $(PYTHON) -m daylink.closed_loop --corner {corner} --out build/design/$@.{corner}
+
+latch:
+	$(RECORD) $@ -- $(DESIGN) design/latch.sp --corner {corner} --out build/design/$@.{corner}
+
+headroom:
+	$(RECORD) $@ --temps -- $(DESIGN) design/headroom_front.sp --corner {corner} {temp} --out build/design/$@.front.{corner}{temp_tag}
+	$(RECORD) $@ --temps --append -- $(DESIGN) design/headroom_core.sp --corner {corner} {temp} --out build/design/$@.core.{corner}{temp_tag}
+	$(RECORD) $@ --temps --append -- $(DESIGN) design/headroom_loop.sp --corner {corner} {temp} --out build/design/$@.loop.{corner}{temp_tag}
+
+testgate:
+	$(RECORD) $@ --temps -- $(DESIGN) design/testgate.sp --corner {corner} {temp} --out build/design/$@.{corner}{temp_tag}
+
+pump-dc:
+	$(RECORD) $@ --temps -- $(DESIGN) design/pump_dc.sp --corner {corner} {temp} --out build/design/$@.{corner}{temp_tag}
+
+pump-offset:
+	$(RECORD) $@ --corners tt_1v20_27C -- $(PYTHON) -m daylink.pump_null --corner {corner} --offset-mv 8 --out build/design/$@.{corner}
+
+limiter:
+	$(RECORD) $@ -- $(DESIGN) design/limiter_ac.sp --corner {corner} --out build/design/$@.ac.{corner}
+	$(RECORD) $@ --append -- $(DESIGN) design/limiter_tran.sp --corner {corner} --out build/design/$@.tran.{corner}
+
+outbuf:
+	$(RECORD) $@ -- $(DESIGN) design/outbuf_tran.sp --corner {corner} --out build/design/$@.{corner}
+
+vco-tune:
+	$(RECORD) $@ --temps -- env ROOT=$(CURDIR) $(DESIGN) design/vco_tune.sp --corner {corner} {temp} --out build/design/$@.{corner}{temp_tag}

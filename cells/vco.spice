@@ -27,15 +27,15 @@ XM2     LC_N  LC_P   TAIL VSS  sg13_lv_nmos w=480u l=0.13u ng=120 as=82.3p ad=82
 * -----------------------------------------------------------------------------
 * NMOS inversion devices tune above mid-rail and PMOS accumulation devices
 * (n-well on VC) below it, so the pair keeps K_VCO up over the whole range.
-XMV1    VC    LC_P   VC   VSS  sg13_lv_nmos w=220u l=0.3u  ng=44 as=38.25p ad=38.25p ps=240.3u pd=240.3u
-XMV2    VC    LC_N   VC   VSS  sg13_lv_nmos w=220u l=0.3u  ng=44 as=38.25p ad=38.25p ps=240.3u pd=240.3u
-XMW1    VC    LC_P   VC   VC   sg13_lv_pmos w=260u l=0.3u  ng=52 as=45.05p ad=45.05p ps=283u   pd=283u
-XMW2    VC    LC_N   VC   VC   sg13_lv_pmos w=260u l=0.3u  ng=52 as=45.05p ad=45.05p ps=283u   pd=283u
+XMV1    VC    LC_P   VC   VSS  sg13_lv_nmos w=240u l=0.3u  ng=48 as=41.65p ad=41.65p ps=261.7u pd=261.7u
+XMV2    VC    LC_N   VC   VSS  sg13_lv_nmos w=240u l=0.3u  ng=48 as=41.65p ad=41.65p ps=261.7u pd=261.7u
+XMW1    VC    LC_P   VC   VC   sg13_lv_pmos w=285u l=0.3u  ng=57 as=49.3p  ad=49.3p  ps=309.7u pd=309.7u
+XMW2    VC    LC_N   VC   VC   sg13_lv_pmos w=285u l=0.3u  ng=57 as=49.3p  ad=49.3p  ps=309.7u pd=309.7u
 
 * -----------------------------------------------------------------------------
 * Fixed tank capacitor
 * -----------------------------------------------------------------------------
-XCF     LC_P  LC_N   cap_cmim w=8u     l=8u
+XCF     LC_P  LC_N   cap_cmim w=5u     l=5u
 
 * -----------------------------------------------------------------------------
 * Coarse bank

@@ -3,6 +3,7 @@
 # =============================================================================
 import os
 import pathlib
+import re
 import subprocess
 import tomllib
 
@@ -21,6 +22,10 @@ MODEL_LIBS = [
 ]
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+
+# a figure line: name = number
+FIGURE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+]?[0-9.]+([eE][-+]?[0-9]+)?\s*$")
 
 
 class SimulationError(RuntimeError):
@@ -126,8 +131,8 @@ def main(argv=None):
     out = args.out or ROOT / "build" / "design" / f"{stem}.{args.corner}{suffix}"
     text = run(design_deck(body, args.corner, args.temp), out, stem)
     for line in text.splitlines():
-        if " = " in line and not line.startswith(("*", "Note", "Warning")):
-            print(line)
+        if FIGURE.match(line):
+            print(line.strip())
     return 0
 
 
