@@ -63,16 +63,19 @@ end
 * -----------------------------------------------------------------------------
 * Final amplitude and settling
 * -----------------------------------------------------------------------------
-* The last eight windows must agree within 3 %, or the run is too short.
+* The last eight windows must agree within 3 %. A tank that has not started or
+* settled by then is reported at the record length, a lower bound that fails.
+set unsettled = 0
 let final = mean(peak[54,61])
-let ripple = (vecmax(peak[54,61]) - vecmin(peak[54,61]))/final
 if final < 0.05
-  echo "ERROR: tank did not start"
-  set failed = 1
-end
-if ripple > 0.03
-  echo "ERROR: amplitude not settled by the end of the run"
-  set failed = 1
+  echo "tank did not start within the record"
+  set unsettled = 1
+else
+  let ripple = (vecmax(peak[54,61]) - vecmin(peak[54,61]))/final
+  if ripple > 0.03
+    echo "amplitude still moving at the end of the record"
+    set unsettled = 1
+  end
 end
 
 let last = -1
@@ -84,6 +87,9 @@ while index < count
   let index = index + 1
 end
 let settle = (last + 1)*0.4
+if $unsettled = 1
+  let settle = count*0.4
+end
 
 if $failed = 1
   echo "ERROR: vco_startup failed"

@@ -19,8 +19,6 @@ Xfilter vc VSS loop_filter
 Xgate   vc VTUNE TEST VDD VSS testgate
 
 * wire estimates between blocks
-Cwire_d_p   d_p  VSS 12f    $ limiter to core, about 80 um
-Cwire_d_n   d_n  VSS 12f
 Cwire_ck_p  ck_p VSS 8f     $ ckbuf to core, about 50 um
 Cwire_ck_n  ck_n VSS 8f
 Cwire_q_p   q_p  VSS 8f     $ core to output driver

@@ -35,6 +35,8 @@ XMW2    VC    LC_N   VC   VC   sg13_lv_pmos w=285u l=0.3u  ng=57 as=49.3p  ad=49
 * -----------------------------------------------------------------------------
 * Fixed tank capacitor
 * -----------------------------------------------------------------------------
+* Small because the wide pair supplies most of the fixed capacitance. It only
+* trims the band, and the bottom code sits about 7 MHz under 3.02 GHz at tt.
 XCF     LC_P  LC_N   cap_cmim w=5u     l=5u
 
 * -----------------------------------------------------------------------------

@@ -21,19 +21,40 @@ stage is about (gm/Id) times half the load drop, which is 1.5 to 2 at the 0.18 V
 to 0.35 V drops that a 1.14 V supply allows. Cross-coupled pairs with split
 tails were added, with an rsil between their sources that keeps their negative
 conductance below the load conductance, so that a stage never latches, and a
-cmim that cancels part of the node capacitance. The limiter now gives 19.1 dB
-at 3.285 GHz and a bandwidth of 2.9 GHz, short of the 30 dB and 6 GHz of the
-architecture's input-path budget. At 40 mV it still reaches 0.27 V of
-single-ended swing with 33 ps edges. The gap is open.
+cmim that cancels part of the node capacitance. That gave 19.1 dB at 3.285 GHz
+and a bandwidth of 2.9 GHz at tt_1v20_27C, short of the 30 dB and 6 GHz of the
+architecture's input-path budget.
 
-1.2 Tail headroom
------------------
+1.2 Swing at the slow corner
+----------------------------
 
-The 0.35 V load drops of stages 1 and 2 leave the tails of stages 2 and 3 with
-5 mV to 77 mV of saturation margin against the 100 mV rule
-(``design/headroom_front.sp``). Wider tails restored the margin but cut the
-gain to 11 dB to 13 dB, so the higher-gain sizing was kept and the margin is
-open.
+In the first limiter, stage 3 had a load of 196 ohm at about 1.2 mA, a gm R
+near 1, and gave only 0.9 dB at ss_1v14_m40C. With 40 mV in, D reached 0.165 V
+single-ended there (``make limiter``). The stage 3 load was raised to about
+310 ohm, the tail units were lengthened from 0.3 um to 0.5 um because the short
+mirrors lost 17 % to 22 % of their current at 0.2 V across them, and the
+stages were AC coupled (300 fF, 2.5 kohm) with their gates biased 0.12 V below
+VDD. D now reaches 0.32 V at ss_1v14_m40C and 0.43 V at tt_1v20_27C, which is
+30 mV over the intended ceiling because rsil and IREF give about 1.45 times
+more I R at ff than at ss.
+
+1.3 Headroom
+------------
+
+Before the AC coupling, stage 2's gate sat at stage 1's output level and its
+tail had 20 mV to 38 mV of margin. The main tails now have at least 100 mV at
+the three corners, but 96 mV, 7 mV and 26 mV at ss at 105 C, and the
+cross-pair tails of stages 1 and 2 are in triode at most corners, because the
+larger loads pull the outputs, which are also the cross-pair gates, down to
+about 0.75 V. This is open.
+
+1.4 Coupling parasitics
+-----------------------
+
+The interstage coupling costs about 4 dB. Stage 2's Miller capacitance and the
+bias resistors' capacitance to the substrate load stage 1 through the 300 fF
+coupling capacitor (about 47 fF of 71 fF at its output). The gain is now
+20 dB to 24 dB and the bandwidth about 2.5 GHz, short of 30 dB and 6 GHz.
 
 2. Bias and oscillator start-up
 ===============================
