@@ -1,27 +1,28 @@
 * =============================================================================
-* cml_latch.spice    CML latch, clock pair at VSS
+* cml_latch.spice    CML latch, rail-driven clock switches
 * =============================================================================
-.subckt cml_latch D_P D_N CK_P CK_N Q_P Q_N VDD VSS
+.subckt cml_latch D_P D_N CK_P CK_N Q_P Q_N NB VDD VSS
 
 * -----------------------------------------------------------------------------
 * Loads
 * -----------------------------------------------------------------------------
-XRP VDD Q_P VSS rsil w=1u l=37.66u b=0
-XRN VDD Q_N VSS rsil w=1u l=37.66u b=0
+XRP    VDD    Q_P    VSS  rsil w=1u l=49.36u b=0    $ 0.4 V swing at 1.15 mA
+XRN    VDD    Q_N    VSS  rsil w=1u l=49.36u b=0
 
 * -----------------------------------------------------------------------------
 * Sense and hold pairs
 * -----------------------------------------------------------------------------
-XMDP Q_N D_P SD VSS sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-XMDN Q_P D_N SD VSS sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-XMHP Q_N Q_P SH VSS sg13_lv_nmos w=14u l=0.13u ng=6 as=3.36p ad=2.66p ps=21.55u pd=16.28u
-XMHN Q_P Q_N SH VSS sg13_lv_nmos w=14u l=0.13u ng=6 as=3.36p ad=2.66p ps=21.55u pd=16.28u
+XMDP   Q_N    D_P    SD     VSS  sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
+XMDN   Q_P    D_N    SD     VSS  sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
+XMHP   Q_N    Q_P    SH     VSS  sg13_lv_nmos w=10u l=0.13u ng=4 as=2.12p ad=2.12p ps=14.2u pd=14.2u    $ gm R near 2 holds the state
+XMHN   Q_P    Q_N    SH     VSS  sg13_lv_nmos w=10u l=0.13u ng=4 as=2.12p ad=2.12p ps=14.2u pd=14.2u
 
 * -----------------------------------------------------------------------------
-* Clock pair
+* Clock switches and tail
 * -----------------------------------------------------------------------------
-* No tail below this pair. Its current follows the clock common mode, which
-* the clock buffer sets from a replica of these devices.
-XMCS SD CK_P VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMCH SH CK_N VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+* CK swings rail to rail, so the switches sit in deep triode and take about
+* 50 mV. The tail sets the current, not the clock level.
+XMCS   SD     CK_P   TL     VSS  sg13_lv_nmos w=12u l=0.13u ng=6 as=2.38p ad=2.38p ps=16.38u pd=16.38u
+XMCH   SH     CK_N   TL     VSS  sg13_lv_nmos w=12u l=0.13u ng=6 as=2.38p ad=2.38p ps=16.38u pd=16.38u
+XMT    TL     NB     VSS    VSS  sg13_lv_nmos w=96u l=0.5u ng=24 as=17p ad=17p ps=108.5u pd=108.5u    $ 24 units, 1.2 mA
 .ends cml_latch

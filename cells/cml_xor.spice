@@ -1,37 +1,38 @@
 * =============================================================================
-* cml_xor.spice      CML exclusive-or, two levels
+* cml_xor.spice      CML exclusive-or, Gilbert quad
 * =============================================================================
 .subckt cml_xor A_P A_N B_P B_N OUT_P OUT_N NB VDD VSS
 
 * -----------------------------------------------------------------------------
 * Level shift of B
 * -----------------------------------------------------------------------------
-* The lower pair sits at VSS without a tail, so B is shifted down by a fixed
-* drop. The bypass capacitors carry the edges past the shift resistors.
-XRSP B_P BL_P VSS rsil w=0.5u l=122.55u b=0
-XRSN B_N BL_N VSS rsil w=0.5u l=122.55u b=0
-XCSP B_P BL_P cap_cmim w=10.00u l=10.00u
-XCSN B_N BL_N cap_cmim w=10.00u l=10.00u
-XMSP BL_P NB VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u    $ 3 bias units
-XMSN BL_N NB VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+* B is shifted down by about 0.25 V so that the lower pair stays out of
+* triode under the quad. The caps carry the edges past the resistors.
+XRSP   B_P    BL_P   VSS  rsil w=0.5u l=118.64u b=0
+XRSN   B_N    BL_N   VSS  rsil w=0.5u l=118.64u b=0
+XCSP   B_P    BL_P   cap_cmim w=6u l=6u
+XCSN   B_N    BL_N   cap_cmim w=6u l=6u
+XMSP   BL_P   NB     VSS    VSS  sg13_lv_nmos w=12u l=0.5u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u    $ 3 units, 150 uA
+XMSN   BL_N   NB     VSS    VSS  sg13_lv_nmos w=12u l=0.5u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 
 * -----------------------------------------------------------------------------
 * Loads
 * -----------------------------------------------------------------------------
-XRP VDD OUT_P VSS rsil w=1u l=41.99u b=0
-XRN VDD OUT_N VSS rsil w=1u l=41.99u b=0
+XRP    VDD    OUT_P  VSS  rsil w=1u l=70.79u b=0    $ 0.4 V swing at 0.8 mA
+XRN    VDD    OUT_N  VSS  rsil w=1u l=70.79u b=0
 
 * -----------------------------------------------------------------------------
 * Switching quad
 * -----------------------------------------------------------------------------
-XMQ1 OUT_P A_P S1 VSS sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
-XMQ2 OUT_N A_N S1 VSS sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
-XMQ3 OUT_N A_P S2 VSS sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
-XMQ4 OUT_P A_N S2 VSS sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
+XMQ1   OUT_P  A_P    S1     VSS  sg13_lv_nmos w=10u l=0.13u ng=4 as=2.12p ad=2.12p ps=14.2u pd=14.2u
+XMQ2   OUT_N  A_N    S1     VSS  sg13_lv_nmos w=10u l=0.13u ng=4 as=2.12p ad=2.12p ps=14.2u pd=14.2u
+XMQ3   OUT_N  A_P    S2     VSS  sg13_lv_nmos w=10u l=0.13u ng=4 as=2.12p ad=2.12p ps=14.2u pd=14.2u
+XMQ4   OUT_P  A_N    S2     VSS  sg13_lv_nmos w=10u l=0.13u ng=4 as=2.12p ad=2.12p ps=14.2u pd=14.2u
 
 * -----------------------------------------------------------------------------
-* Lower pair
+* Lower pair and tail
 * -----------------------------------------------------------------------------
-XML1 S1 BL_P VSS VSS sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-XML2 S2 BL_N VSS VSS sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+XML1   S1     BL_P   TL     VSS  sg13_lv_nmos w=24u l=0.13u ng=12 as=4.42p ad=4.42p ps=30.42u pd=30.42u
+XML2   S2     BL_N   TL     VSS  sg13_lv_nmos w=24u l=0.13u ng=12 as=4.42p ad=4.42p ps=30.42u pd=30.42u
+XMT    TL     NB     VSS    VSS  sg13_lv_nmos w=64u l=0.5u ng=16 as=11.6p ad=11.6p ps=73.78u pd=73.78u    $ 16 units, 0.8 mA
 .ends cml_xor

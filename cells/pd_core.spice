@@ -6,19 +6,20 @@
 * -----------------------------------------------------------------------------
 * Bias
 * -----------------------------------------------------------------------------
-XMB IB IB VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ bias unit, 50 uA
+* IB is the gate line of every gate tail in the core.
+XMB  IB IB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ unit, 50 uA
 
 * -----------------------------------------------------------------------------
 * Samplers
 * -----------------------------------------------------------------------------
-XL1 D_P D_N CK_P CK_N X_P X_N VDD VSS cml_latch      $ open while CK high
-XL2 D_P D_N CK_N CK_P Y_P Y_N VDD VSS cml_latch      $ open while CK low
+XL1  D_P D_N CK_P CK_N X_P X_N IB VDD VSS cml_latch      $ open while CK high
+XL2  D_P D_N CK_N CK_P Y_P Y_N IB VDD VSS cml_latch      $ open while CK low
 
 * -----------------------------------------------------------------------------
 * Retimers
 * -----------------------------------------------------------------------------
-XL3 X_P X_N CK_N CK_P X3_P X3_N VDD VSS cml_latch
-XL4 Y_P Y_N CK_P CK_N Y4_P Y4_N VDD VSS cml_latch
+XL3  X_P X_N CK_N CK_P X3_P X3_N IB VDD VSS cml_latch
+XL4  Y_P Y_N CK_P CK_N Y4_P Y4_N IB VDD VSS cml_latch
 
 * -----------------------------------------------------------------------------
 * Error and reference
@@ -29,8 +30,9 @@ XREF Y4_P Y4_N X3_P X3_N REF_P REF_N IB VDD VSS cml_xor
 * -----------------------------------------------------------------------------
 * Data
 * -----------------------------------------------------------------------------
-* Y enters crossed, so bits taken on the falling edge come out inverted
-XMUX Y_N Y_P X_P X_N CK_P CK_N Q_P Q_N VDD VSS cml_mux
+* X passes while CK is low. Y enters crossed and passes while CK is high, so the
+* bits taken on the falling edge come out inverted.
+XMUX X_P X_N Y_N Y_P CK_N CK_P Q_P Q_N IB VDD VSS cml_mux
 
 * -----------------------------------------------------------------------------
 * Charge pump

@@ -34,10 +34,10 @@ def tester_body(delay_s, trim_code, coarse_code, vin, stop_s, saves, offset_v=0.
     """The macro on the tester: LO_SEL high, TEST high, VTUNE forced to VDD/2.
 
     A steady carrier drives IN and the same tone drives TCLK, delayed by delay_s,
-    so a positive delay is a late clock. offset_v adds a differential DC offset at
+    so a positive delay is a late clock. Both tones start at a zero crossing, so
+    no AC-coupled node sees a step. offset_v adds a differential DC offset at
     IN to stand for a limiter offset.
     """
-    phase_deg = -360.0 * LO_HZ * delay_s
     coarse = "\n".join(f"Vcoarse{bit} coarse{bit} 0 dc {'{vdd}' if (coarse_code >> bit) & 1 else '0'}"
                        for bit in range(4))
     return f"""
@@ -52,8 +52,8 @@ Vin_p     src_p 0 dc {SOURCE_CM_V} sin({SOURCE_CM_V + offset_v / 2:.6f} {vin:.6f
 Vin_n     src_n 0 dc {SOURCE_CM_V} sin({SOURCE_CM_V - offset_v / 2:.6f} {-vin:.6f} {LO_HZ:.6e} 0 0 0)
 Rin_p     src_p in_p 50
 Rin_n     src_n in_n 50
-Vtclk_p   tsrc_p 0 dc {{vdd/2}} sin({{vdd/2}} {TCLK_AMPLITUDE_V} {LO_HZ:.6e} 0 0 {phase_deg:.6f})
-Vtclk_n   tsrc_n 0 dc {{vdd/2}} sin({{vdd/2}} {-TCLK_AMPLITUDE_V} {LO_HZ:.6e} 0 0 {phase_deg:.6f})
+Vtclk_p   tsrc_p 0 dc {{vdd/2}} sin({{vdd/2}} {TCLK_AMPLITUDE_V} {LO_HZ:.6e} {delay_s:.6e} 0 0)
+Vtclk_n   tsrc_n 0 dc {{vdd/2}} sin({{vdd/2}} {-TCLK_AMPLITUDE_V} {LO_HZ:.6e} {delay_s:.6e} 0 0)
 Rtclk_p   tsrc_p tclk_p 50
 Rtclk_n   tsrc_n tclk_n 50
 Xcoil     lc_p lc_n vdd coil

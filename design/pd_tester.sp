@@ -49,9 +49,6 @@ CLQN q_n 0 20f
 .control
 save ck_p ck_n xcore.x_p xcore.x_n xcore.y_p xcore.y_n xcore.err_p xcore.err_n
 + xcore.ref_p xcore.ref_n q_p q_n i(vvc) i(vddc) i(vddk)
-+ @n.xcore.xcp.xmrefp.nsg13_lv_nmos[ids] @n.xcore.xcp.xmrefn.nsg13_lv_nmos[ids]
-+ @n.xcore.xcp.xmerrp.nsg13_lv_nmos[ids] @n.xcore.xcp.xmerrn.nsg13_lv_nmos[ids]
-+ @n.xcore.xcp.xmrnd.nsg13_lv_nmos[ids] @n.xcore.xcp.xmpo.nsg13_lv_pmos[ids]
 foreach dly 0 76e-12 152e-12
   alterparam delay = $dly
   reset
@@ -86,17 +83,16 @@ foreach dly 0 76e-12 152e-12
   let ivc = i(vvc)
   meas tran inet avg ivc from=$&t0 to=$&t1
 
-  * supply of the gates alone, the pump branches taken out
-  let ipump = @n.xcore.xcp.xmrefp.nsg13_lv_nmos[ids] + @n.xcore.xcp.xmrefn.nsg13_lv_nmos[ids] + @n.xcore.xcp.xmerrp.nsg13_lv_nmos[ids] + @n.xcore.xcp.xmerrn.nsg13_lv_nmos[ids] + @n.xcore.xcp.xmrnd.nsg13_lv_nmos[ids] - @n.xcore.xcp.xmpo.nsg13_lv_pmos[ids]
-  let igates = -i(vddc) - ipump
+  * core supply, pump included
+  let icore = -i(vddc)
   let ickb = -i(vddk)
-  meas tran gates_a avg igates from=$&t0 to=$&t1
+  meas tran core_a avg icore from=$&t0 to=$&t1
   meas tran ckbuf_a avg ickb from=$&t0 to=$&t1
 
   let delay_ps = $dly * 1e12
   let inet_ua = 1e6 * inet
-  let gates_ma = 1e3 * gates_a
+  let core_ma = 1e3 * core_a
   let ckbuf_ma = 1e3 * ckbuf_a
-  print delay_ps err_duty ref_duty inet_ua gates_ma ckbuf_ma
+  print delay_ps err_duty ref_duty inet_ua core_ma ckbuf_ma
 end
 .endc
