@@ -102,19 +102,45 @@ which the trim does not see but the loop gain does.
 5.1 Clock levels of the tail-less latches
 -----------------------------------------
 
-The first core coupled a 0.28 V peak-to-peak clock per side onto a 0.66 V
-common mode. The clock pair at VSS then never turns off, the latches barely
-regenerate (X swung from -0.03 V to +0.22 V differential), and the XORs gave
-about 30 mV of output. In the macro the pump delivered only plus or minus
-65 uA over the whole phase range instead of plus or minus 0.6 mA, so the loop
-could not pull in a 20 MHz offset (``make closed-loop`` at tt_1v20_27C ended
-49 MHz off, cycle slipping). The core is being reworked.
+The first core used latches whose clock pair sat at VSS with no tail, fed by a
+clock of 0.28 V peak to peak per side on a 0.66 V common mode. The clock pair
+then never turned off, the latches barely regenerated, and the XORs gave about
+30 mV of output. In the macro the pump delivered only plus or minus 65 uA over
+the whole phase range instead of plus or minus 0.6 mA, so the loop could not
+pull in a 20 MHz offset (``make closed-loop`` at tt_1v20_27C ended 49 MHz off,
+cycle slipping). Raising the clock swing with a CMOS inverter chain gave rail
+to rail edges but a duty cycle of 12 % to 80 %, because the self-biased first
+inverter has a gain of only about 2 at 3.285 GHz and the chains drift apart.
 
-5.2 Latch hold
+The gates now have a real tail from the core's IB line, and the clock is CML
+from a second ckbuf stage whose loads hang from a common resistor, so the
+clock common mode sits 0.2 V below VDD and the clock pair and tail stay out of
+triode at tt_1v20_27C. This is a three-transistor stack, which the review of
+the architecture ruled out at the slow corner. The stack's margin at
+ss_1v14_m40C is not yet shown and stands in the pending list.
+
+5.2 Swing of the gates
+----------------------
+
+With 250 ohm loads and about 1 mA, the latch outputs reached only plus or
+minus 0.2 V, the XOR's lower pair never steered fully, and ERR stayed within
+30 mV of zero. The loads were raised to 350 ohm (latch and MUX) and 500 ohm at
+0.8 mA (XOR), which gives about 0.4 V.
+
+5.3 Lower pair of the XOR
+-------------------------
+
+A Gilbert quad and its lower pair driven at the same CML levels put the lower
+pair in triode, because the lv NMOS needs about 0.7 V of gate voltage at
+50 uA/um. B is now shifted down by about 0.25 V through rsil with a cmim
+bypass, and the lower pair is wider than the quad.
+
+5.4 Latch hold
 --------------
 
-The cross-coupled pair of the latch had a loop gain below 1 at 6 um, and the
-latch lost its state in the hold phase. It was widened to 12 um to 14 um.
+The cross-coupled pair of the first latch had a loop gain below 1 at 6 um and
+lost its state in the hold phase. The hold pair is now as wide as the sense
+pair.
 
 6. Benches
 ==========
