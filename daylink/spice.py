@@ -24,8 +24,8 @@ MODEL_LIBS = [
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 
-# a figure line: name = number
-FIGURE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+]?[0-9.]+([eE][-+]?[0-9]+)?\s*$")
+# a figure line: name = number, or a measure with its instant
+FIGURE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+]?[0-9.]+([eE][-+]?[0-9]+)?(\s+at=.*)?\s*$")
 
 
 class SimulationError(RuntimeError):

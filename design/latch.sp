@@ -9,7 +9,7 @@
 VDD  vdd 0 dc {vdd}
 ICK  vdd ib_ck dc {0.5*iref}
 IPD  vdd ib_pd dc {0.5*iref}
-XMB  ib_pd ib_pd 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB  ib_pd ib_pd 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 VSEL lo_sel 0 dc {vdd}
 
 * -----------------------------------------------------------------------------
@@ -36,9 +36,9 @@ RDN dn d_n 50
 * -----------------------------------------------------------------------------
 * Latch under test and its fanout
 * -----------------------------------------------------------------------------
-XDUT d_p d_n ck_p ck_n x_p x_n vdd 0 cml_latch
-XRET x_p x_n ck_n ck_p r_p r_n vdd 0 cml_latch
-XMUX hi_p hi_n x_p x_n ck_p ck_n q_p q_n vdd 0 cml_mux
+XDUT d_p d_n ck_p ck_n x_p x_n ib_pd vdd 0 cml_latch
+XRET x_p x_n ck_n ck_p r_p r_n ib_pd vdd 0 cml_latch
+XMUX hi_p hi_n x_p x_n ck_p ck_n q_p q_n ib_pd vdd 0 cml_mux
 XXOR hi_p hi_n x_p x_n e_p e_n ib_pd vdd 0 cml_xor
 Cwire_x_p x_p 0 10f
 Cwire_x_n x_n 0 10f
@@ -51,8 +51,8 @@ ITP x_p 0 pulse(0 200u {ts} 1p 1p 120p 10n)
 ITN 0 x_n pulse(0 200u {ts} 1p 1p 120p 10n)
 
 * remaining clock loads of the core
-XLD1 hi_p hi_n ck_n ck_p l1_p l1_n vdd 0 cml_latch
-XLD2 hi_p hi_n ck_p ck_n l2_p l2_n vdd 0 cml_latch
+XLD1 hi_p hi_n ck_n ck_p l1_p l1_n ib_pd vdd 0 cml_latch
+XLD2 hi_p hi_n ck_p ck_n l2_p l2_n ib_pd vdd 0 cml_latch
 Cwire_ck_p ck_p 0 20f
 Cwire_ck_n ck_n 0 20f
 
