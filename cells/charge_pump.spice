@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt charge_pump ERR_P ERR_N REF_P REF_N TRIM2 TRIM1 TRIM0 VC IB VDD VSS
-+ ref_units=32 err_units=30
++ ref_units=32 err_units=19
 
 * -----------------------------------------------------------------------------
 * Unit counts

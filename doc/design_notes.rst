@@ -62,8 +62,18 @@ coupling capacitor (about 47 fF of 71 fF at its output). The gain is now
 The first bias block used 2 um long mirrors and a 10 um by 10 um cmim on the
 PMOS gate line, about 5 pF in all. Fed by 100 uA it charged too slowly for the
 1 ns supply ramp, and ``vco_startup`` saw no oscillation within 25 ns. The
-mirrors were shortened to 0.5 um and the cmim removed, after which
-``vco_startup`` settles in 14.4 ns at tt_1v20_27C, still above 10 ns.
+mirrors were shortened to 0.5 um and the cmim removed, after which the tank
+settled in 14.4 ns at tt_1v20_27C, still above 10 ns.
+
+The remaining time was the growth of the oscillation. The 96 um cross-coupled
+pair grew the envelope with a time constant of 1.2 ns against a coil decay of
+about 0.9 ns. The pair was widened to 480 um, which raises its gm/Id to about
+15 and halves the growth time, and the fixed tank capacitor was cut to hold
+the band. The tail mirror was also made minimum length, so that its gate line
+needs about 0.1 pC instead of 0.26 pC. ``vco_startup`` now gives 7.2 ns,
+8.0 ns and 6.8 ns at tt_1v20_27C, ss_1v14_m40C and ff_1v26_105C. At the slow
+corner about 1.5 ns goes on the final approach, set by the tank Q of about 13
+at -40 C, which more gm does not shorten.
 
 3. Oscillator
 =============
@@ -82,6 +92,15 @@ parallel.
 With a 1.1 nH coil the tank reached only 0.33 V differential at code 15, an
 effective Q of about 5 once the switch and varactor losses were counted. The
 coil was raised to 1.5 nH and the capacitance scaled down.
+
+3.3 Tuning after the pair change
+--------------------------------
+
+The larger swing of the wider pair lowered K_VCO at ff_1v26_105C to 562 MHz/V
+and the upper fine half-range at ss_1v14_m40C to 149.5 MHz. The varactors were
+widened by about 9 % and the fixed capacitor shrunk again. ``make vco-tune``
+records the figures, and the varactors put 2.5 pF to 2.9 pF on the
+fine-control net, more than the 2 pF that the loop plan assumed.
 
 4. Charge pump
 ==============
@@ -135,7 +154,33 @@ pair in triode, because the lv NMOS needs about 0.7 V of gate voltage at
 50 uA/um. B is now shifted down by about 0.25 V through rsil with a cmim
 bypass, and the lower pair is wider than the quad.
 
-5.4 Latch hold
+5.4 Latch timing and ERR width
+------------------------------
+
+``make latch`` gives a clock-to-output delay of 31 ps, 22 ps and 34 ps and a
+latch delay difference (Delta) of 2.2 ps, -6.1 ps and 3.5 ps at tt_1v20_27C,
+ss_1v14_m40C and ff_1v26_105C. The spread of 9.6 ps exceeds the 7 ps of the
+architecture's timing budget, and the node time constant is 16 ps to 18 ps
+against 12 ps. In the macro, however, ERR is about 54 ps wider than a quarter
+LO period at the flip-referenced zero (``pump_null`` at tt_1v20_27C), far more
+than Delta. X reaches the ERR XOR through the level shift of its lower pair and
+Y through the quad, and the two paths differ. With the dischargers sized for
+Delta alone, the pump null sat beyond code 0. The discharger size was re-centred
+on the in-system ERR width, so that code 4 nulls at tt_1v20_27C. The path
+difference itself is open, because it makes the null depend on corner through
+the level shift.
+
+5.5 Tails in triode
+-------------------
+
+``design/headroom_core.sp`` shows every gate tail of the core 50 mV to 70 mV in
+triode at tt_1v20_27C and the ckbuf select tail 30 mV in triode, while the
+shift sinks keep 380 mV or more. The tails are three levels down under CML
+inputs that sit 0.1 V to 0.2 V below VDD. The gates still switch and the loop
+locks, but the tail currents follow the input levels. This is open and is the
+core's main task when the corners are closed.
+
+5.6 Latch hold
 --------------
 
 The cross-coupled pair of the first latch had a loop gain below 1 at 6 um and

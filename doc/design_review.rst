@@ -43,17 +43,21 @@ are make targets, and their recorded results are in the design notes.
    * - R3
      - A three-level latch does not fit at ss, 1.14 V, -40 C.
      - critical
-     - Every gate in pd_core is two levels high, with the latch clock pair at
-       VSS as the switched current source.
-     - ``make headroom`` and ``make latch``
+     - Planned: every gate in pd_core two levels high, with the latch clock
+       pair at VSS as the switched current source. That first core did not
+       regenerate (design notes, section 5.1), so the gates were rebuilt with
+       real tails and a CML clock whose common mode sits 0.2 V below VDD. The
+       tails run 50 mV to 70 mV in triode even at tt_1v20_27C, so the finding
+       is open.
+     - ``make headroom`` and ``make latch``; open in the pending list
    * - R4
      - ERR is widened by the latch delay difference Delta, which moves the
        untrimmed null by 19 % to 33 %.
      - critical
      - Delta is budgeted, code 4 is pre-centred on the simulated Delta, and the
        trim step is about 3.5 %.
-     - ``make latch`` prints Delta; ``pump_null`` prints the code and Delta;
-       ``pump_untrimmed``
+     - ``make latch`` prints Delta; ``pump_null`` prints the code and the ERR
+       widening at zero phase error; ``pump_untrimmed``
    * - R5
      - A symmetric tank never starts in a noiseless simulation, and the run had
        no start-up budget.
@@ -89,7 +93,8 @@ are make targets, and their recorded results are in the design notes.
      - The loop margin is evaluated at both temperature ends, and the crossed
        corners are run once outside CI.
      - Not run yet. The crossed corners are taken with the corner work and
-       stand in the pending list.
+       stand in the pending list. ``make headroom``, ``make testgate`` and
+       ``make pump-dc`` already include ss at 105 C and ff at -40 C.
    * - R10
      - Production trim on the whole macro would take over an hour of CI.
      - major
@@ -125,20 +130,25 @@ status.
        change trims about four codes off.
      - major
      - The decision flip is the midpoint of the window in which the two
-       samplers disagree. The pump_null bench runs through the whole limiter.
+       samplers disagree, found from both ends by bisection. The pump_null
+       bench drives the whole macro through its pins, limiter included.
      - ``pump_null`` prints ``flip_window_ps``; ``make pump-offset`` runs it
-       with 8 mV of input offset
+       with 8 mV of input offset; known-answer tests of the window search in
+       ``tests/test_searches.py``
    * - S2
      - At ff, 1.26 V, a REF switch driven at CML levels from VDD cannot pull
        the net down to 0.30 V.
      - major
-     - The pump's switch drive is level-shifted.
-     - ``make pump-dc`` prints the REF and ERR currents over the fine-control
-       range at every corner
+     - The REF switch pair now steers into a PMOS diode and reaches the net
+       through a PMOS and an NMOS mirror, so its common source no longer
+       follows the net.
+     - Project rows ``pump_ref_compliance`` and ``pump_err_compliance`` (bench
+       ``pump_compliance``) at every corner; ``make pump-dc`` over the range
    * - S3
      - The off test gate adds capacitance to the fine-control net that the
        loop margin leaves out.
      - major
-     - The off capacitance of the test gate and the pump output count in C2.
+     - The off capacitance of the test gate (about 0.28 pF) and the pump
+       output must count in C2 in the loop margin and the model.
      - ``make testgate`` prints the off capacitance. The loop_margin bench is
-       not built yet and stands in the pending list.
+       not built yet, and the rule stands with it in the pending list.
