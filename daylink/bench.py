@@ -70,6 +70,50 @@ class Context:
             raise BenchError(str(error)) from error
 
 
+TANK_SEED_V = 0.25
+SOURCE_CM_V = 0.6
+
+
+def code_sources(name, code, width):
+    """Static CMOS levels on pins name0 .. name(width-1)."""
+    return "\n".join(f"V{name}{bit:<6d} {name}{bit} 0 dc {'{vdd}' if (code >> bit) & 1 else '0'}"
+                     for bit in range(width))
+
+
+def macro(coarse_code, trim_code):
+    """Supply, reference, codes, the outside coil and the macro with its loads."""
+    return f"""
+Vdd       vdd 0 dc {{vdd}}
+Iref      vdd iref dc {{iref}}
+{code_sources("coarse", coarse_code, 4)}
+{code_sources("trim", trim_code, 3)}
+Xcoil     lc_p lc_n vdd coil
+Xdut      vdd 0 in_p in_n out_p out_n lc_p lc_n iref coarse3 coarse2 coarse1 coarse0
++         trim2 trim1 trim0 test vtune lo_sel tclk_p tclk_n daylink
+Cout_p    out_p 0 100f
+Cout_n    out_n 0 100f
+"""
+
+
+def tank_seed(extra=""):
+    """Initial tank imbalance, because a symmetric tank never starts in simulation."""
+    return f".ic v(lc_p)={{vdd+{TANK_SEED_V}}} v(lc_n)={{vdd-{TANK_SEED_V}}}{extra}\n"
+
+
+def transient(stop_s, saves, data_file):
+    """Transient run that writes the saved vectors as plain columns."""
+    names = " ".join(saves)
+    return f""".option method=gear reltol=1e-4
+.control
+save {names}
+tran 1p {stop_s * 1e9:.4f}n 0 2p
+set wr_singlescale
+set wr_vecnames
+wrdata {data_file} {names}
+.endc
+"""
+
+
 def arguments(description):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", default=None, help="corner name, outside signoff")

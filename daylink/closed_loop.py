@@ -4,52 +4,30 @@
 import sys
 
 from daylink import measure, oscillator, pump_null
-from daylink.bench import LO_HZ, BenchError, Context, arguments, report
+from daylink.bench import (SOURCE_CM_V, BenchError, Context, arguments, macro, report,
+                           tank_seed, transient)
 
 OFFSET_HZ = 20e6
 STOP_S = 40e-9
 OBSERVE_S = 5e-9
-SOURCE_CM_V = 0.6
-TANK_SEED_V = 0.25
 TRIM_CODE = 4
 
 
 def body(carrier_hz, coarse_code, vin):
-    coarse = "\n".join(f"Vcoarse{bit} coarse{bit} 0 dc {'{vdd}' if (coarse_code >> bit) & 1 else '0'}"
-                       for bit in range(4))
-    trim = pump_null.trim_sources(TRIM_CODE)
     saves = ["v(lc_p)", "v(lc_n)", "v(xdut.vc)", *[f"v({net})" for net in pump_null.D_NETS +
                                                    pump_null.CK_NETS]]
-    return f"""
-Vdd       vdd 0 dc {{vdd}}
-Iref      vdd iref dc {{iref}}
+    return f"""{macro(coarse_code, TRIM_CODE)}
 Vtest     test 0 dc 0
 Vtune     vtune 0 dc {{vdd/2}}
 Vlo_sel   lo_sel 0 dc 0
 Rtclk_p   tclk_p vtclk 50
 Rtclk_n   tclk_n vtclk 50
 Vtclk     vtclk 0 dc {{vdd/2}}
-{coarse}
-{trim}
 Vin_p     src_p 0 dc {SOURCE_CM_V} sin({SOURCE_CM_V} {vin:.6f} {carrier_hz:.6e} 0 0 0)
 Vin_n     src_n 0 dc {SOURCE_CM_V} sin({SOURCE_CM_V} {-vin:.6f} {carrier_hz:.6e} 0 0 0)
 Rin_p     src_p in_p 50
 Rin_n     src_n in_n 50
-Xcoil     lc_p lc_n vdd coil
-Xdut      vdd 0 in_p in_n out_p out_n lc_p lc_n iref coarse3 coarse2 coarse1 coarse0
-+         trim2 trim1 trim0 test vtune lo_sel tclk_p tclk_n daylink
-Cout_p    out_p 0 100f
-Cout_n    out_n 0 100f
-.ic v(lc_p)={{vdd+{TANK_SEED_V}}} v(lc_n)={{vdd-{TANK_SEED_V}}} v(xdut.vc)={{vdd/2}}
-.option method=gear reltol=1e-4
-.control
-save {' '.join(saves)}
-tran 1p {STOP_S * 1e9:.3f}n 0 2p
-set wr_singlescale
-set wr_vecnames
-wrdata loop.dat {' '.join(saves)}
-.endc
-""", ["time"] + saves
+{tank_seed(" v(xdut.vc)={vdd/2}")}{transient(STOP_S, saves, "loop.dat")}""", ["time"] + saves
 
 
 def main(argv=None):

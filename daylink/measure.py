@@ -81,6 +81,8 @@ def read_columns(path, names):
     try:
         with open(path) as handle:
             header = handle.readline().split()
+            if not header:
+                raise MeasureError(f"{path}: empty file")
             data = np.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: {error}") from error

@@ -2,51 +2,24 @@
 # daylink/oscillator.py    VCO frequency runs and coarse-code search
 # =============================================================================
 from daylink import measure
-from daylink.bench import LO_HZ, BenchError
+from daylink.bench import LO_HZ, BenchError, macro, tank_seed, transient
 
 SETTLE_S = 2.0e-9
 OBSERVE_S = 2.0e-9
-TANK_SEED_V = 0.25
-
-
-def code_sources(prefix, pins, code, width):
-    lines = []
-    for bit in range(width):
-        level = "{vdd}" if (code >> bit) & 1 else "0"
-        lines.append(f"V{prefix}{bit} {pins}{bit} 0 dc {level}")
-    return "\n".join(lines)
 
 
 def tank_body(code, vc):
     """The macro on the tester: TEST high with VTUNE forcing the fine net, IN quiet."""
-    return f"""
-Vdd       vdd 0 dc {{vdd}}
-Iref      vdd iref dc {{iref}}
+    return f"""{macro(code, 4)}
 Vtest     test 0 dc {{vdd}}
 Vtune     vtune 0 dc {vc:.4f}
 Vlo_sel   lo_sel 0 dc 0
-{code_sources("coarse", "coarse", code, 4)}
-{code_sources("trim", "trim", 4, 3)}
 Rtclk_p   tclk_p vterm 50
 Rtclk_n   tclk_n vterm 50
 Rin_p     in_p vterm 50
 Rin_n     in_n vterm 50
 Vterm     vterm 0 dc {{vdd/2}}
-Xcoil     lc_p lc_n vdd coil
-Xdut      vdd 0 in_p in_n out_p out_n lc_p lc_n iref coarse3 coarse2 coarse1 coarse0
-+         trim2 trim1 trim0 test vtune lo_sel tclk_p tclk_n daylink
-Cout_p    out_p 0 100f
-Cout_n    out_n 0 100f
-.ic v(lc_p)={{vdd+{TANK_SEED_V}}} v(lc_n)={{vdd-{TANK_SEED_V}}}
-.option method=gear reltol=1e-4
-.control
-save v(lc_p) v(lc_n)
-tran 1p {(SETTLE_S + OBSERVE_S) * 1e9:.3f}n 0 2p
-set wr_singlescale
-set wr_vecnames
-wrdata tank.dat v(lc_p) v(lc_n)
-.endc
-"""
+{tank_seed()}{transient(SETTLE_S + OBSERVE_S, ["v(lc_p)", "v(lc_n)"], "tank.dat")}"""
 
 
 def frequency(context, code, vc, temp=None, tag=""):

@@ -6,14 +6,13 @@ import sys
 import numpy as np
 
 from daylink import checker, measure, oscillator, pump_null, stimulus
-from daylink.bench import BenchError, Context, arguments, report
+from daylink.bench import (SOURCE_CM_V, BenchError, Context, arguments, macro, report,
+                           tank_seed, transient)
 
 STOP_S = 60e-9
 RELEASE_S = 3e-9
 RELEASE_EDGE_S = 50e-12
 STEP_S = 4e-12
-SOURCE_CM_V = 0.6
-TANK_SEED_V = 0.25
 POWER_FROM_S = 20e-9
 TRIM_TEMP = 27.0
 TESTER_VIN = 0.040
@@ -21,23 +20,17 @@ PRBS_STATE = 0x5A
 BITS = int(STOP_S * stimulus.BIT_RATE) + 8
 
 
+SAVES = ["v(out_p)", "v(out_n)", "v(xdut.vc)", "v(lc_p)", "v(lc_n)", "i(vdd)"]
+
+
 def macro_body(coarse_code, trim_code, pwl_file):
-    coarse = "\n".join(f"Vcoarse{bit} coarse{bit} 0 dc {'{vdd}' if (coarse_code >> bit) & 1 else '0'}"
-                       for bit in range(4))
-    trim = "\n".join(f"Vtrim{bit} trim{bit} 0 dc {'{vdd}' if (trim_code >> bit) & 1 else '0'}"
-                     for bit in range(3))
-    saves = "v(out_p) v(out_n) v(xdut.vc) v(lc_p) v(lc_n) i(vdd)"
-    return f"""
-Vdd       vdd 0 dc {{vdd}}
-Iref      vdd iref dc {{iref}}
+    return f"""{macro(coarse_code, trim_code)}
 Vtest     test 0 pwl(0 {{vdd}} {RELEASE_S:.4e} {{vdd}} {RELEASE_S + RELEASE_EDGE_S:.4e} 0)
 Vtune     vtune 0 dc {{vdd/2}}
 Vlo_sel   lo_sel 0 dc 0
 Rtclk_p   tclk_p vtclk 50
 Rtclk_n   tclk_n vtclk 50
 Vtclk     vtclk 0 dc {{vdd/2}}
-{coarse}
-{trim}
 
 * band-limited BPSK, 50 ohm per side
 Vcm       cm 0 dc {SOURCE_CM_V}
@@ -47,22 +40,7 @@ Asrc_n    %vd([src_n cm]) half_n
 .model half_n filesource (file="{pwl_file}" amploffset=[0] amplscale=[-0.5] timeoffset=0 timescale=1 timerelative=false amplstep=false)
 Rin_p     src_p in_p 50
 Rin_n     src_n in_n 50
-
-Xcoil     lc_p lc_n vdd coil
-Xdut      vdd 0 in_p in_n out_p out_n lc_p lc_n iref coarse3 coarse2 coarse1 coarse0
-+         trim2 trim1 trim0 test vtune lo_sel tclk_p tclk_n daylink
-Cout_p    out_p 0 100f
-Cout_n    out_n 0 100f
-.ic v(lc_p)={{vdd+{TANK_SEED_V}}} v(lc_n)={{vdd-{TANK_SEED_V}}}
-.option method=gear reltol=1e-4
-.control
-save {saves}
-tran 1p {STOP_S * 1e9:.3f}n 0 2p
-set wr_singlescale
-set wr_vecnames
-wrdata macro.dat {saves}
-.endc
-"""
+{tank_seed()}{transient(STOP_S, SAVES, "macro.dat")}"""
 
 
 def evaluate(data, sent, vdd):
@@ -114,8 +92,7 @@ def main(argv=None):
     stimulus.write_pwl(pwl, time, value)
 
     _, folder = context.run("macro", macro_body(coarse_code, trim_code, pwl))
-    names = ["time", "v(out_p)", "v(out_n)", "v(xdut.vc)", "v(lc_p)", "v(lc_n)", "i(vdd)"]
-    data = measure.read_columns(folder / "macro.dat", names)
+    data = measure.read_columns(folder / "macro.dat", ["time"] + SAVES)
     if data["time"][-1] < STOP_S * 0.999:
         raise BenchError(f"run ended at {data['time'][-1] * 1e9:.2f} ns")
     outcome = evaluate(data, sent, vdd)

@@ -6,7 +6,8 @@ import sys
 import numpy as np
 
 from daylink import measure
-from daylink.bench import LO_HZ, LO_PERIOD, BenchError, Context, arguments, report
+from daylink.bench import (LO_HZ, LO_PERIOD, SOURCE_CM_V, BenchError, Context, arguments,
+                           macro, report, transient)
 
 NOMINAL_CODE = 4
 COARSE_POINTS = 6
@@ -16,18 +17,12 @@ STATE_OBSERVE_S = 1.0e-9
 CURRENT_SETTLE_S = 1.5e-9
 CURRENT_CYCLES = 6
 TCLK_AMPLITUDE_V = 0.30
-SOURCE_CM_V = 0.6
 
 # probes inside the macro for the REF sink and the core's ERR and data nets
 REF_SINK = "@n.xdut.xcore.xcp.xmrefp.nsg13_lv_nmos[ids]"
 ERR_NETS = ("xdut.xcore.err_p", "xdut.xcore.err_n")
 D_NETS = ("xdut.d_p", "xdut.d_n")
 CK_NETS = ("xdut.ck_p", "xdut.ck_n")
-
-
-def trim_sources(code):
-    return "\n".join(f"Vtrim{bit} trim{bit} 0 dc {'{vdd}' if (code >> bit) & 1 else '0'}"
-                     for bit in range(3))
 
 
 def tester_body(delay_s, trim_code, coarse_code, vin, stop_s, saves, offset_v=0.0):
@@ -38,16 +33,10 @@ def tester_body(delay_s, trim_code, coarse_code, vin, stop_s, saves, offset_v=0.
     no AC-coupled node sees a step. offset_v adds a differential DC offset at
     IN to stand for a limiter offset.
     """
-    coarse = "\n".join(f"Vcoarse{bit} coarse{bit} 0 dc {'{vdd}' if (coarse_code >> bit) & 1 else '0'}"
-                       for bit in range(4))
-    return f"""
-Vdd       vdd 0 dc {{vdd}}
-Iref      vdd iref dc {{iref}}
+    return f"""{macro(coarse_code, trim_code)}
 Vtest     test 0 dc {{vdd}}
 Vlo_sel   lo_sel 0 dc {{vdd}}
 Vtune     vtune 0 dc {{vdd/2}}
-{trim_sources(trim_code)}
-{coarse}
 Vin_p     src_p 0 dc {SOURCE_CM_V} sin({SOURCE_CM_V + offset_v / 2:.6f} {vin:.6f} {LO_HZ:.6e} 0 0 0)
 Vin_n     src_n 0 dc {SOURCE_CM_V} sin({SOURCE_CM_V - offset_v / 2:.6f} {-vin:.6f} {LO_HZ:.6e} 0 0 0)
 Rin_p     src_p in_p 50
@@ -56,20 +45,7 @@ Vtclk_p   tsrc_p 0 dc {{vdd/2}} sin({{vdd/2}} {TCLK_AMPLITUDE_V} {LO_HZ:.6e} {de
 Vtclk_n   tsrc_n 0 dc {{vdd/2}} sin({{vdd/2}} {-TCLK_AMPLITUDE_V} {LO_HZ:.6e} {delay_s:.6e} 0 0)
 Rtclk_p   tsrc_p tclk_p 50
 Rtclk_n   tsrc_n tclk_n 50
-Xcoil     lc_p lc_n vdd coil
-Xdut      vdd 0 in_p in_n out_p out_n lc_p lc_n iref coarse3 coarse2 coarse1 coarse0
-+         trim2 trim1 trim0 test vtune lo_sel tclk_p tclk_n daylink
-Cout_p    out_p 0 100f
-Cout_n    out_n 0 100f
-.option method=gear reltol=1e-4
-.control
-save {' '.join(saves)}
-tran 1p {stop_s * 1e9:.4f}n 0 2p
-set wr_singlescale
-set wr_vecnames
-wrdata tester.dat {' '.join(saves)}
-.endc
-"""
+{transient(stop_s, saves, "tester.dat")}"""
 
 
 def classify(time, value, start):
@@ -83,6 +59,17 @@ def classify(time, value, start):
     if high < 0:
         return "L"
     return "T"
+
+
+def bisect(low, high, below, resolution):
+    """Edge between low, where below() holds, and high, where it does not."""
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if below(middle):
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 def find_flip(state, period=LO_PERIOD, points=COARSE_POINTS, resolution=RESOLUTION_S):
@@ -118,23 +105,8 @@ def find_flip(state, period=LO_PERIOD, points=COARSE_POINTS, resolution=RESOLUTI
         raise BenchError("no change from steady high to steady low over one LO period: "
                          + "".join(coarse))
 
-    low, high = bracket
-    while high - low > resolution:
-        middle = 0.5 * (low + high)
-        if at(middle) == "H":
-            low = middle
-        else:
-            high = middle
-    start = 0.5 * (low + high)
-
-    low, high = bracket
-    while high - low > resolution:
-        middle = 0.5 * (low + high)
-        if at(middle) == "L":
-            high = middle
-        else:
-            low = middle
-    end = 0.5 * (low + high)
+    start = bisect(*bracket, lambda delay: at(delay) == "H", resolution)
+    end = bisect(*bracket, lambda delay: at(delay) != "L", resolution)
     if end < start:
         raise BenchError(f"flip window ends before it starts ({start * 1e12:.2f} ps, "
                          f"{end * 1e12:.2f} ps)")
