@@ -6,7 +6,7 @@ CONFIG  := signoff/daylink.toml
 CORNER  ?= tt_1v20_27C
 DESIGN  := $(PYTHON) -m daylink.spice
 
-.PHONY: test unit signoff sim lock design closed-loop latch headroom testgate tuning-crossed clean
+.PHONY: test unit signoff sim lock design closed-loop latch headroom testgate pump-dc limiter outbuf vco-tune clean
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -38,7 +38,7 @@ CORNERS  := tt_1v20_27C ss_1v14_m40C ff_1v26_105C
 RESULTS  := design/results
 RECORD    = $(PYTHON) -m daylink.record
 
-design: closed-loop latch headroom testgate pump-dc pump-offset limiter outbuf
+design: closed-loop latch headroom testgate pump-dc limiter outbuf vco-tune
 
 closed-loop:
 	$(RECORD) $@ -- $(PYTHON) -m daylink.closed_loop --corner {corner} --out build/design/$@.{corner}
@@ -57,9 +57,6 @@ testgate:
 pump-dc:
 	$(RECORD) $@ --temps -- $(DESIGN) design/pump_dc.sp --corner {corner} {temp} --out build/design/$@.{corner}{temp_tag}
 
-pump-offset:
-	$(RECORD) $@ --corners tt_1v20_27C -- $(PYTHON) -m daylink.pump_null --corner {corner} --offset-mv 8 --out build/design/$@.{corner}
-
 limiter:
 	$(RECORD) $@ -- $(DESIGN) design/limiter_ac.sp --corner {corner} --out build/design/$@.ac.{corner}
 	$(RECORD) $@ --append -- $(DESIGN) design/limiter_tran.sp --corner {corner} --out build/design/$@.tran.{corner}
@@ -68,4 +65,4 @@ outbuf:
 	$(RECORD) $@ -- $(DESIGN) design/outbuf_tran.sp --corner {corner} --out build/design/$@.{corner}
 
 vco-tune:
-	$(RECORD) $@ --temps -- env ROOT=$(CURDIR) $(DESIGN) design/vco_tune.sp --corner {corner} {temp} --out build/design/$@.{corner}{temp_tag}
+	$(RECORD) $@ --temps -- $(DESIGN) design/vco_tune.sp --corner {corner} {temp} --out build/design/$@.{corner}{temp_tag}

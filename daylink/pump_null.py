@@ -25,20 +25,19 @@ D_NETS = ("xdut.d_p", "xdut.d_n")
 CK_NETS = ("xdut.ck_p", "xdut.ck_n")
 
 
-def tester_body(delay_s, trim_code, coarse_code, vin, stop_s, saves, offset_v=0.0):
+def tester_body(delay_s, trim_code, coarse_code, vin, stop_s, saves):
     """The macro on the tester: LO_SEL high, TEST high, VTUNE forced to VDD/2.
 
     A steady carrier drives IN and the same tone drives TCLK, delayed by delay_s,
     so a positive delay is a late clock. Both tones start at a zero crossing, so
-    no AC-coupled node sees a step. offset_v adds a differential DC offset at
-    IN to stand for a limiter offset.
+    no AC-coupled node sees a step.
     """
     return f"""{macro(coarse_code, trim_code)}
 Vtest     test 0 dc {{vdd}}
 Vlo_sel   lo_sel 0 dc {{vdd}}
 Vtune     vtune 0 dc {{vdd/2}}
-Vin_p     src_p 0 dc {SOURCE_CM_V} sin({SOURCE_CM_V + offset_v / 2:.6f} {vin:.6f} {LO_HZ:.6e} 0 0 0)
-Vin_n     src_n 0 dc {SOURCE_CM_V} sin({SOURCE_CM_V - offset_v / 2:.6f} {-vin:.6f} {LO_HZ:.6e} 0 0 0)
+Vin_p     src_p 0 dc {SOURCE_CM_V} sin({SOURCE_CM_V} {vin:.6f} {LO_HZ:.6e} 0 0 0)
+Vin_n     src_n 0 dc {SOURCE_CM_V} sin({SOURCE_CM_V} {-vin:.6f} {LO_HZ:.6e} 0 0 0)
 Rin_p     src_p in_p 50
 Rin_n     src_n in_n 50
 Vtclk_p   tsrc_p 0 dc {{vdd/2}} sin({{vdd/2}} {TCLK_AMPLITUDE_V} {LO_HZ:.6e} {delay_s:.6e} 0 0)
@@ -143,17 +142,15 @@ def duty(time, value, start, stop):
 
 
 class Tester:
-    def __init__(self, context, vin, coarse_code=0, temp=None, offset_v=0.0):
+    def __init__(self, context, vin, coarse_code=0, temp=None):
         self.context = context
         self.vin = vin
         self.coarse_code = coarse_code
         self.temp = temp
-        self.offset_v = offset_v
         self.runs = 0
 
     def _run(self, tag, delay, trim_code, stop, saves):
-        body = tester_body(delay, trim_code, self.coarse_code, self.vin, stop, saves,
-                           self.offset_v)
+        body = tester_body(delay, trim_code, self.coarse_code, self.vin, stop, saves)
         self.runs += 1
         _, folder = self.context.run(f"tester_{self.runs:02d}_{tag}", body, self.temp)
         return measure.read_columns(folder / "tester.dat", ["time"] + saves)
@@ -202,9 +199,9 @@ def pin_crossing_offset(data, start, stop):
     return float(np.mean(offsets))
 
 
-def trim(context, vin, coarse_code=0, temp=None, offset_v=0.0, verbose=True):
+def trim(context, vin, coarse_code=0, temp=None):
     """Production steps: flip, zero phase error, trim code. Returns a dict."""
-    tester = Tester(context, vin, coarse_code, temp, offset_v)
+    tester = Tester(context, vin, coarse_code, temp)
     flip, start, end = find_flip(tester.state)
     zero = flip + LO_PERIOD / 4
     results = {}
@@ -231,11 +228,9 @@ def trim(context, vin, coarse_code=0, temp=None, offset_v=0.0, verbose=True):
 
 
 def main(argv=None):
-    parser = arguments("pump null after trim at zero phase error")
-    parser.add_argument("--offset-mv", type=float, default=0.0)
-    args = parser.parse_args(argv)
+    args = arguments("pump null after trim at zero phase error").parse_args(argv)
     context = Context(args.corner, args.out, vin=args.vin)
-    outcome = trim(context, context.vin, offset_v=args.offset_mv * 1e-3)
+    outcome = trim(context, context.vin)
     report("trimmed_pct", outcome["trimmed_pct"])
     report("untrimmed_pct", outcome["untrimmed_pct"])
     report("code", outcome["code"], "{:d}")

@@ -98,7 +98,7 @@ def run(deck_text, folder, name="run", timeout_s=None):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env = dict(os.environ, OMP_NUM_THREADS="1", ROOT=str(ROOT))
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT, env=env, timeout=timeout_s)

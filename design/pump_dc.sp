@@ -12,7 +12,6 @@
 
 Vdd    VDD  0    {vdd}
 Ibias  VDD  IB   {0.5*iref}
-Ibias0 VDD  IB0  {0.5*iref}
 Verr_p ERR_PS 0  pulse({low} {vdd} 0.2n 20p 20p {half-20p} {2*half})
 Verr_n ERR_NS 0  pulse({vdd} {low} 0.2n 20p 20p {half-20p} {2*half})
 Vref_p REF_PS 0  {low}
@@ -25,20 +24,16 @@ Vtrim2 TR2  0    {vdd}
 Vtrim1 TR1  0    0
 Vtrim0 TR0  0    0
 Vvc    VC   0    {vdd/2}
-Vvc0   VC0  0    {vdd/2}
 
 * -----------------------------------------------------------------------------
-* Pumps
+* Pump
 * -----------------------------------------------------------------------------
-* The second copy has its dischargers sized for Delta = 0 (2 x 28 units plus
-* code 4), so its net current at a 50 % ERR duty should be near zero.
 Xcp    ERR_P ERR_N REF_P REF_N TR2 TR1 TR0 VC  IB  VDD 0 charge_pump
-Xcp0   ERR_P ERR_N REF_P REF_N TR2 TR1 TR0 VC0 IB0 VDD 0 charge_pump err_units=28
 
 .option reltol=1e-4
 
 .control
-save VDD VC i(Vvc) i(Vvc0)
+save VDD VC i(Vvc)
 set failed = 0
 op
 let level = v(VDD)
@@ -103,17 +98,16 @@ destroy
 * -----------------------------------------------------------------------------
 * Dynamic null at VC = VDD/2
 * -----------------------------------------------------------------------------
+* An ideal 50 % ERR from the bench. The dischargers are sized for the wider
+* ERR of the macro, so this figure sits well below zero by design.
 alter Vref_p dc=$vs
 alter Vref_n dc=$vl
 alter Verr_p pulse = [ $vl $vs 0.2n 20p 20p 56.1p 152.2p ]
 alter Verr_n pulse = [ $vs $vl 0.2n 20p 20p 56.1p 152.2p ]
 tran 1p 3.244n 0 1p
 meas tran inet avg i(Vvc) from=1.7222n to=3.244n
-meas tran inet0 avg i(Vvc0) from=1.7222n to=3.244n
 let net_pct = inet/($ref_mid*1e-6)*100
-let net_pct_delta0 = inet0/($ref_mid*1e-6)*100
 echo "net_pct_code4 = $&net_pct"
-echo "net_pct_code4_delta0 = $&net_pct_delta0"
 
 if $failed = 1
   echo "ERROR: pump_dc failed"

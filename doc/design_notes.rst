@@ -198,3 +198,52 @@ about 10 MHz higher than the macro on the tester at the same code and fine
 voltage. The coarse search and the tuning bench now measure on the macro's
 pins, with TEST high and VTUNE forcing the fine-control net, which is also how
 the tester reads the frequency.
+
+6.2 Step at the start of the tester tones
+-----------------------------------------
+
+The first tester bench started the delayed test clock with a sine phase, so
+every run began with a step on TCLK that the AC-coupled inputs took several
+nanoseconds to forget. The test clock now starts at a zero crossing after its
+delay, and the carrier at t = 0, so neither source steps.
+
+6.3 Run time
+------------
+
+One ``prbs`` run at ss_1v14_m40C, coarse search, pump-null trim and the 60 ns
+macro run together, took 6 min 52 s of CPU on one thread (R10 of the design
+review). The 60 ns run alone takes about 3 minutes. One whole
+``signoff run signoff/daylink.toml`` on commit dc2a0bc took 21 min 36 s on
+8 cores and 141 min of CPU, most of it the 30 pump_null samples.
+
+7. Corners
+==========
+
+7.1 Data at the slow corner
+---------------------------
+
+At ss_1v14_m40C the ``prbs`` run ends with only 15 error-free bits and
+``lock_ns`` near the end of the record, although tt_1v20_27C and ff_1v26_105C
+recover all 90 bits. The slow corner has the weakest limiter output, the
+weakest gates and tails in triode (section 5.5), and its trimmed pump null sits
+at a different phase from the typical one. This is open with the corners.
+
+7.2 Spread of the untrimmed null
+--------------------------------
+
+With the dischargers at 19 units, ``pump_null`` gives an untrimmed net current
+of -7.8 % at tt_1v20_27C. The earlier size of 23 units gave +7.1 %, +34.6 % and
++13.4 % at tt, ss and ff, a spread of about 28 % that the trim span of about
+plus or minus 15 % only just covers. The spread comes mostly from the ERR
+width in the macro, which differs by corner through the XOR's level shift.
+This is open with the corners.
+
+7.3 Closed loop at the nominal trim code
+----------------------------------------
+
+``make closed-loop`` runs with trim code 4 at every corner. It locks 20 MHz off
+at tt_1v20_27C with 18 ps of phase error at the core pins, is still 5.5 MHz
+off after 40 ns at ss_1v14_m40C, and stays 70 MHz off at ff_1v26_105C, where
+the pump needs code 7 to null. The ``prbs`` bench trims first and recovers all
+bits at ff_1v26_105C. The pull-in at the nominal code is open with the
+corners.

@@ -31,7 +31,9 @@ are make targets, and their recorded results are in the design notes.
      - The pump drives +I_R (2 ERR - REF) into the fine-control net. The ERR
        dischargers sink from a PMOS mirror that charges the net, and the REF
        sink discharges it directly.
-     - ``make closed-loop`` (locks 20 MHz off, final phase error under 10 ps)
+     - ``make closed-loop`` (must lock 20 MHz off with a final phase error
+       under 10 ps). At tt_1v20_27C it locks with 18 ps at the core pins with
+       trim code 4, so the phase figure is open with the corners.
    * - R2
      - About 2 pF of varactor capacitance on the fine-control net, left out of
        C2, drops the phase margin to about 24 degrees.
@@ -99,8 +101,9 @@ are make targets, and their recorded results are in the design notes.
      - Production trim on the whole macro would take over an hour of CI.
      - major
      - Trim searches run on blocks by bisection.
-     - The CPU time of one slow-corner ``prbs`` run is recorded in the design
-       notes.
+     - The CPU time of one slow-corner ``prbs`` run (6 min 52 s) and of one
+       whole signoff run (21 min 36 s on 8 cores) are recorded in the design
+       notes, section 6.3.
    * - R11
      - A binary coarse bank spanning 3.02 GHz to 3.55 GHz at the capacitor's
        best case has a top step above 50 MHz at its worst case.
@@ -131,10 +134,14 @@ status.
      - major
      - The decision flip is the midpoint of the window in which the two
        samplers disagree, found from both ends by bisection. The pump_null
-       bench drives the whole macro through its pins, limiter included.
-     - ``pump_null`` prints ``flip_window_ps``; ``make pump-offset`` runs it
-       with 8 mV of input offset; known-answer tests of the window search in
-       ``tests/test_searches.py``
+       bench drives the whole macro through its pins, limiter included, and
+       the limiter is AC coupled between stages, so only the last stage's
+       offset reaches D.
+     - ``pump_null`` prints ``flip_window_ps`` at every corner and mismatch
+       seed, whose draws include the limiter's and the samplers' offsets;
+       known-answer tests of the window search in ``tests/test_searches.py``.
+       A source-side DC offset cannot stand for a limiter offset, because the
+       input is AC coupled.
    * - S2
      - At ff, 1.26 V, a REF switch driven at CML levels from VDD cannot pull
        the net down to 0.30 V.

@@ -24,19 +24,73 @@ LC_P/N <--> vco --> ckbuf (VCO or TCLK) --> CK --> pd_core: 4 latches, MUX, 2 XO
 
 The circuits are hand-written SPICE on sg13_lv MOS with the kit's cap_cmim and
 rsil, one block a file in `cells/`. The coil is outside the macro and is a
-bench element (`benches/coil.spice`).
+bench element (`benches/coil.spice`). Nothing is drawn yet, so every figure
+below is from the schematic with estimated wire loads.
 
 ## 1. Results
 
-RESULTS_TABLE
+The table below is the spec table of `signoff run signoff/daylink.toml`
+(signoff 1.6c) on commit dc2a0bc, whose last line was `SIGNOFF OPEN`. Every
+figure is from the schematic, with estimated wire loads, because no block is
+drawn yet. The rows that are missed, and the loop margin and model rows that
+have no bench yet, stand in `signoff/pending` with their reasons. pump_null
+was run at ten mismatch seeds at each corner.
 
-## 2. Running it
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Consecutive PRBS7 bits without error at 40 mV input, typical | at least 64 | 90 | bits | tt_1v20_27C vin=0.04 | 90 | 90 | met on the schematic |
+| Consecutive PRBS7 bits without error at 40 mV input, every corner, extracted core | at least 64 | 15 | bits | ss_1v14_m40C vin=0.04 | 15 | 90 | missed on the schematic |
+| Consecutive PRBS7 bits without error at 15 mV input, typical, extracted core | at least 64 | 90 | bits | tt_1v20_27C vin=0.015 | 90 | 90 | met on the schematic (stretch) |
+| Macro power while demodulating | at most 36 | 29.4 | mW | tt_1v20_27C vin=0.04 | 29.4 | 29.4 | met on the schematic |
+| Net pump current at zero phase error after trim, share of average REF current | at least -3, at most 3 | 9.793 | % | ss_1v14_m40C sample 10 | -2.051 | 9.793 | missed on the schematic |
+| Net pump current at zero phase error at the nominal trim code, printed only | no limit | -9.732 | % | tt_1v20_27C sample 1 | -11.63 | 34.29 | measured on the schematic (stretch) |
+| Margin of 3.285 GHz inside the fine range at -40 and 105 C, coarse code set at 27 C | at least 60 | 136.2 | MHz | ss_1v14_m40C | 136.2 | 154.2 | met on the schematic |
+| Oscillator start-up: supply ramp to tank amplitude within 10 % of final | at most 10 | 8.4 | ns | ss_1v14_m40C | 6.8 | 8.4 | met on the schematic |
+| Loop phase margin, model with detector and oscillator gains from transistor runs | at least 50 |  | deg |  |  |  | not measured |
+| Model against transistors, average pump current at +-pi/4 phase error | at most 10 |  | % |  |  |  | not measured |
+| REF sink current with the fine-control net at 0.30 V, share of its value at VDD/2 | at least 80 | 87.398 | % | ss_1v14_m40C | 87.398 | 88.938 | met |
+| ERR source current with the fine-control net at VDD - 0.30 V, share of its value at VDD/2 | at least 80 | 93.822 | % | ff_1v26_105C | 93.822 | 95.879 | met |
+
+## 2. Pins
+
+The macro has the following pins.
+
+| Pin            | Type        | Function |
+|----------------|-------------|----------|
+| VDD, VSS       | supply      | 1.14 V to 1.26 V, -40 C to 105 C |
+| IN_P, IN_N     | analog in   | IF input, 100 ohm differential termination, AC coupled |
+| OUT_P, OUT_N   | CML out     | Recovered data |
+| LC_P, LC_N     | analog      | Tank nodes, to the outside coil whose centre tap is at VDD |
+| IREF           | current in  | 100 uA reference current sunk by the macro |
+| COARSE[3:0]    | CMOS in     | Coarse band, a set bit switches its capacitor in, code 0 is the highest band |
+| TRIM[2:0]      | CMOS in     | ERR discharger trim, code 4 nominal |
+| TEST           | CMOS in     | Connects VTUNE to the fine-control net |
+| VTUNE          | analog      | Test force and measure of the fine-control net |
+| LO_SEL         | CMOS in     | Clocks the detector from TCLK and turns the oscillator tail off |
+| TCLK_P, TCLK_N | analog in   | Test clock, 50 ohm per side |
+
+FOUT is not built yet.
+
+## 3. Production trim
+
+The trim runs on the tester at 27 C with the part's own supply. With TEST high
+and VTUNE forced to VDD/2, the oscillator frequency is read for coarse codes
+chosen by bisection, and the code nearest 3.285 GHz is kept. With LO_SEL high
+the oscillator is off, and a steady 3.285 GHz carrier drives IN while the same
+tone drives TCLK. The TCLK delay is swept until OUT stops being steadily high
+and until it becomes steadily low, the midpoint of that window is the
+decision flip, and zero phase error lies a quarter LO period later. At that
+phase the trim code whose VTUNE current is nearest zero is kept, found by
+bisection from code 4. The benches `daylink/oscillator.py` and
+`daylink/pump_null.py` carry out these steps on the macro's pins.
+
+## 4. Running it
 
 The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45, Python 3.11
 with the packages in `requirements.txt`, and `signoff`, the sign-off tool that
 judges every figure against the locked limits. Only a last line of
-`SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that every
-failure is on the pending list in `signoff/pending`.
+`SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every
+failure is on the pending list in `signoff/pending`, which CI prints.
 
 Set up and run the main job and the tests on a fresh machine:
 
@@ -46,11 +100,24 @@ make test
 ```
 
 `make test` runs the unit tests of the measurement code and then
-`signoff run signoff/daylink.toml`. While designing, one bench at one corner
-runs with `make sim BENCH=prbs CORNER=tt_1v20_27C`, and the design runs of
-section 3 are make targets.
+`signoff run signoff/daylink.toml`, which takes about half an hour on 8 cores.
+While designing, one bench at one corner runs with
+`make sim BENCH=prbs CORNER=tt_1v20_27C`. The design runs below are make
+targets outside CI. Each records its figures, failures included, in
+`design/results/`.
 
-## 3. Layout of the project
+| Target        | What it shows |
+|---------------|---------------|
+| `closed-loop` | Lock to a steady carrier 20 MHz off, final phase error at the core pins |
+| `latch`       | Latch clock-to-output and data-to-output delay, their difference, node time constant |
+| `headroom`    | Saturation margin of every tail and mirror, with the other temperature end of ss and ff |
+| `testgate`    | Hold error of the test gate at plus and minus the pump current, and its off capacitance |
+| `pump-dc`     | Pump currents over the fine-control range |
+| `limiter`     | Limiter gain, bandwidth and swing |
+| `outbuf`      | Output swing into 100 fF |
+| `vco-tune`    | Coarse span and step, fine range and gain |
+
+## 5. Layout of the project
 
 The table below lists the folders.
 
