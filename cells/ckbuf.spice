@@ -53,8 +53,7 @@ XMTS   TS     IB     VSS    VSS  sg13_lv_nmos w=80u l=0.5u ng=20 as=14.3p ad=14.
 * Clock driver
 * -----------------------------------------------------------------------------
 * The loads hang from a common resistor that drops the clock common mode
-* 0.2 V below VDD. The latch clock pairs sit under the data pairs, and this
-* keeps their tails and themselves out of triode.
+* 0.2 V below VDD, to leave room for the gate tails under the latch clock pairs.
 XRCM   VDD    CKTOP  VSS  rsil w=4u l=56.50u b=0    $ 0.2 V at 2 mA
 XRCP   CKTOP  CK_P   VSS  rsil w=2u l=49.36u b=0    $ 0.35 V swing
 XRCN   CKTOP  CK_N   VSS  rsil w=2u l=49.36u b=0

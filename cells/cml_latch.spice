@@ -1,5 +1,5 @@
 * =============================================================================
-* cml_latch.spice    CML latch, rail-driven clock switches
+* cml_latch.spice    CML latch with clock pair and tail
 * =============================================================================
 .subckt cml_latch D_P D_N CK_P CK_N Q_P Q_N NB VDD VSS
 
@@ -18,10 +18,8 @@ XMHP   Q_N    Q_P    SH     VSS  sg13_lv_nmos w=10u l=0.13u ng=4 as=2.12p ad=2.1
 XMHN   Q_P    Q_N    SH     VSS  sg13_lv_nmos w=10u l=0.13u ng=4 as=2.12p ad=2.12p ps=14.2u pd=14.2u
 
 * -----------------------------------------------------------------------------
-* Clock switches and tail
+* Clock pair and tail
 * -----------------------------------------------------------------------------
-* CK swings rail to rail, so the switches sit in deep triode and take about
-* 50 mV. The tail sets the current, not the clock level.
 XMCS   SD     CK_P   TL     VSS  sg13_lv_nmos w=12u l=0.13u ng=6 as=2.38p ad=2.38p ps=16.38u pd=16.38u
 XMCH   SH     CK_N   TL     VSS  sg13_lv_nmos w=12u l=0.13u ng=6 as=2.38p ad=2.38p ps=16.38u pd=16.38u
 XMT    TL     NB     VSS    VSS  sg13_lv_nmos w=96u l=0.5u ng=24 as=17p ad=17p ps=108.5u pd=108.5u    $ 24 units, 1.2 mA

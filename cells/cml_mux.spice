@@ -1,5 +1,5 @@
 * =============================================================================
-* cml_mux.spice      CML 2:1 select, rail-driven select switches
+* cml_mux.spice      CML 2:1 select with tail
 * =============================================================================
 .subckt cml_mux A_P A_N B_P B_N SEL_P SEL_N OUT_P OUT_N NB VDD VSS
 
@@ -18,7 +18,7 @@ XMBP   OUT_N  B_P    SB     VSS  sg13_lv_nmos w=10u l=0.13u ng=4 as=2.12p ad=2.1
 XMBN   OUT_P  B_N    SB     VSS  sg13_lv_nmos w=10u l=0.13u ng=4 as=2.12p ad=2.12p ps=14.2u pd=14.2u
 
 * -----------------------------------------------------------------------------
-* Select switches and tail
+* Select pair and tail
 * -----------------------------------------------------------------------------
 XMSA   SA     SEL_P  TL     VSS  sg13_lv_nmos w=12u l=0.13u ng=6 as=2.38p ad=2.38p ps=16.38u pd=16.38u
 XMSB   SB     SEL_N  TL     VSS  sg13_lv_nmos w=12u l=0.13u ng=6 as=2.38p ad=2.38p ps=16.38u pd=16.38u

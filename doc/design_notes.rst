@@ -102,6 +102,12 @@ widened by about 9 % and the fixed capacitor shrunk again. ``make vco-tune``
 records the figures, and the varactors put 2.5 pF to 2.9 pF on the
 fine-control net, more than the 2 pF that the loop plan assumed.
 
+The largest coarse step inside 3.285 GHz plus or minus 200 MHz is 43 MHz at
+ss_1v14_m40C in ``make vco-tune``, with a lumped clock load, but 51.9 MHz in
+the ``tuning`` bench on the macro's pins and 52.6 MHz at ss at 105 C, both
+over the 50 MHz of the architecture's frequency plan. This is open with the
+corners.
+
 4. Charge pump
 ==============
 
@@ -214,7 +220,8 @@ One ``prbs`` run at ss_1v14_m40C, coarse search, pump-null trim and the 60 ns
 macro run together, took 6 min 52 s of CPU on one thread (R10 of the design
 review). The 60 ns run alone takes about 3 minutes. One whole
 ``signoff run signoff/daylink.toml`` on commit dc2a0bc took 21 min 36 s on
-8 cores and 141 min of CPU, most of it the 30 pump_null samples.
+8 cores and 141 min of CPU, most of it the 30 pump_null samples. The whole of
+``.ci/run`` on a clean clone took 16 min 20 s and gave the same table.
 
 7. Corners
 ==========

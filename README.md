@@ -30,7 +30,8 @@ below is from the schematic with estimated wire loads.
 ## 1. Results
 
 The table below is the spec table of `signoff run signoff/daylink.toml`
-(signoff 1.6c) on commit dc2a0bc, whose last line was `SIGNOFF OPEN`. Every
+(signoff 1.6c) on commit dc2a0bc, whose last line was `SIGNOFF OPEN`. The
+clean-clone `.ci/run` of commit 1caaad3 gave the same table. Every
 figure is from the schematic, with estimated wire loads, because no block is
 drawn yet. The rows that are missed, and the loop margin and model rows that
 have no bench yet, stand in `signoff/pending` with their reasons. pump_null
