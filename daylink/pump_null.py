@@ -176,7 +176,11 @@ class Tester:
 
 
 def delta_from_err(data, start, stop):
-    """Latch delay difference from the ERR duty cycle at zero phase error."""
+    """Delta as the macro sees it: ERR's widening over a quarter LO period.
+
+    Taken from ERR's duty cycle at zero phase error, so it holds the latch
+    delay difference and any skew between the XOR's two input paths.
+    """
     err = data[f"v({ERR_NETS[0]})"] - data[f"v({ERR_NETS[1]})"]
     return (duty(data["time"], err, start, stop) - 0.5) * LO_PERIOD / 2
 
@@ -211,10 +215,10 @@ def trim(context, vin, coarse_code=0, temp=None):
         results[code] = (net, reference, data, window_start, window_stop)
         return net / reference
 
-    code, ratios = best_code(net_at)
+    code, _ = best_code(net_at)
     if NOMINAL_CODE not in results:
         net_at(NOMINAL_CODE)
-    net, reference, data, window_start, window_stop = results[NOMINAL_CODE]
+    _, _, data, window_start, window_stop = results[NOMINAL_CODE]
     outcome = {
         "trimmed_pct": 100 * results[code][0] / results[code][1],
         "untrimmed_pct": 100 * results[NOMINAL_CODE][0] / results[NOMINAL_CODE][1],
