@@ -32,10 +32,8 @@ clean:
 # -----------------------------------------------------------------------------
 # Design runs
 # -----------------------------------------------------------------------------
-# Each target prints its figures at the corners named and records them, with
+# Each target prints its figures at the three corners and records them, with
 # any failure, in design/results/TARGET.txt.
-CORNERS  := tt_1v20_27C ss_1v14_m40C ff_1v26_105C
-RESULTS  := design/results
 RECORD    = $(PYTHON) -m daylink.record
 
 design: closed-loop latch headroom testgate pump-dc limiter outbuf vco-tune

@@ -22,9 +22,9 @@ Vterm     vterm 0 dc {{vdd/2}}
 {tank_seed()}{transient(SETTLE_S + OBSERVE_S, ["v(lc_p)", "v(lc_n)"], "tank.dat")}"""
 
 
-def frequency(context, code, vc, temp=None, tag=""):
+def frequency(context, code, vc, temp=None):
     """Tank frequency in Hz at one coarse code and fine-control voltage."""
-    name = f"tank_c{code}_v{vc:.3f}_t{'corner' if temp is None else f'{temp:g}'}{tag}"
+    name = f"tank_c{code}_v{vc:.3f}_t{'corner' if temp is None else f'{temp:g}'}"
     _, folder = context.run(name, tank_body(code, vc), temp)
     columns = measure.read_columns(folder / "tank.dat", ["time", "v(lc_p)", "v(lc_n)"])
     differential = columns["v(lc_p)"] - columns["v(lc_n)"]

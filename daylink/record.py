@@ -42,6 +42,7 @@ def main(argv=None):
             words = [word.format(**fields) for word in command]
             words = [word for word in words if word]
             label = corner if temp is None else f"{corner} at {temp:g} C"
+            first = len(lines)
             result = subprocess.run(" ".join(words), shell=True, capture_output=True, text=True)
             figures = [line.strip() for line in result.stdout.splitlines() if spice.FIGURE.match(line)]
             lines.append(f"## {label}: {' '.join(words)}")
@@ -51,7 +52,7 @@ def main(argv=None):
                 tail = (result.stderr.strip().splitlines() or ["no message"])[-1]
                 lines.append(f"FAILED (exit {result.returncode}): {tail}")
             lines.append("")
-            print("\n".join(lines[-(len(figures) + 2):]), flush=True)
+            print("\n".join(lines[first:]), flush=True)
     with open(path, "a" if args.append else "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return 1 if failed else 0
