@@ -70,7 +70,6 @@ The macro has the following pins.
 | LO_SEL         | CMOS in     | Clocks the detector from TCLK and turns the oscillator tail off |
 | TCLK_P, TCLK_N | analog in   | Test clock, 50 ohm per side |
 
-FOUT is not built yet.
 
 ## 3. Production trim
 
