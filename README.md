@@ -70,7 +70,6 @@ The macro has the following pins.
 | LO_SEL         | CMOS in     | Clocks the detector from TCLK and turns the oscillator tail off |
 | TCLK_P, TCLK_N | analog in   | Test clock, 50 ohm per side |
 
-
 ## 3. Production trim
 
 The trim runs on the tester at 27 C with the part's own supply. With TEST high
