@@ -1,16 +1,21 @@
 * =============================================================================
-* latch.sp    Latch delays and node time constant
+* latch.sp    Latch delays, node time constant and gate swings
 * =============================================================================
 
 * -----------------------------------------------------------------------------
 * Supplies and bias
 * -----------------------------------------------------------------------------
-.param per=304.414p
+.param per=304.414p lag=60p carrier=0
 VDD  vdd 0 dc {vdd}
 ICK  vdd ib_ck dc {0.5*iref}
 IPD  vdd ib_pd dc {0.5*iref}
-XMB  ib_pd ib_pd 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+ICP  vdd ib_cp dc {0.5*iref}
+IOB  vdd ib_ob dc {0.5*iref}
 VSEL lo_sel 0 dc {vdd}
+VT2  trim2 0 dc {vdd}
+VT1  trim1 0 dc 0
+VT0  trim0 0 dc 0
+VVC  vc 0 dc {vdd/2}
 
 * -----------------------------------------------------------------------------
 * Test clock, 50 ohm per side
@@ -24,80 +29,151 @@ XCKB 0 0 tclk_p tclk_n lo_sel ck_p ck_n ib_ck vdd 0 ckbuf
 * -----------------------------------------------------------------------------
 * Data, 50 ohm per side, 25 ps edges
 * -----------------------------------------------------------------------------
-* Edges 1 and 4 fall in the closed phase (clock-to-output), 2 and 3 in the
-* open phase (data-to-output). The clock buffer delay is near 45 ps.
-.param hi={vdd} lo={vdd-0.35} t1={10.75*per+30p} t2={12.25*per+30p}
-.param t3={14.25*per+30p} t4={16.75*per+30p} ts={18.25*per+30p}
-VDP dp 0 pwl(0 {lo} {t1} {lo} {t1+25p} {hi} {t2} {hi} {t2+25p} {lo} {t3} {lo} {t3+25p} {hi} {t4} {hi} {t4+25p} {lo})
-VDN dn 0 pwl(0 {hi} {t1} {hi} {t1+25p} {lo} {t2} {lo} {t2+25p} {hi} {t3} {hi} {t3+25p} {lo} {t4} {lo} {t4+25p} {hi})
-RDP dp d_p 50
-RDN dn d_n 50
+* With carrier=0, edges 1 and 4 fall in the closed phase of L1 (clock-to-output)
+* and 2 and 3 in its open phase (data-to-output). With carrier=1 a steady
+* carrier with its edges midway between clock edges gives X and Y their 25 %
+* duty pulses. lag is the delay from the test clock to the latch clock pins.
+.param t1={10.75*per+lag} t2={12.25*per+lag} t3={14.25*per+lag} t4={16.75*per+lag}
+.param ts={18.25*per+lag}
+VPAT pat 0 pwl(0 -1 {t1} -1 {t1+25p} 1 {t2} 1 {t2+25p} -1 {t3} -1 {t3+25p} 1 {t4} 1 {t4+25p} -1)
+VSQ  sq 0 pulse(-1 1 {lag-per/4} 25p 25p {per/2-25p} {per})
+BDP  dp 0 v={vdd-0.175+0.175*(carrier*v(sq)+(1-carrier)*v(pat))}
+BDN  dn 0 v={vdd-0.175-0.175*(carrier*v(sq)+(1-carrier)*v(pat))}
+RDP  dp d_p 50
+RDN  dn d_n 50
 
 * -----------------------------------------------------------------------------
-* Latch under test and its fanout
+* Core with its real fanout, output driver into 100 fF
 * -----------------------------------------------------------------------------
-XDUT d_p d_n ck_p ck_n x_p x_n ib_pd vdd 0 cml_latch
-XRET x_p x_n ck_n ck_p r_p r_n ib_pd vdd 0 cml_latch
-XMUX hi_p hi_n x_p x_n ck_p ck_n q_p q_n ib_pd vdd 0 cml_mux
-XXOR hi_p hi_n x_p x_n e_p e_n ib_pd vdd 0 cml_xor
-Cwire_x_p x_p 0 10f
-Cwire_x_n x_n 0 10f
-VHP hi_p 0 dc {vdd}
-VHN hi_n 0 dc {vdd-0.35}
+XCORE d_p d_n ck_p ck_n trim2 trim1 trim0 vc q_p q_n ib_pd ib_cp vdd 0 pd_core
+XOUT  q_p q_n out_p out_n ib_ob vdd 0 outbuf
+CLOP  out_p 0 100f
+CLON  out_n 0 100f
 
-* A fast differential current step in the open phase, with the data pair at
+* A fast differential current step into X in the open phase, with the data at
 * rest, shows the output node alone. Its 20-80 % time over ln 4 is tau.
-ITP x_p 0 pulse(0 200u {ts} 1p 1p 120p 10n)
-ITN 0 x_n pulse(0 200u {ts} 1p 1p 120p 10n)
-
-* remaining clock loads of the core
-XLD1 hi_p hi_n ck_n ck_p l1_p l1_n ib_pd vdd 0 cml_latch
-XLD2 hi_p hi_n ck_p ck_n l2_p l2_n ib_pd vdd 0 cml_latch
-Cwire_ck_p ck_p 0 20f
-Cwire_ck_n ck_n 0 20f
-
-.ic v(x_p)={vdd-0.35} v(x_n)={vdd}
+ITP xcore.x_p 0 pulse(0 200u {ts} 1p 1p 120p 10n)
+ITN 0 xcore.x_n pulse(0 200u {ts} 1p 1p 120p 10n)
 
 .option method=gear reltol=1e-4
 .control
-save ck_p ck_n d_p d_n x_p x_n @itp[current]
-tran 0.5p 5.8n
-let ckd = v(ck_p) - v(ck_n)
+save xcore.ckl_p xcore.ckl_n d_p d_n xcore.x_p xcore.x_n xcore.y_p xcore.y_n
++ xcore.x3_p xcore.x3_n xcore.y4_p xcore.y4_n q_p q_n out_p out_n
++ xcore.err_p xcore.err_n xcore.ref_p xcore.ref_n @itp[current]
+
+* -----------------------------------------------------------------------------
+* Delays and node time constant
+* -----------------------------------------------------------------------------
+* edge times of the data, as in the .param lines above
+let per = 304.414e-12
+let lag = 60e-12
+let w1 = 10.65 * per + lag
+let w2 = 12.15 * per + lag
+let w3 = 14.15 * per + lag
+let w4 = 16.65 * per + lag
+
+tran 0.5p 6.2n
+let ckd = v(xcore.ckl_p) - v(xcore.ckl_n)
 let dd  = v(d_p) - v(d_n)
-let xd  = v(x_p) - v(x_n)
+let xd  = v(xcore.x_p) - v(xcore.x_n)
 
 * clock-to-output, one edge of each polarity
-meas tran tc1 when ckd=0 rise=1 from=3.3n
-meas tran tq1 when xd=0 rise=1 from=3.3n
-meas tran tc4 when ckd=0 rise=1 from=5.2n
-meas tran tq4 when xd=0 fall=1 from=5.2n
+meas tran tc1 when ckd=0 rise=1 from=$&w1
+meas tran tq1 when xd=0 rise=1 from=$&w1
+meas tran tc4 when ckd=0 rise=1 from=$&w4
+meas tran tq4 when xd=0 fall=1 from=$&w4
 
 * data-to-output
-meas tran td2 when dd=0 fall=1 from=3.7n
-meas tran tq2 when xd=0 fall=1 from=3.7n
-meas tran td3 when dd=0 rise=1 from=4.3n
-meas tran tq3 when xd=0 rise=1 from=4.3n
-
-* output swing in the open phase
-meas tran xhi max xd from=3.6n to=3.9n
-meas tran xlo min xd from=3.9n to=4.2n
+meas tran td2 when dd=0 fall=1 from=$&w2
+meas tran tq2 when xd=0 fall=1 from=$&w2
+meas tran td3 when dd=0 rise=1 from=$&w3
+meas tran tq3 when xd=0 rise=1 from=$&w3
 
 * node response to the current step
 let istep = @itp[current]
-meas tran ts when istep=100u rise=1
-let tsa = ts - 1p
-let tsb = ts + 100p
+meas tran tstep when istep=100u rise=1
+let tsa = tstep - 1p
+let tsb = tstep + 100p
 meas tran v0 find xd at=$&tsa
 meas tran v1 find xd at=$&tsb
 let x20 = v0 + 0.2 * (v1 - v0)
 let x80 = v0 + 0.8 * (v1 - v0)
-meas tran t20 when xd=$&x20 cross=1 from=$&ts
-meas tran t80 when xd=$&x80 cross=1 from=$&ts
+meas tran t20 when xd=$&x20 cross=1 from=$&tstep
+meas tran t80 when xd=$&x80 cross=1 from=$&tstep
+
+* single-ended swing of every gate output while the data moves
+meas tran xh max v(xcore.x_p) from=3n to=5.5n
+meas tran xl min v(xcore.x_p) from=3n to=5.5n
+meas tran yh max v(xcore.y_p) from=3n to=5.5n
+meas tran yl min v(xcore.y_p) from=3n to=5.5n
+meas tran x3h max v(xcore.x3_p) from=3n to=5.5n
+meas tran x3l min v(xcore.x3_p) from=3n to=5.5n
+meas tran y4h max v(xcore.y4_p) from=3n to=5.5n
+meas tran y4l min v(xcore.y4_p) from=3n to=5.5n
+meas tran qh max v(q_p) from=3n to=5.5n
+meas tran ql min v(q_p) from=3n to=5.5n
+meas tran eh max v(xcore.err_p) from=3n to=5.5n
+meas tran el min v(xcore.err_p) from=3n to=5.5n
+meas tran rh max v(xcore.ref_p) from=3n to=5.5n
+meas tran rl min v(xcore.ref_p) from=3n to=5.5n
+meas tran oh max v(out_p) from=3n to=5.5n
+meas tran ol min v(out_p) from=3n to=5.5n
 
 let tcq_ps   = 0.5e12 * (tq1 - tc1 + tq4 - tc4)
 let tdq_ps   = 0.5e12 * (tq2 - td2 + tq3 - td3)
 let delta_ps = tcq_ps - tdq_ps
 let tau_ps   = 1e12 * (t80 - t20) / ln(4)
-let swing_mv = 0.5e3 * (xhi - xlo)
-print tcq_ps tdq_ps delta_ps tau_ps swing_mv
+print tcq_ps tdq_ps delta_ps tau_ps
+
+let x_swing_mv   = 1e3 * (xh - xl)
+let y_swing_mv   = 1e3 * (yh - yl)
+let x3_swing_mv  = 1e3 * (x3h - x3l)
+let y4_swing_mv  = 1e3 * (y4h - y4l)
+let q_swing_mv   = 1e3 * (qh - ql)
+let err_swing_mv = 1e3 * (eh - el)
+let ref_swing_mv = 1e3 * (rh - rl)
+let out_swing_mv = 1e3 * (oh - ol)
+let err_high_v   = eh
+let ref_high_v   = rh
+print x_swing_mv y_swing_mv x3_swing_mv y4_swing_mv q_swing_mv err_swing_mv ref_swing_mv out_swing_mv err_high_v ref_high_v
+
+* -----------------------------------------------------------------------------
+* Steady carrier: pulse widths at the XOR pins
+* -----------------------------------------------------------------------------
+alterparam carrier=1
+reset
+tran 0.5p 4n
+let ckd = v(xcore.ckl_p) - v(xcore.ckl_n)
+let dd  = v(d_p) - v(d_n)
+let xd  = v(xcore.x_p) - v(xcore.x_n)
+let yd  = v(xcore.y_p) - v(xcore.y_n)
+let ed  = v(xcore.err_p) - v(xcore.err_n)
+let rd  = v(xcore.ref_p) - v(xcore.ref_n)
+
+* phase of the clock at the latch pins from midway, positive when late
+meas tran tck when ckd=0 rise=1 from=3n
+meas tran tdd when dd=0 cross=LAST from=2.5n to=$&tck
+
+* short pulses of X and Y over the last two periods, at the differential zero
+meas tran xs when xd=0 fall=LAST from=3.2n to=3.7n
+meas tran xe when xd=0 rise=1 from=$&xs
+meas tran ys when yd=0 fall=LAST from=3.2n to=3.7n
+meas tran ye when yd=0 rise=1 from=$&ys
+meas tran xa when xd=0 rise=LAST from=3.2n to=3.7n
+meas tran xb when xd=0 fall=1 from=$&xa
+meas tran ya when yd=0 rise=LAST from=3.2n to=3.7n
+meas tran yb when yd=0 fall=1 from=$&ya
+let errdig = ed gt 0
+let refdig = rd gt 0
+meas tran errd avg errdig from=2.78234n to=4n
+meas tran refd avg refdig from=2.78234n to=4n
+
+let phase_ps = 1e12 * (tck - tdd) - 76.1035
+let x_low_ps  = 1e12 * (xe - xs)
+let x_high_ps = 1e12 * (xb - xa)
+let y_low_ps  = 1e12 * (ye - ys)
+let y_high_ps = 1e12 * (yb - ya)
+let err_duty_pct = 100 * errd
+let ref_duty_pct = 100 * refd
+print phase_ps x_low_ps x_high_ps y_low_ps y_high_ps err_duty_pct ref_duty_pct
 .endc
