@@ -8,7 +8,7 @@
 * -----------------------------------------------------------------------------
 XMB    IB     IB     VSS    VSS  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ unit, 50 uA
 XMBI   VBI    IB     VSS    VSS  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRBI   VDD    VBI    VSS  rsil w=0.5u l=356.50u b=0    $ input gates 0.25 V below VDD
+XRBI   VDD    VBI    VSS  rsil w=0.5u l=214u b=0    $ input gates 0.15 V below VDD, for the select tails
 XCBI   VBI    VSS    cap_cmim w=14.14u l=14.14u
 
 * -----------------------------------------------------------------------------
@@ -60,9 +60,9 @@ XMTT   ST     NT     VSS    VSS  sg13_lv_nmos w=80u l=0.5u ng=20 as=14.3p ad=14.
 * -----------------------------------------------------------------------------
 * The core couples the clock through cmim and sets its own common mode, so the
 * loads go to VDD and the swing is wide enough to turn the switched sources off.
-XRCP   VDD    CK_P   VSS  rsil w=2u l=52u b=0    $ 0.55 V swing at 3 mA
-XRCN   VDD    CK_N   VSS  rsil w=2u l=52u b=0
+XRCP   VDD    CK_P   VSS  rsil w=2u l=70.9u b=0    $ 250 ohm, the 0.3 pF clock spine holds the swing near 0.45 V
+XRCN   VDD    CK_N   VSS  rsil w=2u l=70.9u b=0
 XMDP   CK_N   SO_P   SD     VSS  sg13_lv_nmos w=48u l=0.13u ng=24 as=8.84p ad=8.16p ps=60.84u pd=56.16u    $ wide, so that SD keeps the tail saturated at ss
 XMDN   CK_P   SO_N   SD     VSS  sg13_lv_nmos w=48u l=0.13u ng=24 as=8.84p ad=8.16p ps=60.84u pd=56.16u
-XMTD   SD     IB     VSS    VSS  sg13_lv_nmos w=240u l=0.5u ng=60 as=41.5p ad=41.5p ps=264.6u pd=264.6u    $ 60 units, 3 mA for the 0.3 pF clock spine
+XMTD   SD     IB     VSS    VSS  sg13_lv_nmos w=160u l=0.5u ng=40 as=27.9p ad=27.9p ps=177.9u pd=177.9u    $ 40 units, 2 mA
 .ends ckbuf

@@ -6,8 +6,8 @@
 * -----------------------------------------------------------------------------
 * Loads
 * -----------------------------------------------------------------------------
-XRP    VDD    Q_P    VSS  rsil w=1u l=53.2u b=0    $ 0.45 V swing at 1.2 mA
-XRN    VDD    Q_N    VSS  rsil w=1u l=53.2u b=0
+XRP    VDD    Q_P    VSS  rsil w=1u l=58.5u b=0    $ 0.5 V swing at 1.2 mA, 0.33 V at ss
+XRN    VDD    Q_N    VSS  rsil w=1u l=58.5u b=0
 
 * -----------------------------------------------------------------------------
 * Sense and hold pairs
@@ -20,8 +20,8 @@ XMHN   Q_P    Q_N    SH     VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p 
 * -----------------------------------------------------------------------------
 * Clock pair
 * -----------------------------------------------------------------------------
-* No tail. The clock common mode comes from the core's replica, so the device
-* that is on carries the gate current.
+* No tail. The clock common mode comes from the core's replica, which sets
+* about 0.48 mA in each clock device at the clock crossing.
 XMCS   SD     CK_P   VSS    VSS  sg13_lv_nmos w=16u l=0.13u ng=16 as=3.74p ad=3.4p ps=27.48u pd=24.64u
 XMCH   SH     CK_N   VSS    VSS  sg13_lv_nmos w=16u l=0.13u ng=16 as=3.74p ad=3.4p ps=27.48u pd=24.64u
 .ends cml_latch

@@ -26,26 +26,26 @@ XMSBN  BL_N   VS     VSS    VSS  sg13_lv_nmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p 
 * -----------------------------------------------------------------------------
 * Loads
 * -----------------------------------------------------------------------------
-XRP    VDD    OUT_P  VSS  rsil w=1u l=53.2u b=0    $ 0.45 V swing at 1.2 mA
+XRP    VDD    OUT_P  VSS  rsil w=1u l=53.2u b=0    $ 0.55 V swing at 1.5 mA, fast into the pump switches
 XRN    VDD    OUT_N  VSS  rsil w=1u l=53.2u b=0
 
 * -----------------------------------------------------------------------------
 * Half cell with A on the quad, B on the lower level
 * -----------------------------------------------------------------------------
-XMQ1A  OUT_P  A_P    S1A    VSS  sg13_lv_nmos w=5u l=0.13u ng=2 as=1.19p ad=0.85p ps=8.38u pd=5.68u
-XMQ2A  OUT_N  A_N    S1A    VSS  sg13_lv_nmos w=5u l=0.13u ng=2 as=1.19p ad=0.85p ps=8.38u pd=5.68u
-XMQ3A  OUT_N  A_P    S2A    VSS  sg13_lv_nmos w=5u l=0.13u ng=2 as=1.19p ad=0.85p ps=8.38u pd=5.68u
-XMQ4A  OUT_P  A_N    S2A    VSS  sg13_lv_nmos w=5u l=0.13u ng=2 as=1.19p ad=0.85p ps=8.38u pd=5.68u
-XML1A  S1A    BL_P   VSS    VSS  sg13_lv_nmos w=8u l=0.13u ng=8 as=1.87p ad=1.7p ps=13.74u pd=12.32u    $ switched source, 0.6 mA when on
+XMQ1A  OUT_P  A_P    S1A    VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+XMQ2A  OUT_N  A_N    S1A    VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+XMQ3A  OUT_N  A_P    S2A    VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+XMQ4A  OUT_P  A_N    S2A    VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+XML1A  S1A    BL_P   VSS    VSS  sg13_lv_nmos w=8u l=0.13u ng=8 as=1.87p ad=1.7p ps=13.74u pd=12.32u    $ switched source, 0.75 mA when on
 XML2A  S2A    BL_N   VSS    VSS  sg13_lv_nmos w=8u l=0.13u ng=8 as=1.87p ad=1.7p ps=13.74u pd=12.32u
 
 * -----------------------------------------------------------------------------
 * Half cell with B on the quad, A on the lower level
 * -----------------------------------------------------------------------------
-XMQ1B  OUT_P  B_P    S1B    VSS  sg13_lv_nmos w=5u l=0.13u ng=2 as=1.19p ad=0.85p ps=8.38u pd=5.68u
-XMQ2B  OUT_N  B_N    S1B    VSS  sg13_lv_nmos w=5u l=0.13u ng=2 as=1.19p ad=0.85p ps=8.38u pd=5.68u
-XMQ3B  OUT_N  B_P    S2B    VSS  sg13_lv_nmos w=5u l=0.13u ng=2 as=1.19p ad=0.85p ps=8.38u pd=5.68u
-XMQ4B  OUT_P  B_N    S2B    VSS  sg13_lv_nmos w=5u l=0.13u ng=2 as=1.19p ad=0.85p ps=8.38u pd=5.68u
+XMQ1B  OUT_P  B_P    S1B    VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+XMQ2B  OUT_N  B_N    S1B    VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+XMQ3B  OUT_N  B_P    S2B    VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+XMQ4B  OUT_P  B_N    S2B    VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 XML1B  S1B    AL_P   VSS    VSS  sg13_lv_nmos w=8u l=0.13u ng=8 as=1.87p ad=1.7p ps=13.74u pd=12.32u
 XML2B  S2B    AL_N   VSS    VSS  sg13_lv_nmos w=8u l=0.13u ng=8 as=1.87p ad=1.7p ps=13.74u pd=12.32u
 .ends cml_xor

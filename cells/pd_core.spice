@@ -9,38 +9,37 @@
 XMB    IB     IB     VSS    VSS  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ unit, 50 uA
 XMBN   PB     IB     VSS    VSS  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBP   PB     PB     VDD    VDD  sg13_lv_pmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u
-XMPC   CKB    PB     VDD    VDD  sg13_lv_pmos w=10u l=0.5u ng=2 as=2.38p ad=2.04p ps=15.68u pd=12.68u    $ clock replica, 62 uA
-XMPX   XD     PB     VDD    VDD  sg13_lv_pmos w=12u l=0.5u ng=3 as=2.38p ad=2.38p ps=16.38u pd=16.38u    $ shift replica, 75 uA
+XMPC   CKB    PB     VDD    VDD  sg13_lv_pmos w=4.8u l=0.5u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u    $ clock replica, 30 uA
+XMPX   XD     PB     VDD    VDD  sg13_lv_pmos w=15u l=0.5u ng=3 as=2.89p ad=2.89p ps=19.88u pd=19.88u    $ shift replica, 94 uA
 
 * -----------------------------------------------------------------------------
 * Clock coupling and replica
 * -----------------------------------------------------------------------------
 * The clock reaches the switched sources through cmim, biased from CKB. The
-* replica is one 1 um finger of a latch (input device on, clock pair on the
-* real clock), fed 62 uA rather than 1/16 of 1.2 mA because the gates ran
-* 24 % above the replica with the full fanout. CKB is the dominant pole of
-* that loop, and the bias resistors keep the clock-side pole near 130 MHz.
-XCCP   CK_P   CKL_P  cap_cmim w=22u l=22u
-XCCN   CK_N   CKL_N  cap_cmim w=22u l=22u
-XRBP   CKB    CKL_P  VSS  rsil w=0.5u l=146u b=0    $ 2 kohm
-XRBN   CKB    CKL_N  VSS  rsil w=0.5u l=146u b=0
+* replica is one 1 um finger of a latch (input device on, clock device on CKB)
+* at 30 uA, so at each clock crossing both clock devices of a gate carry about
+* 0.48 mA. The on device carries 1.2 mA to 1.6 mA, depending on the clock
+* swing that ckbuf reaches at the corner.
+XCCP   CK_P   CKL_P  cap_cmim w=30u l=30u
+XCCN   CK_N   CKL_N  cap_cmim w=30u l=30u
+XRBP   CKB    CKL_P  VSS  rsil w=0.5u l=733u b=0    $ 10 kohm
+XRBN   CKB    CKL_N  VSS  rsil w=0.5u l=733u b=0
 XMRI   CKB    VDD    CKS    VSS  sg13_lv_nmos w=0.63u l=0.13u ng=1 as=0.21p ad=0.21p ps=1.94u pd=1.94u
-XMRP   CKS    CKL_P  VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRN   CKS    CKL_N  VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCKB   CKB    VSS    cap_cmim w=32u l=32u
+XMRC   CKS    CKB    VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCKB   CKB    VSS    cap_cmim w=20u l=20u
 
 * -----------------------------------------------------------------------------
 * Level-shift replica
 * -----------------------------------------------------------------------------
 * A latch load and a shift resistor carry the sink current to XH, the shifted
 * high level. XD compares one 1 um finger of a lower device (1/8) at XH,
-* under a quad replica, with 75 uA, and the PMOS turns the error into sink current on VS.
-XRXL   VDD    XT     VSS  rsil w=1u l=53.2u b=0
+* under a quad replica, with 94 uA, and the PMOS turns the error into sink current on VS.
+XRXL   VDD    XT     VSS  rsil w=1u l=58.5u b=0
 XRXS   XT     XH     VSS  rsil w=0.5u l=220u b=0
 XMXS   XH     VS     VSS    VSS  sg13_lv_nmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u
-XMXQ   XD     XT     XQ     VSS  sg13_lv_nmos w=0.63u l=0.13u ng=1 as=0.21p ad=0.21p ps=1.94u pd=1.94u
+XMXQ   XD     XT     XQ     VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMXL   XQ     XH     VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMXP   VS     XD     VDD    VDD  sg13_lv_pmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u
+XMXP   VS     XD     VDD    VDD  sg13_lv_pmos w=40u l=0.5u ng=8 as=7.48p ad=6.8p ps=52.68u pd=48.4u    $ wide, so XD sits high enough for the replica
 XMXD   VS     VS     VSS    VSS  sg13_lv_nmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u
 XCXD   XD     VDD    cap_cmim w=32u l=32u
 

@@ -10,7 +10,7 @@
 * must keep 100 mV above saturation. A switched source is read at the instant
 * its gate is highest in the last period of the window, which is the middle of
 * its on phase.
-.param per=304.414p lag=60p
+.param per=304.414p lag=67p
 VDD  vdd 0 dc {vdd}
 ICK  vdd ib_ck dc {0.5*iref}
 IPD  vdd ib_pd dc {0.5*iref}
@@ -48,7 +48,7 @@ save @n.xcore.xl2.xmcs.nsg13_lv_nmos[vds] @n.xcore.xl2.xmcs.nsg13_lv_nmos[vdss] 
 save @n.xcore.xl3.xmcs.nsg13_lv_nmos[vds] @n.xcore.xl3.xmcs.nsg13_lv_nmos[vdss] @n.xcore.xl3.xmcs.nsg13_lv_nmos[vgs] @n.xcore.xl3.xmch.nsg13_lv_nmos[vds] @n.xcore.xl3.xmch.nsg13_lv_nmos[vdss] @n.xcore.xl3.xmch.nsg13_lv_nmos[vgs]
 save @n.xcore.xl4.xmcs.nsg13_lv_nmos[vds] @n.xcore.xl4.xmcs.nsg13_lv_nmos[vdss] @n.xcore.xl4.xmcs.nsg13_lv_nmos[vgs] @n.xcore.xl4.xmch.nsg13_lv_nmos[vds] @n.xcore.xl4.xmch.nsg13_lv_nmos[vdss] @n.xcore.xl4.xmch.nsg13_lv_nmos[vgs]
 save @n.xcore.xmux.xmsa.nsg13_lv_nmos[vds] @n.xcore.xmux.xmsa.nsg13_lv_nmos[vdss] @n.xcore.xmux.xmsa.nsg13_lv_nmos[vgs] @n.xcore.xmux.xmsb.nsg13_lv_nmos[vds] @n.xcore.xmux.xmsb.nsg13_lv_nmos[vdss] @n.xcore.xmux.xmsb.nsg13_lv_nmos[vgs]
-save @n.xcore.xmrp.nsg13_lv_nmos[vds] @n.xcore.xmrp.nsg13_lv_nmos[vdss] @n.xcore.xmrp.nsg13_lv_nmos[vgs] @n.xcore.xmrn.nsg13_lv_nmos[vds] @n.xcore.xmrn.nsg13_lv_nmos[vdss] @n.xcore.xmrn.nsg13_lv_nmos[vgs]
+save @n.xcore.xmrc.nsg13_lv_nmos[vds] @n.xcore.xmrc.nsg13_lv_nmos[vdss]
 save @n.xcore.xerr.xml1a.nsg13_lv_nmos[vds] @n.xcore.xerr.xml1a.nsg13_lv_nmos[vdss] @n.xcore.xerr.xml1a.nsg13_lv_nmos[vgs] @n.xcore.xerr.xml2a.nsg13_lv_nmos[vds] @n.xcore.xerr.xml2a.nsg13_lv_nmos[vdss] @n.xcore.xerr.xml2a.nsg13_lv_nmos[vgs]
 save @n.xcore.xerr.xml1b.nsg13_lv_nmos[vds] @n.xcore.xerr.xml1b.nsg13_lv_nmos[vdss] @n.xcore.xerr.xml1b.nsg13_lv_nmos[vgs] @n.xcore.xerr.xml2b.nsg13_lv_nmos[vds] @n.xcore.xerr.xml2b.nsg13_lv_nmos[vdss] @n.xcore.xerr.xml2b.nsg13_lv_nmos[vgs]
 save @n.xcore.xref.xml1a.nsg13_lv_nmos[vds] @n.xcore.xref.xml1a.nsg13_lv_nmos[vdss] @n.xcore.xref.xml1a.nsg13_lv_nmos[vgs] @n.xcore.xref.xml2a.nsg13_lv_nmos[vds] @n.xcore.xref.xml2a.nsg13_lv_nmos[vdss] @n.xcore.xref.xml2a.nsg13_lv_nmos[vgs]
@@ -76,6 +76,8 @@ let m = 1000*(abs(@n.xcore.xmxl.nsg13_lv_nmos[vds]) - abs(@n.xcore.xmxl.nsg13_lv
 meas tran shift_replica_lower_margin_mv min m from=3n to=4n
 let m = 1000*(abs(@n.xcore.xmri.nsg13_lv_nmos[vds]) - abs(@n.xcore.xmri.nsg13_lv_nmos[vdss]))
 meas tran clock_replica_input_margin_mv min m from=3n to=4n
+let m = 1000*(@n.xcore.xmrc.nsg13_lv_nmos[vds] - @n.xcore.xmrc.nsg13_lv_nmos[vdss])
+meas tran clock_replica_device_margin_mv min m from=3n to=4n
 let m = 1000*(abs(@n.xcore.xerr.xmsap.nsg13_lv_nmos[vds]) - abs(@n.xcore.xerr.xmsap.nsg13_lv_nmos[vdss]))
 meas tran err_shift_sink_ap_margin_mv min m from=3n to=4n
 let m = 1000*(abs(@n.xcore.xerr.xmsan.nsg13_lv_nmos[vds]) - abs(@n.xcore.xerr.xmsan.nsg13_lv_nmos[vdss]))
@@ -124,12 +126,6 @@ meas tran mux_select_a_margin_mv find m at=on_mux_select_a
 meas tran on_mux_select_b max_at @n.xcore.xmux.xmsb.nsg13_lv_nmos[vgs] from=3n to=4n
 let m = 1000*(@n.xcore.xmux.xmsb.nsg13_lv_nmos[vds] - @n.xcore.xmux.xmsb.nsg13_lv_nmos[vdss])
 meas tran mux_select_b_margin_mv find m at=on_mux_select_b
-meas tran on_clock_replica_p max_at @n.xcore.xmrp.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xmrp.nsg13_lv_nmos[vds] - @n.xcore.xmrp.nsg13_lv_nmos[vdss])
-meas tran clock_replica_p_margin_mv find m at=on_clock_replica_p
-meas tran on_clock_replica_n max_at @n.xcore.xmrn.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xmrn.nsg13_lv_nmos[vds] - @n.xcore.xmrn.nsg13_lv_nmos[vdss])
-meas tran clock_replica_n_margin_mv find m at=on_clock_replica_n
 meas tran on_err_lower_1a max_at @n.xcore.xerr.xml1a.nsg13_lv_nmos[vgs] from=3n to=4n
 let m = 1000*(@n.xcore.xerr.xml1a.nsg13_lv_nmos[vds] - @n.xcore.xerr.xml1a.nsg13_lv_nmos[vdss])
 meas tran err_lower_1a_margin_mv find m at=on_err_lower_1a

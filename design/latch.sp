@@ -5,7 +5,7 @@
 * -----------------------------------------------------------------------------
 * Supplies and bias
 * -----------------------------------------------------------------------------
-.param per=304.414p lag=60p carrier=0
+.param per=304.414p lag=67p carrier=0
 VDD  vdd 0 dc {vdd}
 ICK  vdd ib_ck dc {0.5*iref}
 IPD  vdd ib_pd dc {0.5*iref}
@@ -66,7 +66,7 @@ save xcore.ckl_p xcore.ckl_n d_p d_n xcore.x_p xcore.x_n xcore.y_p xcore.y_n
 * -----------------------------------------------------------------------------
 * edge times of the data, as in the .param lines above
 let per = 304.414e-12
-let lag = 60e-12
+let lag = 67e-12
 let w1 = 10.65 * per + lag
 let w2 = 12.15 * per + lag
 let w3 = 14.15 * per + lag
@@ -119,6 +119,11 @@ meas tran rl min v(xcore.ref_p) from=3n to=5.5n
 meas tran oh max v(out_p) from=3n to=5.5n
 meas tran ol min v(out_p) from=3n to=5.5n
 
+* settled differential ERR levels, for the area of the carrier pulses below
+let ed = v(xcore.err_p) - v(xcore.err_n)
+meas tran edh max ed from=3n to=5.5n
+meas tran edl min ed from=3n to=5.5n
+
 let tcq_ps   = 0.5e12 * (tq1 - tc1 + tq4 - tc4)
 let tdq_ps   = 0.5e12 * (tq2 - td2 + tq3 - td3)
 let delta_ps = tcq_ps - tdq_ps
@@ -168,12 +173,18 @@ let refdig = rd gt 0
 meas tran errd avg errdig from=2.78234n to=4n
 meas tran refd avg refdig from=2.78234n to=4n
 
+* The ERR node is slow beside its 76 ps pulses, so its zero crossings
+* exaggerate any width error. The mean of the differential voltage, scaled by
+* the settled levels, gives the share of time that a linear pump sees.
+meas tran eavg avg ed from=2.78234n to=4n
+
 let phase_ps = 1e12 * (tck - tdd) - 76.1035
 let x_low_ps  = 1e12 * (xe - xs)
 let x_high_ps = 1e12 * (xb - xa)
 let y_low_ps  = 1e12 * (ye - ys)
 let y_high_ps = 1e12 * (yb - ya)
 let err_duty_pct = 100 * errd
+let err_area_pct = 100 * (eavg - tran1.edl) / (tran1.edh - tran1.edl)
 let ref_duty_pct = 100 * refd
-print phase_ps x_low_ps x_high_ps y_low_ps y_high_ps err_duty_pct ref_duty_pct
+print phase_ps x_low_ps x_high_ps y_low_ps y_high_ps err_duty_pct err_area_pct ref_duty_pct
 .endc

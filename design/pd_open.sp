@@ -5,7 +5,7 @@
 * -----------------------------------------------------------------------------
 * Supplies, bias and control pins
 * -----------------------------------------------------------------------------
-.param per=304.414p lag=60p phase=0 tflip=6.4n
+.param per=304.414p lag=67p phase=0 tflip=6.4n
 VDD  vdd 0 dc {vdd}
 ICK  vdd ib_ck dc {0.5*iref}
 IPD  vdd ib_pd dc {0.5*iref}
