@@ -16,28 +16,34 @@ Vtrim   trim2  0   {vdd}
 
 Vref_l  vc_rl  0   0.3
 Vref_m  vc_rm  0   {vdd/2}
+Vref_h  vc_rh  0   {vdd-0.3}
 Verr_m  vc_em  0   {vdd/2}
 Verr_h  vc_eh  0   {vdd-0.3}
 
 * -----------------------------------------------------------------------------
-* REF asserted alone, then ERR asserted alone
+* REF asserted alone, then ERR asserted with REF
 * -----------------------------------------------------------------------------
+* REF reaches VC as a static sink, so the ERR source current is the rise of
+* the net current when ERR is asserted beside REF at the same VC.
 Iref_l  vdd ib_rl {0.5*iref}
 Iref_m  vdd ib_rm {0.5*iref}
+Iref_h  vdd ib_rh {0.5*iref}
 Ierr_m  vdd ib_em {0.5*iref}
 Ierr_h  vdd ib_eh {0.5*iref}
 Xref_l  cml_l cml_h cml_h cml_l trim2 0 0 vc_rl ib_rl vdd 0 charge_pump
 Xref_m  cml_l cml_h cml_h cml_l trim2 0 0 vc_rm ib_rm vdd 0 charge_pump
-Xerr_m  cml_h cml_l cml_l cml_h trim2 0 0 vc_em ib_em vdd 0 charge_pump
-Xerr_h  cml_h cml_l cml_l cml_h trim2 0 0 vc_eh ib_eh vdd 0 charge_pump
+Xref_h  cml_l cml_h cml_h cml_l trim2 0 0 vc_rh ib_rh vdd 0 charge_pump
+Xerr_m  cml_h cml_l cml_h cml_l trim2 0 0 vc_em ib_em vdd 0 charge_pump
+Xerr_h  cml_h cml_l cml_h cml_l trim2 0 0 vc_eh ib_eh vdd 0 charge_pump
 
 .control
 op
 * REF sinks from VC, so its current leaves through the source's minus side
 let ref_low = -i(Vref_l)
 let ref_middle = -i(Vref_m)
-let err_middle = i(Verr_m)
-let err_high = i(Verr_h)
+let ref_high = -i(Vref_h)
+let err_middle = i(Verr_m) + ref_middle
+let err_high = i(Verr_h) + ref_high
 if ref_middle <= 0 or err_middle <= 0
   echo "ERROR: pump currents have the wrong sign"
   quit 1

@@ -3,16 +3,20 @@
 * =============================================================================
 
 .subckt charge_pump ERR_P ERR_N REF_P REF_N TRIM2 TRIM1 TRIM0 VC IB VDD VSS
-+ ref_units=32 err_units=19
++ err_units=18
 
 * -----------------------------------------------------------------------------
 * Unit counts
 * -----------------------------------------------------------------------------
-* Every sink is built from one unit finger (2u x 0.5u, 18.75 uA), so REF is
-* 32 units (I_R = 0.6 mA) and the trim LSB is 2 units. Each discharger holds
-* err_units. The value is set so that code 4 nulls the pump at typical with the
-* simulated latch delay difference, which covers the loss of pulse area in the
-* ERR mirror as well as Delta.
+* Every switched sink is built of one unit finger (2u x 0.5u, 18.75 uA at
+* 50 uA on IB). REF is 32 units (I_R = 0.6 mA), the replica 8 units and the
+* trim LSB 2 units. err_units alone sets the discharger ratio and centres
+* code 4 on the ERR widening of the core.
+*
+* REF and ERR reach VC through the same PMOS mirror. ERR and the idle side of
+* REF charge VC, and a static sink of I_R takes the current back, so the net
+* is I_R (2 ERR - REF). The static sink copies a replica of the mirror held at
+* VC by an amplifier, so it follows the mirror's output as VC moves.
 
 * -----------------------------------------------------------------------------
 * Sink bias
@@ -23,20 +27,11 @@ XMbias  IB    IB    VSS  VSS  sg13_lv_nmos w=5.33u l=0.5u ng=3 as=1.21p ad=1.21p
 * -----------------------------------------------------------------------------
 * REF sink
 * -----------------------------------------------------------------------------
-* REF is steered into a PMOS diode and reaches VC through a PMOS and an NMOS
-* mirror. A switch pair sinking from VC directly lets its off side conduct at
-* the fast corner once VC nears 0.3 V, because the pair's common source follows
-* VC down while the off gate stays at VDD - 0.3 V.
-XMref   NREF  IB    VSS  VSS  sg13_lv_nmos w={ref_units*2u} l=0.5u ng={ref_units}
-+ as={(ref_units+1)*0.34p} ad={(ref_units+1)*0.34p} ps={(ref_units+1)*2.34u} pd={(ref_units+1)*2.34u}
-XMrefp  RIN   REF_P NREF VSS  sg13_lv_nmos w=24u l=0.13u ng=6 as=4.42p ad=4.42p ps=31.04u pd=31.04u
-XMrefn  VDD   REF_N NREF VSS  sg13_lv_nmos w=24u l=0.13u ng=6 as=4.42p ad=4.42p ps=31.04u pd=31.04u
-
-* REF mirrors, 1:1 each, long for output resistance over the VC range
-XMrpd   RIN   RIN   VDD  VDD  sg13_lv_pmos w=108u l=0.8u ng=12 as=19.9p ad=19.9p ps=121.4u pd=121.4u
-XMrpo   RMID  RIN   VDD  VDD  sg13_lv_pmos w=108u l=0.8u ng=12 as=19.9p ad=19.9p ps=121.4u pd=121.4u
-XMrnd   RMID  RMID  VSS  VSS  sg13_lv_nmos w=108u l=0.8u ng=12 as=19.9p ad=19.9p ps=121.4u pd=121.4u    $ Vdsat near 0.15 V keeps VC = 0.3 V in compliance
-XMrno   VC    RMID  VSS  VSS  sg13_lv_nmos w=108u l=0.8u ng=12 as=19.9p ad=19.9p ps=121.4u pd=121.4u
+* XMrefp carries the REF current while REF is asserted, so its drain current
+* is the switched REF current that the benches read.
+XMref   NREF  IB    VSS  VSS  sg13_lv_nmos w=64u l=0.5u ng=32 as=11.22p ad=11.22p ps=77.22u pd=77.22u
+XMrefp  RDMP  REF_P NREF VSS  sg13_lv_nmos w=24u l=0.13u ng=6 as=4.42p ad=4.42p ps=31.04u pd=31.04u
+XMrefn  PIN   REF_N NREF VSS  sg13_lv_nmos w=24u l=0.13u ng=6 as=4.42p ad=4.42p ps=31.04u pd=31.04u
 
 * -----------------------------------------------------------------------------
 * ERR dischargers
@@ -56,14 +51,68 @@ XMe1    NERR  TRIM1 T1   VSS  sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p 
 XMe2    NERR  TRIM2 T2   VSS  sg13_lv_nmos w=8u  l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 XMerrp  PIN   ERR_P NERR VSS  sg13_lv_nmos w=40u l=0.13u ng=10 as=7.48p ad=7.48p ps=51.48u pd=51.48u
-XMerrn  VDD   ERR_N NERR VSS  sg13_lv_nmos w=40u l=0.13u ng=10 as=7.48p ad=7.48p ps=51.48u pd=51.48u
+XMerrn  EDMP  ERR_N NERR VSS  sg13_lv_nmos w=40u l=0.13u ng=10 as=7.48p ad=7.48p ps=51.48u pd=51.48u
 
 * -----------------------------------------------------------------------------
-* ERR mirror to VC
+* Mirror to VC
 * -----------------------------------------------------------------------------
-* Wide so that the diode node stays high and the ERR pair keeps its off side
-* below threshold.
+* Wide so that the diode node stays high and the off switches stay below
+* threshold, long for output resistance near VDD - 0.3 V.
 XMpd    PIN   PIN   VDD  VDD  sg13_lv_pmos w=180u l=0.8u ng=20 as=32.1p ad=32.1p ps=196.1u pd=196.1u
 XMpo    VC    PIN   VDD  VDD  sg13_lv_pmos w=180u l=0.8u ng=20 as=32.1p ad=32.1p ps=196.1u pd=196.1u
+
+* The idle sides of the ERR and REF pairs dump into diodes like the mirror's
+* input, which carry the same mean current in lock. Both drains of each pair
+* then sit at one voltage, so its common source holds still as it switches.
+* With the idle sides at VDD the common source jumped by 0.2 V on each ERR
+* edge and took about 13 % of the ERR pulse area.
+XMedd   EDMP  EDMP  VDD  VDD  sg13_lv_pmos w=180u l=0.8u ng=20 as=32.1p ad=32.1p ps=196.1u pd=196.1u
+XMrdd   RDMP  RDMP  VDD  VDD  sg13_lv_pmos w=180u l=0.8u ng=20 as=32.1p ad=32.1p ps=196.1u pd=196.1u
+
+* static REF sink at VC, four replica sinks wide
+XMrno   VC    G     VSS  VSS  sg13_lv_nmos w=48u l=1u ng=8 as=8.16p ad=8.16p ps=58.04u pd=58.04u
+
+* -----------------------------------------------------------------------------
+* Replica at a quarter scale
+* -----------------------------------------------------------------------------
+* The replica sink sits behind an always-on switch like those of REF, so its
+* unit sees the same drain voltage as the REF and ERR sinks.
+XMrep   NRP   IB    VSS  VSS  sg13_lv_nmos w=16u l=0.5u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
+XMreps  RIN   VDD   NRP  VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMrpd   RIN   RIN   VDD  VDD  sg13_lv_pmos w=45u l=0.8u ng=5 as=8.16p ad=8.16p ps=50.1u pd=50.1u
+XMrpo   R     RIN   VDD  VDD  sg13_lv_pmos w=45u l=0.8u ng=5 as=8.16p ad=8.16p ps=50.1u pd=50.1u
+XMrnd   R     G     VSS  VSS  sg13_lv_nmos w=12u l=1u ng=2 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+
+* -----------------------------------------------------------------------------
+* Replica amplifier
+* -----------------------------------------------------------------------------
+* Holds R at VC by driving G. An NMOS pair covers VC from about 0.5 V up and a
+* PMOS pair from 0.3 V to about 0.5 V. Each pair's two currents reach G through
+* mirrors, one pushing and one pulling, so G can sit anywhere in the supply.
+XMab    PB    IB    VSS  VSS  sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMapd   PB    PB    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* input pairs, wide for a low gate-source voltage
+XMn1a   UP    R     T1   VSS  sg13_lv_nmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XMn1b   NBD   VC    T1   VSS  sg13_lv_nmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XMt1a   T1    IB    VSS  VSS  sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMp1a   DN    R     PT   VDD  sg13_lv_pmos w=32u l=1u ng=4 as=5.44p ad=5.44p ps=36u pd=36u
+XMp1b   PBD   VC    PT   VDD  sg13_lv_pmos w=32u l=1u ng=4 as=5.44p ad=5.44p ps=36u pd=36u
+XMpt    PT    PB    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* mirrors into G
+XMua    UP    UP    VDD  VDD  sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XMub    G     UP    VDD  VDD  sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XMnbd   NBD   NBD   VDD  VDD  sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XMnbo   DN    NBD   VDD  VDD  sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XMda    DN    DN    VSS  VSS  sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMdb    G     DN    VSS  VSS  sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMpbd   PBD   PBD   VSS  VSS  sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMpbo   UP    PBD   VSS  VSS  sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Miller compensation across the replica sink. The series rsil (1.5 kohm)
+* moves the zero of the feed-forward path into the left half-plane.
+XCc     G     CZ    cap_cmim w=36u l=36u
+XRz     CZ    R     VSS   rsil w=0.5u l=105u b=0
 
 .ends charge_pump
