@@ -14,6 +14,13 @@ RESULTS = spice.ROOT / "design" / "results"
 OTHER_END = {"tt_1v20_27C": [], "ss_1v14_m40C": [105.0], "ff_1v26_105C": [-40.0]}
 
 
+def describe(entry):
+    """Process, supply, temperature, rsil and cmim corner and IREF of a corner."""
+    return (f"{entry['process']}, {entry['vdd']:.2f} V, {entry['temp']:g} C, "
+            f"rsil {entry.get('res', 'typ')}, cmim {entry.get('cap', 'typ')}, "
+            f"IREF {entry['params']['iref'] * 1e6:g} uA")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run a design command and record its figures")
     parser.add_argument("target")
@@ -42,6 +49,8 @@ def main(argv=None):
             words = [word.format(**fields) for word in command]
             words = [word for word in words if word]
             label = corner if temp is None else f"{corner} at {temp:g} C"
+            if corner not in spice.corners():
+                label += f" ({describe(spice.corner(corner))})"
             first = len(lines)
             result = subprocess.run(" ".join(words), shell=True, capture_output=True, text=True)
             figures = [line.strip() for line in result.stdout.splitlines() if spice.FIGURE.match(line)]

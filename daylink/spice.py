@@ -42,14 +42,35 @@ def kit_dir():
     return path
 
 
+# -----------------------------------------------------------------------------
+# Corners
+# -----------------------------------------------------------------------------
+# Design runs outside the locked table: the crossings that the locked corners
+# hide, and the supply ends at typical for a trim taken at 1.20 V.
+EXTRA_CORNERS = [
+    {"name": "ss_1v14_105C",       "process": "ss", "vdd": 1.14, "temp": 105, "res": "wcs", "cap": "wcs"},
+    {"name": "ff_1v26_m40C",       "process": "ff", "vdd": 1.26, "temp": -40, "res": "bcs", "cap": "bcs"},
+    {"name": "ff_1v14_105C",       "process": "ff", "vdd": 1.14, "temp": 105, "res": "bcs", "cap": "bcs"},
+    {"name": "tt_1v20_27C_rc_wcs", "process": "tt", "vdd": 1.20, "temp": 27,  "res": "wcs", "cap": "wcs"},
+    {"name": "tt_1v20_27C_rc_bcs", "process": "tt", "vdd": 1.20, "temp": 27,  "res": "bcs", "cap": "bcs"},
+    {"name": "tt_1v14_27C",        "process": "tt", "vdd": 1.14, "temp": 27},
+    {"name": "tt_1v26_27C",        "process": "tt", "vdd": 1.26, "temp": 27},
+]
+EXTRA_IREF = 100e-6
+
+
 def corners():
+    """The locked corners, in their order."""
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
     return {entry["name"]: entry for entry in table["corner"]}
 
 
 def corner(name):
+    """A locked corner, or one of the extra design-run corners."""
     table = corners()
+    for entry in EXTRA_CORNERS:
+        table.setdefault(entry["name"], dict(entry, params={"iref": EXTRA_IREF}))
     if name not in table:
         raise SimulationError(f"unknown corner {name!r}; known: {', '.join(table)}")
     return table[name]
