@@ -80,13 +80,22 @@ def code_sources(name, code, width):
                      for bit in range(width))
 
 
+def pwl(points):
+    """PWL pairs of (time in s, value) as source text."""
+    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+
+
 def macro(coarse_code, trim_code):
-    """Supply, reference, codes, the outside coil and the macro with its loads."""
+    """Supply, reference, codes, the outside coil and the macro with its loads.
+
+    With trim_code None the TRIM pins are left to the caller's sources.
+    """
+    trims = "" if trim_code is None else code_sources("trim", trim_code, 3)
     return f"""
 Vdd       vdd 0 dc {{vdd}}
 Iref      vdd iref dc {{iref}}
 {code_sources("coarse", coarse_code, 4)}
-{code_sources("trim", trim_code, 3)}
+{trims}
 Xcoil     lc_p lc_n vdd coil
 Xdut      vdd 0 in_p in_n out_p out_n lc_p lc_n iref coarse3 coarse2 coarse1 coarse0
 +         trim2 trim1 trim0 test vtune lo_sel tclk_p tclk_n daylink
@@ -100,13 +109,13 @@ def tank_seed(extra=""):
     return f".ic v(lc_p)={{vdd+{TANK_SEED_V}}} v(lc_n)={{vdd-{TANK_SEED_V}}}{extra}\n"
 
 
-def transient(stop_s, saves, data_file):
+def transient(stop_s, saves, data_file, max_step_s=2e-12):
     """Transient run that writes the saved vectors as plain columns."""
     names = " ".join(saves)
     return f""".option method=gear reltol=1e-4
 .control
 save {names}
-tran 1p {stop_s * 1e9:.4f}n 0 2p
+tran 1p {stop_s * 1e9:.4f}n 0 {max_step_s * 1e12:g}p
 set wr_singlescale
 set wr_vecnames
 wrdata {data_file} {names}
