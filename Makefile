@@ -6,7 +6,8 @@ CONFIG  := signoff/daylink.toml
 CORNER  ?= tt_1v20_27C
 DESIGN  := $(PYTHON) -m daylink.spice
 
-.PHONY: test unit signoff sim lock design closed-loop latch headroom testgate pump-dc limiter outbuf vco-tune clean
+.PHONY: test unit signoff sim lock design closed-loop latch headroom testgate pump-dc limiter outbuf vco-tune
+.PHONY: null-drift acquisition crossed crossed-blocks crossed-macro clean
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -64,3 +65,35 @@ outbuf:
 
 vco-tune:
 	$(RECORD) $@ --temps -- $(DESIGN) design/vco_tune.sp --corner {corner} {temp} --out build/design/$@.{corner}{temp_tag}
+
+null-drift:
+	$(RECORD) $@ -- $(PYTHON) -m daylink.null_drift --corner {corner} --out build/design/$@.{corner}
+
+acquisition:
+	$(RECORD) $@ -- $(PYTHON) -m daylink.acquisition --corner {corner} --out build/design/$@.{corner}
+
+# -----------------------------------------------------------------------------
+# Crossed corners
+# -----------------------------------------------------------------------------
+# Run once outside CI. Every block's shortest bench at the crossings that the
+# locked corners hide, prbs at the two temperature crossings, and prbs at the
+# supply ends with the trims taken at 1.20 V. Failures are recorded, not fatal.
+CROSSED       := ss_1v14_105C ff_1v26_m40C ff_1v14_105C tt_1v20_27C_rc_wcs tt_1v20_27C_rc_bcs
+CROSSED_DECKS := design/limiter_ac.sp design/latch.sp design/headroom_front.sp design/headroom_core.sp \
+                 design/headroom_loop.sp design/testgate.sp benches/pump_compliance.sp \
+                 design/outbuf_tran.sp design/vco_tune.sp benches/vco_startup.sp
+
+crossed: crossed-blocks crossed-macro
+
+crossed-blocks:
+	rm -f design/results/crossed.txt
+	for deck in $(CROSSED_DECKS); do \
+	  $(RECORD) crossed --append --corners $(CROSSED) -- \
+	    $(DESIGN) $$deck --corner {corner} --out build/crossed/$$(basename $$deck .sp).{corner}; \
+	done; true
+
+crossed-macro:
+	-$(RECORD) crossed --append --corners ss_1v14_105C ff_1v26_m40C -- \
+	  $(PYTHON) -m daylink.prbs --corner {corner} --out build/crossed/prbs.{corner}
+	-$(RECORD) crossed --append --corners tt_1v14_27C tt_1v26_27C -- \
+	  $(PYTHON) -m daylink.prbs --corner {corner} --trim-corner tt_1v20_27C --out build/crossed/prbs.{corner}

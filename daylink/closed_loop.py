@@ -3,20 +3,19 @@
 # =============================================================================
 import sys
 
-from daylink import measure, oscillator, pump_null
+from daylink import measure, oscillator, prbs, pump_null
 from daylink.bench import (SOURCE_CM_V, BenchError, Context, arguments, macro, report,
                            tank_seed, transient)
 
 OFFSET_HZ = 20e6
 STOP_S = 40e-9
 OBSERVE_S = 5e-9
-TRIM_CODE = 4
 
 
-def body(carrier_hz, coarse_code, vin):
+def body(carrier_hz, coarse_code, trim_code, vin):
     saves = ["v(lc_p)", "v(lc_n)", "v(xdut.vc)", *[f"v({net})" for net in pump_null.D_NETS +
                                                    pump_null.CK_NETS]]
-    return f"""{macro(coarse_code, TRIM_CODE)}
+    return f"""{macro(coarse_code, trim_code)}
 Vtest     test 0 dc 0
 Vtune     vtune 0 dc {{vdd/2}}
 Vlo_sel   lo_sel 0 dc 0
@@ -39,9 +38,10 @@ def main(argv=None):
     if coarse_code is None:
         coarse_code, _ = oscillator.nearest_code(
             lambda code: oscillator.frequency(context, code, context.vdd / 2))
+    _, trim_code = prbs.production_codes(context, coarse_code)
     free_hz = oscillator.frequency(context, coarse_code, context.vdd / 2)
     carrier_hz = free_hz + OFFSET_HZ
-    text, names = body(carrier_hz, coarse_code, context.vin)
+    text, names = body(carrier_hz, coarse_code, trim_code, context.vin)
     _, folder = context.run("loop", text)
     data = measure.read_columns(folder / "loop.dat", names)
     time = data["time"]
@@ -50,6 +50,7 @@ def main(argv=None):
     locked_hz = measure.frequency(time, tank, stop - OBSERVE_S, stop)
     error_s = pump_null.pin_crossing_offset(data, stop - OBSERVE_S, stop)
     report("coarse_code", coarse_code, "{:d}")
+    report("trim_code", trim_code, "{:d}")
     report("free_running_ghz", free_hz / 1e9)
     report("carrier_ghz", carrier_hz / 1e9)
     report("locked_ghz", locked_hz / 1e9)
