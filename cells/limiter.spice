@@ -21,9 +21,10 @@ XRB2 G1_N VCM VSS rsil w=0.5u l=141.57u b=0
 * 0.2 V while the diode sits near 0.45 V and the shorter unit lost 20 % at ss.
 XMD  IB  IB VSS VSS sg13_lv_nmos w=13.3u l=0.5u ng=1 as=4.52p ad=4.52p ps=27.28u pd=27.28u
 XMR  VCM IB VSS VSS sg13_lv_nmos w=26.6u l=0.5u ng=2 as=9.04p ad=4.52p ps=54.56u pd=27.28u
-* VCM sits 0.12 V below VDD and biases every stage, which leaves the tails
-* 100 mV of margin at ss and keeps the pairs saturated at ff.
-XRR  VDD VCM VSS rsil w=0.5u l=86.12u b=0
+* VCM sits about 0.11 V below VDD and biases every stage. Higher, the pairs
+* leave saturation at ff, 105 C and lose 4 dB. Lower, the tails lose their
+* 100 mV at ss, -40 C.
+XRR  VDD VCM VSS rsil w=0.5u l=78u b=0
 XCV  VCM VSS cap_cmim w=12u l=12u
 
 * -----------------------------------------------------------------------------
@@ -34,12 +35,14 @@ XR1N VDD O1_N VSS rsil w=1u l=60.74u b=0
 XM1P O1_N G1_P S1 VSS sg13_lv_nmos w=24u l=0.2u ng=16 as=4.59p ad=4.08p ps=33.12u pd=29.44u
 XM1N O1_P G1_N S1 VSS sg13_lv_nmos w=24u l=0.2u ng=16 as=4.59p ad=4.08p ps=33.12u pd=29.44u
 XM1T S1 IB VSS VSS sg13_lv_nmos w=425.6u l=0.5u ng=32 as=76.87p ad=72.35p ps=463.8u pd=436.5u
-* Cross pair with split tails. XRX1 keeps its negative conductance below 1/R
-* so the stage never latches, and XCX1 cancels part of the node capacitance.
+* Cross pair on source resistors. The 640 ohm rsil to VSS bounds each side's
+* gm below 1/R of the load at every corner, so the stage never latches, and
+* XRX1 and XCX1 degenerate and peak the differential gain. Current-source
+* tails here sat 30 to 120 mV in triode, since their gates are the outputs.
 XM1CP O1_N O1_P T1P VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XM1CN O1_P O1_N T1N VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-XM1UP T1P IB VSS VSS sg13_lv_nmos w=79.8u l=0.5u ng=6 as=18.09p ad=13.57p ps=109.1u pd=81.84u
-XM1UN T1N IB VSS VSS sg13_lv_nmos w=79.8u l=0.5u ng=6 as=18.09p ad=13.57p ps=109.1u pd=81.84u
+XR1UP T1P VSS VSS rsil w=1u l=90u b=0
+XR1UN T1N VSS VSS rsil w=1u l=90u b=0
 XRX1 T1P T1N VSS rsil w=1u l=34.09u b=0
 XCX1 T1P T1N cap_cmim w=12u l=12u
 Cwire_o1_p O1_P VSS 5f    $ route to stage 2
@@ -67,8 +70,8 @@ XM2N O2_P G2_N S2 VSS sg13_lv_nmos w=14u l=0.13u ng=10 as=2.86p ad=2.38p ps=20.8
 XM2T S2 IB VSS VSS sg13_lv_nmos w=425.6u l=0.5u ng=32 as=76.87p ad=72.35p ps=463.8u pd=436.5u
 XM2CP O2_N O2_P T2P VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XM2CN O2_P O2_N T2N VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-XM2UP T2P IB VSS VSS sg13_lv_nmos w=79.8u l=0.5u ng=6 as=18.09p ad=13.57p ps=109.1u pd=81.84u
-XM2UN T2N IB VSS VSS sg13_lv_nmos w=79.8u l=0.5u ng=6 as=18.09p ad=13.57p ps=109.1u pd=81.84u
+XR2UP T2P VSS VSS rsil w=1u l=90u b=0
+XR2UN T2N VSS VSS rsil w=1u l=90u b=0
 XRX2 T2P T2N VSS rsil w=1u l=34.09u b=0
 XCX2 T2P T2N cap_cmim w=12u l=12u
 Cwire_o2_p O2_P VSS 5f    $ route to stage 3
@@ -87,16 +90,17 @@ Cwire_g3_n G3_N VSS 4f
 * -----------------------------------------------------------------------------
 * Stage 3
 * -----------------------------------------------------------------------------
-* The load sets the output swing, 0.32 V single-ended at ss and 0.43 V at tt.
-XR3P VDD D_P VSS rsil w=1u l=43.43u b=0
-XR3N VDD D_N VSS rsil w=1u l=43.43u b=0
+* The load sets the output swing, 0.32 V single-ended at ss, 0.39 V at tt and
+* 0.28 V at ff.
+XR3P VDD D_P VSS rsil w=1u l=48u b=0
+XR3N VDD D_N VSS rsil w=1u l=48u b=0
 XM3P D_N G3_P S3 VSS sg13_lv_nmos w=16u l=0.13u ng=12 as=3.17p ad=2.72p ps=23.43u pd=20.08u
 XM3N D_P G3_N S3 VSS sg13_lv_nmos w=16u l=0.13u ng=12 as=3.17p ad=2.72p ps=23.43u pd=20.08u
 XM3T S3 IB VSS VSS sg13_lv_nmos w=425.6u l=0.5u ng=32 as=76.87p ad=72.35p ps=463.8u pd=436.5u
 XM3CP D_N D_P T3P VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 XM3CN D_P D_N T3N VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
-XM3UP T3P IB VSS VSS sg13_lv_nmos w=93.1u l=0.5u ng=7 as=18.09p ad=18.09p ps=109.1u pd=109.1u
-XM3UN T3N IB VSS VSS sg13_lv_nmos w=93.1u l=0.5u ng=7 as=18.09p ad=18.09p ps=109.1u pd=109.1u
+XR3UP T3P VSS VSS rsil w=1u l=150u b=0    $ higher, as the stage 3 pair runs at a higher output level
+XR3UN T3N VSS VSS rsil w=1u l=150u b=0
 XRX3 T3P T3N VSS rsil w=1u l=34.09u b=0
 XCX3 T3P T3N cap_cmim w=12u l=12u
 Cwire_d_p D_P VSS 10f    $ route to the sampler

@@ -41,9 +41,6 @@ op
 let limiter_tail1_margin_mv  = 1000*(@n.xlim.xm1t.nsg13_lv_nmos[vds]  - @n.xlim.xm1t.nsg13_lv_nmos[vdss])
 let limiter_tail2_margin_mv  = 1000*(@n.xlim.xm2t.nsg13_lv_nmos[vds]  - @n.xlim.xm2t.nsg13_lv_nmos[vdss])
 let limiter_tail3_margin_mv  = 1000*(@n.xlim.xm3t.nsg13_lv_nmos[vds]  - @n.xlim.xm3t.nsg13_lv_nmos[vdss])
-let limiter_cross1_margin_mv = 1000*(@n.xlim.xm1up.nsg13_lv_nmos[vds] - @n.xlim.xm1up.nsg13_lv_nmos[vdss])
-let limiter_cross2_margin_mv = 1000*(@n.xlim.xm2up.nsg13_lv_nmos[vds] - @n.xlim.xm2up.nsg13_lv_nmos[vdss])
-let limiter_cross3_margin_mv = 1000*(@n.xlim.xm3up.nsg13_lv_nmos[vds] - @n.xlim.xm3up.nsg13_lv_nmos[vdss])
 let limiter_replica_margin_mv = 1000*(@n.xlim.xmr.nsg13_lv_nmos[vds]  - @n.xlim.xmr.nsg13_lv_nmos[vdss])
 let outbuf_tail_margin_mv    = 1000*(@n.xout.xmt.nsg13_lv_nmos[vds]   - @n.xout.xmt.nsg13_lv_nmos[vdss])
 let bias_nmirror_margin_mv   = 1000*(@n.xbias.xmn1.nsg13_lv_nmos[vds] - @n.xbias.xmn1.nsg13_lv_nmos[vdss])
@@ -51,6 +48,6 @@ let bias_lim_margin_mv       = 1000*(abs(@n.xbias.xmp1.nsg13_lv_pmos[vds]) - abs
 let bias_vco_margin_mv       = 1000*(abs(@n.xbias.xmp5.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmp5.nsg13_lv_pmos[vdss]))
 let bias_out_margin_mv       = 1000*(abs(@n.xbias.xmp6.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmp6.nsg13_lv_pmos[vdss]))
 print limiter_tail1_margin_mv limiter_tail2_margin_mv limiter_tail3_margin_mv
-print limiter_cross1_margin_mv limiter_cross2_margin_mv limiter_cross3_margin_mv limiter_replica_margin_mv
+print limiter_replica_margin_mv
 print outbuf_tail_margin_mv bias_nmirror_margin_mv bias_lim_margin_mv bias_vco_margin_mv bias_out_margin_mv
 .endc
