@@ -42,19 +42,30 @@ more I R at ff than at ss.
 ------------
 
 Before the AC coupling, stage 2's gate sat at stage 1's output level and its
-tail had 20 mV to 38 mV of margin. The main tails now have at least 100 mV at
-the three corners, but 96 mV, 7 mV and 26 mV at ss at 105 C, and the
-cross-pair tails of stages 1 and 2 are in triode at most corners, because the
-larger loads pull the outputs, which are also the cross-pair gates, down to
-about 0.75 V. This is open.
+tail had 20 mV to 38 mV of margin. After it, the main tails had at least
+100 mV at the three corners but only 7 mV to 26 mV at ss at 105 C, and the
+current-source tails of the cross pairs were 30 mV to 120 mV in triode at most
+corners. Their gates are the stage outputs, which sit about 0.4 V below VDD,
+so the cross pair's sources fall to 0.1 V to 0.2 V and no sink fits below
+them. The cross pairs now sit on rsil source resistors (640 ohm, 1 kohm in
+stage 3), which also bound each device's gm, and VCM was raised by about
+10 mV. ``design/headroom_front.sp`` then gives at least 105 mV on every main
+tail at the three corners and at ff at -40 C. At ss at 105 C the tails of
+stages 2 and 3 keep only 23 mV and 41 mV, because VCM would have to rise by
+another 80 mV, which puts the pairs in triode at ff and costs 4 dB of gain
+there. The stage still limits there (18.0 dB at 3.285 GHz), and the case is
+listed with the crossed corners. The output swing at D fell by about 10 %,
+and the stage 3 load was raised from 43 to 48 squares to restore it.
 
 1.4 Coupling parasitics
 -----------------------
 
 The interstage coupling costs about 4 dB. Stage 2's Miller capacitance and the
 bias resistors' capacitance to the substrate load stage 1 through the 300 fF
-coupling capacitor (about 47 fF of 71 fF at its output). The gain is now
-20 dB to 24 dB and the bandwidth about 2.5 GHz, short of 30 dB and 6 GHz.
+coupling capacitor (about 47 fF of 71 fF at its output). With the resistor
+cross pairs of section 1.3 the gain at 3.285 GHz is 17.8 dB to 22.8 dB at
+the three corners and at ss 105 C and ff -40 C, and the bandwidth 1.7 GHz to 2.6 GHz,
+short of 30 dB and 6 GHz.
 
 2. Bias and oscillator start-up
 ===============================
