@@ -64,8 +64,8 @@ The interstage coupling costs about 4 dB. Stage 2's Miller capacitance and the
 bias resistors' capacitance to the substrate load stage 1 through the 300 fF
 coupling capacitor (about 47 fF of 71 fF at its output). With the resistor
 cross pairs of section 1.3 the gain at 3.285 GHz is 17.8 dB to 22.8 dB at
-the three corners and at ss 105 C and ff -40 C, and the bandwidth 1.7 GHz to 2.6 GHz,
-short of 30 dB and 6 GHz.
+the three corners and at ss 105 C and ff -40 C, and the bandwidth 1.7 GHz to
+2.6 GHz, short of 30 dB and 6 GHz.
 
 2. Bias and oscillator start-up
 ===============================
