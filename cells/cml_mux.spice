@@ -6,8 +6,8 @@
 * -----------------------------------------------------------------------------
 * Loads
 * -----------------------------------------------------------------------------
-XRP    VDD    OUT_P  VSS  rsil w=1u l=58.5u b=0    $ 0.5 V swing at 1.2 mA, 0.33 V at ss
-XRN    VDD    OUT_N  VSS  rsil w=1u l=58.5u b=0
+XRP    VDD    OUT_P  VSS  rsil w=1u l=64u b=0    $ 0.55 V swing at 1.2 mA, 0.36 V at ss for outbuf
+XRN    VDD    OUT_N  VSS  rsil w=1u l=64u b=0
 
 * -----------------------------------------------------------------------------
 * Input pairs

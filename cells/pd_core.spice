@@ -46,8 +46,13 @@ XCXD   XD     VDD    cap_cmim w=32u l=32u
 * -----------------------------------------------------------------------------
 * Samplers
 * -----------------------------------------------------------------------------
-XL1  D_P D_N CKL_P CKL_N X_P X_N VDD VSS cml_latch      $ open while CK high
-XL2  D_P D_N CKL_N CKL_P Y_P Y_N VDD VSS cml_latch      $ open while CK low
+* D reaches the samplers through rsil, whose RC with their gates delays the
+* data-to-output path by about as much as the clock-to-output path exceeds
+* it. That difference would otherwise widen every ERR pulse.
+XRDP D_P DL_P VSS rsil w=1u l=71u b=0    $ 500 ohm
+XRDN D_N DL_N VSS rsil w=1u l=71u b=0
+XL1  DL_P DL_N CKL_P CKL_N X_P X_N VDD VSS cml_latch      $ open while CK high
+XL2  DL_P DL_N CKL_N CKL_P Y_P Y_N VDD VSS cml_latch      $ open while CK low
 
 * -----------------------------------------------------------------------------
 * Retimers

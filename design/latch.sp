@@ -5,7 +5,7 @@
 * -----------------------------------------------------------------------------
 * Supplies and bias
 * -----------------------------------------------------------------------------
-.param per=304.414p lag=67p carrier=0
+.param per=304.414p lag=67p carrier=0 shift=0
 VDD  vdd 0 dc {vdd}
 ICK  vdd ib_ck dc {0.5*iref}
 IPD  vdd ib_pd dc {0.5*iref}
@@ -32,11 +32,12 @@ XCKB 0 0 tclk_p tclk_n lo_sel ck_p ck_n ib_ck vdd 0 ckbuf
 * With carrier=0, edges 1 and 4 fall in the closed phase of L1 (clock-to-output)
 * and 2 and 3 in its open phase (data-to-output). With carrier=1 a steady
 * carrier with its edges midway between clock edges gives X and Y their 25 %
-* duty pulses. lag is the delay from the test clock to the latch clock pins.
+* duty pulses. lag is the delay from the test clock to the latch clock pins,
+* and shift moves the carrier earlier, as a late clock would.
 .param t1={10.75*per+lag} t2={12.25*per+lag} t3={14.25*per+lag} t4={16.75*per+lag}
 .param ts={18.25*per+lag}
 VPAT pat 0 pwl(0 -1 {t1} -1 {t1+25p} 1 {t2} 1 {t2+25p} -1 {t3} -1 {t3+25p} 1 {t4} 1 {t4+25p} -1)
-VSQ  sq 0 pulse(-1 1 {lag-per/4} 25p 25p {per/2-25p} {per})
+VSQ  sq 0 pulse(-1 1 {lag-per/4-shift} 25p 25p {per/2-25p} {per})
 BDP  dp 0 v={vdd-0.175+0.175*(carrier*v(sq)+(1-carrier)*v(pat))}
 BDN  dn 0 v={vdd-0.175-0.175*(carrier*v(sq)+(1-carrier)*v(pat))}
 RDP  dp d_p 50
@@ -119,11 +120,6 @@ meas tran rl min v(xcore.ref_p) from=3n to=5.5n
 meas tran oh max v(out_p) from=3n to=5.5n
 meas tran ol min v(out_p) from=3n to=5.5n
 
-* settled differential ERR levels, for the area of the carrier pulses below
-let ed = v(xcore.err_p) - v(xcore.err_n)
-meas tran edh max ed from=3n to=5.5n
-meas tran edl min ed from=3n to=5.5n
-
 let tcq_ps   = 0.5e12 * (tq1 - tc1 + tq4 - tc4)
 let tdq_ps   = 0.5e12 * (tq2 - td2 + tq3 - td3)
 let delta_ps = tcq_ps - tdq_ps
@@ -135,12 +131,12 @@ let y_swing_mv   = 1e3 * (yh - yl)
 let x3_swing_mv  = 1e3 * (x3h - x3l)
 let y4_swing_mv  = 1e3 * (y4h - y4l)
 let q_swing_mv   = 1e3 * (qh - ql)
-let err_swing_mv = 1e3 * (eh - el)
-let ref_swing_mv = 1e3 * (rh - rl)
 let out_swing_mv = 1e3 * (oh - ol)
-let err_high_v   = eh
-let ref_high_v   = rh
-print x_swing_mv y_swing_mv x3_swing_mv y4_swing_mv q_swing_mv err_swing_mv ref_swing_mv out_swing_mv err_high_v ref_high_v
+print x_swing_mv y_swing_mv x3_swing_mv y4_swing_mv q_swing_mv out_swing_mv
+
+* low levels of ERR and REF, kept for the runs below
+set err_low = "$&el"
+set ref_low = "$&rl"
 
 * -----------------------------------------------------------------------------
 * Steady carrier: pulse widths at the XOR pins
@@ -173,18 +169,29 @@ let refdig = rd gt 0
 meas tran errd avg errdig from=2.78234n to=4n
 meas tran refd avg refdig from=2.78234n to=4n
 
-* The ERR node is slow beside its 76 ps pulses, so its zero crossings
-* exaggerate any width error. The mean of the differential voltage, scaled by
-* the settled levels, gives the share of time that a linear pump sees.
-meas tran eavg avg ed from=2.78234n to=4n
-
 let phase_ps = 1e12 * (tck - tdd) - 76.1035
 let x_low_ps  = 1e12 * (xe - xs)
 let x_high_ps = 1e12 * (xb - xa)
 let y_low_ps  = 1e12 * (ye - ys)
 let y_high_ps = 1e12 * (yb - ya)
 let err_duty_pct = 100 * errd
-let err_area_pct = 100 * (eavg - tran1.edl) / (tran1.edh - tran1.edl)
 let ref_duty_pct = 100 * refd
-print phase_ps x_low_ps x_high_ps y_low_ps y_high_ps err_duty_pct err_area_pct ref_duty_pct
+print phase_ps x_low_ps x_high_ps y_low_ps y_high_ps err_duty_pct ref_duty_pct
+
+* REF stays asserted here, so its high level is settled
+meas tran rch min v(xcore.ref_p) from=3n to=4n
+let ref_high_v   = rch
+let ref_swing_mv = 1e3 * (rch - $ref_low)
+print ref_high_v ref_swing_mv
+
+* -----------------------------------------------------------------------------
+* Clock 50 ps late: ERR asserted for most of each period
+* -----------------------------------------------------------------------------
+alterparam shift=50p
+reset
+tran 0.5p 4n
+meas tran ech max v(xcore.err_p) from=3n to=4n
+let err_high_v   = ech
+let err_swing_mv = 1e3 * (ech - $err_low)
+print err_high_v err_swing_mv
 .endc
