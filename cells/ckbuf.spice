@@ -6,8 +6,8 @@
 * -----------------------------------------------------------------------------
 * Bias
 * -----------------------------------------------------------------------------
-XMB    IB     IB     VSS    VSS  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ unit, 50 uA
-XMBI   VBI    IB     VSS    VSS  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMB    IB     IB     VSS    VSS  sg13_lv_nmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u    $ unit, 50 uA at half the usual density, for tail margin
+XMBI   VBI    IB     VSS    VSS  sg13_lv_nmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u
 XRBI   VDD    VBI    VSS  rsil w=0.5u l=214u b=0    $ input gates 0.15 V below VDD, for the select tails
 XCBI   VBI    VSS    cap_cmim w=14.14u l=14.14u
 
@@ -52,8 +52,8 @@ XMVP   SO_N   GV_P   SV     VSS  sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.0
 XMVN   SO_P   GV_N   SV     VSS  sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
 XMTP   SO_N   GT_P   ST     VSS  sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
 XMTN   SO_P   GT_N   ST     VSS  sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
-XMTV   SV     NV     VSS    VSS  sg13_lv_nmos w=80u l=0.5u ng=20 as=14.3p ad=14.3p ps=91.14u pd=91.14u    $ 20 units, 1 mA
-XMTT   ST     NT     VSS    VSS  sg13_lv_nmos w=80u l=0.5u ng=20 as=14.3p ad=14.3p ps=91.14u pd=91.14u
+XMTV   SV     NV     VSS    VSS  sg13_lv_nmos w=160u l=0.5u ng=40 as=27.9p ad=27.9p ps=177.9u pd=177.9u    $ 20 units, 1 mA
+XMTT   ST     NT     VSS    VSS  sg13_lv_nmos w=160u l=0.5u ng=40 as=27.9p ad=27.9p ps=177.9u pd=177.9u
 
 * -----------------------------------------------------------------------------
 * Clock driver
@@ -64,5 +64,5 @@ XRCP   VDD    CK_P   VSS  rsil w=2u l=70.9u b=0    $ 250 ohm, the 0.3 pF clock s
 XRCN   VDD    CK_N   VSS  rsil w=2u l=70.9u b=0
 XMDP   CK_N   SO_P   SD     VSS  sg13_lv_nmos w=48u l=0.13u ng=24 as=8.84p ad=8.16p ps=60.84u pd=56.16u    $ wide, so that SD keeps the tail saturated at ss
 XMDN   CK_P   SO_N   SD     VSS  sg13_lv_nmos w=48u l=0.13u ng=24 as=8.84p ad=8.16p ps=60.84u pd=56.16u
-XMTD   SD     IB     VSS    VSS  sg13_lv_nmos w=160u l=0.5u ng=40 as=27.9p ad=27.9p ps=177.9u pd=177.9u    $ 40 units, 2 mA
+XMTD   SD     IB     VSS    VSS  sg13_lv_nmos w=320u l=0.5u ng=80 as=55.1p ad=55.1p ps=351.4u pd=351.4u    $ 40 units, 2 mA
 .ends ckbuf

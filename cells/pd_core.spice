@@ -32,8 +32,9 @@ XCKB   CKB    VSS    cap_cmim w=20u l=20u
 * Level-shift replica
 * -----------------------------------------------------------------------------
 * A latch load and a shift resistor carry the sink current to XH, the shifted
-* high level. XD compares one 1 um finger of a lower device (1/8) at XH,
-* under a quad replica, with 94 uA, and the PMOS turns the error into sink current on VS.
+* high level. XD compares one 1 um finger of a lower device (1/8) at XH, under
+* a quad replica, with 94 uA, and the PMOS turns the error into sink current
+* on VS. XCXD makes XD the dominant pole of that loop.
 XRXL   VDD    XT     VSS  rsil w=1u l=58.5u b=0
 XRXS   XT     XH     VSS  rsil w=0.5u l=220u b=0
 XMXS   XH     VS     VSS    VSS  sg13_lv_nmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u

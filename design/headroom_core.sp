@@ -40,7 +40,7 @@ CLQN q_n 0 20f
 save @n.xckb.xmtt.nsg13_lv_nmos[vds] @n.xckb.xmtt.nsg13_lv_nmos[vdss] @n.xckb.xmtd.nsg13_lv_nmos[vds] @n.xckb.xmtd.nsg13_lv_nmos[vdss] @n.xcore.xmbn.nsg13_lv_nmos[vds] @n.xcore.xmbn.nsg13_lv_nmos[vdss]
 save @n.xcore.xmpc.nsg13_lv_pmos[vds] @n.xcore.xmpc.nsg13_lv_pmos[vdss] @n.xcore.xmpx.nsg13_lv_pmos[vds] @n.xcore.xmpx.nsg13_lv_pmos[vdss] @n.xcore.xmxp.nsg13_lv_pmos[vds] @n.xcore.xmxp.nsg13_lv_pmos[vdss]
 save @n.xcore.xmxs.nsg13_lv_nmos[vds] @n.xcore.xmxs.nsg13_lv_nmos[vdss] @n.xcore.xmxq.nsg13_lv_nmos[vds] @n.xcore.xmxq.nsg13_lv_nmos[vdss] @n.xcore.xmxl.nsg13_lv_nmos[vds] @n.xcore.xmxl.nsg13_lv_nmos[vdss]
-save @n.xcore.xmri.nsg13_lv_nmos[vds] @n.xcore.xmri.nsg13_lv_nmos[vdss] @n.xcore.xerr.xmsap.nsg13_lv_nmos[vds] @n.xcore.xerr.xmsap.nsg13_lv_nmos[vdss] @n.xcore.xerr.xmsan.nsg13_lv_nmos[vds] @n.xcore.xerr.xmsan.nsg13_lv_nmos[vdss]
+save @n.xcore.xerr.xmsap.nsg13_lv_nmos[vds] @n.xcore.xerr.xmsap.nsg13_lv_nmos[vdss] @n.xcore.xerr.xmsan.nsg13_lv_nmos[vds] @n.xcore.xerr.xmsan.nsg13_lv_nmos[vdss]
 save @n.xcore.xerr.xmsbp.nsg13_lv_nmos[vds] @n.xcore.xerr.xmsbp.nsg13_lv_nmos[vdss] @n.xcore.xerr.xmsbn.nsg13_lv_nmos[vds] @n.xcore.xerr.xmsbn.nsg13_lv_nmos[vdss] @n.xcore.xref.xmsap.nsg13_lv_nmos[vds] @n.xcore.xref.xmsap.nsg13_lv_nmos[vdss]
 save @n.xcore.xref.xmsan.nsg13_lv_nmos[vds] @n.xcore.xref.xmsan.nsg13_lv_nmos[vdss] @n.xcore.xref.xmsbp.nsg13_lv_nmos[vds] @n.xcore.xref.xmsbp.nsg13_lv_nmos[vdss] @n.xcore.xref.xmsbn.nsg13_lv_nmos[vds] @n.xcore.xref.xmsbn.nsg13_lv_nmos[vdss]
 save @n.xcore.xl1.xmcs.nsg13_lv_nmos[vds] @n.xcore.xl1.xmcs.nsg13_lv_nmos[vdss] @n.xcore.xl1.xmcs.nsg13_lv_nmos[vgs] @n.xcore.xl1.xmch.nsg13_lv_nmos[vds] @n.xcore.xl1.xmch.nsg13_lv_nmos[vdss] @n.xcore.xl1.xmch.nsg13_lv_nmos[vgs]
@@ -48,7 +48,7 @@ save @n.xcore.xl2.xmcs.nsg13_lv_nmos[vds] @n.xcore.xl2.xmcs.nsg13_lv_nmos[vdss] 
 save @n.xcore.xl3.xmcs.nsg13_lv_nmos[vds] @n.xcore.xl3.xmcs.nsg13_lv_nmos[vdss] @n.xcore.xl3.xmcs.nsg13_lv_nmos[vgs] @n.xcore.xl3.xmch.nsg13_lv_nmos[vds] @n.xcore.xl3.xmch.nsg13_lv_nmos[vdss] @n.xcore.xl3.xmch.nsg13_lv_nmos[vgs]
 save @n.xcore.xl4.xmcs.nsg13_lv_nmos[vds] @n.xcore.xl4.xmcs.nsg13_lv_nmos[vdss] @n.xcore.xl4.xmcs.nsg13_lv_nmos[vgs] @n.xcore.xl4.xmch.nsg13_lv_nmos[vds] @n.xcore.xl4.xmch.nsg13_lv_nmos[vdss] @n.xcore.xl4.xmch.nsg13_lv_nmos[vgs]
 save @n.xcore.xmux.xmsa.nsg13_lv_nmos[vds] @n.xcore.xmux.xmsa.nsg13_lv_nmos[vdss] @n.xcore.xmux.xmsa.nsg13_lv_nmos[vgs] @n.xcore.xmux.xmsb.nsg13_lv_nmos[vds] @n.xcore.xmux.xmsb.nsg13_lv_nmos[vdss] @n.xcore.xmux.xmsb.nsg13_lv_nmos[vgs]
-save @n.xcore.xmrc.nsg13_lv_nmos[vds] @n.xcore.xmrc.nsg13_lv_nmos[vdss]
+save @n.xcore.xmrc.nsg13_lv_nmos[vds] @n.xcore.xmrc.nsg13_lv_nmos[vdss] @n.xcore.xmri.nsg13_lv_nmos[vds] @n.xcore.xmri.nsg13_lv_nmos[vdss]
 save @n.xcore.xerr.xml1a.nsg13_lv_nmos[vds] @n.xcore.xerr.xml1a.nsg13_lv_nmos[vdss] @n.xcore.xerr.xml1a.nsg13_lv_nmos[vgs] @n.xcore.xerr.xml2a.nsg13_lv_nmos[vds] @n.xcore.xerr.xml2a.nsg13_lv_nmos[vdss] @n.xcore.xerr.xml2a.nsg13_lv_nmos[vgs]
 save @n.xcore.xerr.xml1b.nsg13_lv_nmos[vds] @n.xcore.xerr.xml1b.nsg13_lv_nmos[vdss] @n.xcore.xerr.xml1b.nsg13_lv_nmos[vgs] @n.xcore.xerr.xml2b.nsg13_lv_nmos[vds] @n.xcore.xerr.xml2b.nsg13_lv_nmos[vdss] @n.xcore.xerr.xml2b.nsg13_lv_nmos[vgs]
 save @n.xcore.xref.xml1a.nsg13_lv_nmos[vds] @n.xcore.xref.xml1a.nsg13_lv_nmos[vdss] @n.xcore.xref.xml1a.nsg13_lv_nmos[vgs] @n.xcore.xref.xml2a.nsg13_lv_nmos[vds] @n.xcore.xref.xml2a.nsg13_lv_nmos[vdss] @n.xcore.xref.xml2a.nsg13_lv_nmos[vgs]
@@ -74,7 +74,7 @@ let m = 1000*(abs(@n.xcore.xmxq.nsg13_lv_nmos[vds]) - abs(@n.xcore.xmxq.nsg13_lv
 meas tran shift_replica_quad_margin_mv min m from=3n to=4n
 let m = 1000*(abs(@n.xcore.xmxl.nsg13_lv_nmos[vds]) - abs(@n.xcore.xmxl.nsg13_lv_nmos[vdss]))
 meas tran shift_replica_lower_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xcore.xmri.nsg13_lv_nmos[vds]) - abs(@n.xcore.xmri.nsg13_lv_nmos[vdss]))
+let m = 1000*(@n.xcore.xmri.nsg13_lv_nmos[vds] - @n.xcore.xmri.nsg13_lv_nmos[vdss])
 meas tran clock_replica_input_margin_mv min m from=3n to=4n
 let m = 1000*(@n.xcore.xmrc.nsg13_lv_nmos[vds] - @n.xcore.xmrc.nsg13_lv_nmos[vdss])
 meas tran clock_replica_device_margin_mv min m from=3n to=4n
