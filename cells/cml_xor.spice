@@ -9,7 +9,8 @@
 * Every input is shifted down by the same kind of network. The sinks share VS
 * from the core's replica, which puts the shifted high level where a lower
 * device carries half the gate current. The caps carry the edges past the
-* resistors and are about five times the lower gate, so the slow part stays small.
+* resistors and are about five times the lower gate, so that the slow part of
+* the shift stays small.
 XRAP   A_P    AL_P   VSS  rsil w=0.5u l=220u b=0    $ 3 kohm
 XRAN   A_N    AL_N   VSS  rsil w=0.5u l=220u b=0
 XRBP   B_P    BL_P   VSS  rsil w=0.5u l=220u b=0
