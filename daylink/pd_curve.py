@@ -17,6 +17,7 @@ FLIP_RESOLUTION_S = 0.5e-12
 SLIDE_PERIODS = 64
 SLIDE_SETTLE_S = 1.5e-9
 SLIDE_FIT_S = 12e-12
+SLIDE_MARGIN_S = 20e-12
 FLAT_LIMIT_PCT = 5.0
 POINT_TOLERANCE_S = 0.1e-12
 
@@ -186,7 +187,8 @@ def slide(context, vin, zero, trim_code, coarse_code=0, temp=None, periods=SLIDE
     """
     clock_hz = LO_HZ * (1 - 1 / periods)
     start_delay = (zero - LO_PERIOD / 2) % LO_PERIOD
-    stop = SLIDE_SETTLE_S + periods * LO_PERIOD
+    # the deck rounds its stop time, so the run goes on a little past the last window
+    stop = SLIDE_SETTLE_S + periods * LO_PERIOD + SLIDE_MARGIN_S
     saves = ["i(vtune)", pump_null.REF_SINK]
     body = slide_body(start_delay, clock_hz, trim_code, coarse_code, vin, stop, saves)
     _, folder = context.run("slide", body, temp)
