@@ -70,7 +70,7 @@ XMedd   EDMP  EDMP  VDD  VDD  sg13_lv_pmos w=180u l=0.8u ng=20 as=32.1p ad=32.1p
 XMrdd   RDMP  RDMP  VDD  VDD  sg13_lv_pmos w=180u l=0.8u ng=20 as=32.1p ad=32.1p ps=196.1u pd=196.1u
 
 * static REF sink at VC, four replica sinks wide
-XMrno   VC    G     VSS  VSS  sg13_lv_nmos w=48u l=1u ng=8 as=8.16p ad=8.16p ps=58.04u pd=58.04u
+XMrno   VC    G     VSS  VSS  sg13_lv_nmos w=96u l=1u ng=16 as=15.3p ad=15.3p ps=110.04u pd=110.04u
 
 * -----------------------------------------------------------------------------
 * Replica at a quarter scale
@@ -81,7 +81,7 @@ XMrep   NRP   IB    VSS  VSS  sg13_lv_nmos w=16u l=0.5u ng=8 as=3.06p ad=3.06p p
 XMreps  RIN   VDD   NRP  VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 XMrpd   RIN   RIN   VDD  VDD  sg13_lv_pmos w=45u l=0.8u ng=5 as=8.16p ad=8.16p ps=50.1u pd=50.1u
 XMrpo   R     RIN   VDD  VDD  sg13_lv_pmos w=45u l=0.8u ng=5 as=8.16p ad=8.16p ps=50.1u pd=50.1u
-XMrnd   R     G     VSS  VSS  sg13_lv_nmos w=12u l=1u ng=2 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+XMrnd   R     G     VSS  VSS  sg13_lv_nmos w=24u l=1u ng=4 as=4.08p ad=4.08p ps=28.08u pd=28.08u
 
 * -----------------------------------------------------------------------------
 * Replica amplifier
