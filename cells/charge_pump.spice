@@ -57,17 +57,19 @@ XMerrn  EDMP  ERR_N NERR VSS  sg13_lv_nmos w=40u l=0.13u ng=10 as=7.48p ad=7.48p
 * Mirror to VC
 * -----------------------------------------------------------------------------
 * Wide so that the diode node stays high and the off switches stay below
-* threshold, long for output resistance near VDD - 0.3 V.
-XMpd    PIN   PIN   VDD  VDD  sg13_lv_pmos w=180u l=0.8u ng=20 as=32.1p ad=32.1p ps=196.1u pd=196.1u
-XMpo    VC    PIN   VDD  VDD  sg13_lv_pmos w=180u l=0.8u ng=20 as=32.1p ad=32.1p ps=196.1u pd=196.1u
+* threshold. Short, because at 0.8 um the gate line took 3 ns to settle from
+* the operating point, longer than a tester window. The replica makes up for
+* the lower output resistance.
+XMpd    PIN   PIN   VDD  VDD  sg13_lv_pmos w=108u l=0.4u ng=12 as=19.9p ad=19.9p ps=121.4u pd=121.4u
+XMpo    VC    PIN   VDD  VDD  sg13_lv_pmos w=108u l=0.4u ng=12 as=19.9p ad=19.9p ps=121.4u pd=121.4u
 
 * The idle sides of the ERR and REF pairs dump into diodes like the mirror's
 * input, which carry the same mean current in lock. Both drains of each pair
 * then sit at one voltage, so its common source holds still as it switches.
 * With the idle sides at VDD the common source jumped by 0.2 V on each ERR
 * edge and took about 13 % of the ERR pulse area.
-XMedd   EDMP  EDMP  VDD  VDD  sg13_lv_pmos w=180u l=0.8u ng=20 as=32.1p ad=32.1p ps=196.1u pd=196.1u
-XMrdd   RDMP  RDMP  VDD  VDD  sg13_lv_pmos w=180u l=0.8u ng=20 as=32.1p ad=32.1p ps=196.1u pd=196.1u
+XMedd   EDMP  EDMP  VDD  VDD  sg13_lv_pmos w=108u l=0.4u ng=12 as=19.9p ad=19.9p ps=121.4u pd=121.4u
+XMrdd   RDMP  RDMP  VDD  VDD  sg13_lv_pmos w=108u l=0.4u ng=12 as=19.9p ad=19.9p ps=121.4u pd=121.4u
 
 * static REF sink at VC, four replica sinks wide
 XMrno   VC    G     VSS  VSS  sg13_lv_nmos w=96u l=1u ng=16 as=15.3p ad=15.3p ps=110.04u pd=110.04u
@@ -79,8 +81,8 @@ XMrno   VC    G     VSS  VSS  sg13_lv_nmos w=96u l=1u ng=16 as=15.3p ad=15.3p ps
 * unit sees the same drain voltage as the REF and ERR sinks.
 XMrep   NRP   IB    VSS  VSS  sg13_lv_nmos w=16u l=0.5u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
 XMreps  RIN   VDD   NRP  VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-XMrpd   RIN   RIN   VDD  VDD  sg13_lv_pmos w=45u l=0.8u ng=5 as=8.16p ad=8.16p ps=50.1u pd=50.1u
-XMrpo   R     RIN   VDD  VDD  sg13_lv_pmos w=45u l=0.8u ng=5 as=8.16p ad=8.16p ps=50.1u pd=50.1u
+XMrpd   RIN   RIN   VDD  VDD  sg13_lv_pmos w=27u l=0.4u ng=3 as=5.44p ad=5.44p ps=33.1u pd=33.1u
+XMrpo   R     RIN   VDD  VDD  sg13_lv_pmos w=27u l=0.4u ng=3 as=5.44p ad=5.44p ps=33.1u pd=33.1u
 XMrnd   R     G     VSS  VSS  sg13_lv_nmos w=24u l=1u ng=4 as=4.08p ad=4.08p ps=28.08u pd=28.08u
 
 * -----------------------------------------------------------------------------

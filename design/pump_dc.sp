@@ -110,14 +110,16 @@ destroy all
 * -----------------------------------------------------------------------------
 * ERR at 50 % duty and 6.57 GHz with REF asserted, as a steady carrier gives
 * in lock. The mean net current over ten ERR periods is taken in % of the
-* mean REF current, at 0.30 V, VDD/2 and VDD - 0.30 V.
+* mean REF current, at 0.30 V, VDD/2 and VDD - 0.30 V. The window starts
+* 4.5 ns after ERR, because the mirror's gate line must first settle from
+* the operating point.
 alter Verr_p pulse = [ $vl $vs 0.2n 20p 20p 56.1p 152.2p ]
 alter Verr_n pulse = [ $vs $vl 0.2n 20p 20p 56.1p 152.2p ]
 
 alter Vvc dc=0.3
-tran 1p 3.244n 0 1p
-meas tran inet avg i(Vvc) from=1.7222n to=3.244n
-meas tran iref avg @n.xcp.xmrefp.nsg13_lv_nmos[ids] from=1.7222n to=3.244n
+tran 1p 6.288n 0 1p
+meas tran inet avg i(Vvc) from=4.766n to=6.288n
+meas tran iref avg @n.xcp.xmrefp.nsg13_lv_nmos[ids] from=4.766n to=6.288n
 let share = inet/iref*100
 set null_low = "$&share"
 echo "null_pct_vc_low = $&share"
@@ -128,10 +130,10 @@ end
 destroy all
 
 alter Vvc dc=$vmid
-tran 1p 3.244n 0 1p
-meas tran inet avg i(Vvc) from=1.7222n to=3.244n
-meas tran iref avg @n.xcp.xmrefp.nsg13_lv_nmos[ids] from=1.7222n to=3.244n
-meas tran isupply avg i(Vdd) from=1.7222n to=3.244n
+tran 1p 6.288n 0 1p
+meas tran inet avg i(Vvc) from=4.766n to=6.288n
+meas tran iref avg @n.xcp.xmrefp.nsg13_lv_nmos[ids] from=4.766n to=6.288n
+meas tran isupply avg i(Vdd) from=4.766n to=6.288n
 let share = inet/iref*100
 let supply = -isupply*1e3
 set null_mid = "$&share"
@@ -144,9 +146,9 @@ end
 destroy all
 
 alter Vvc dc=$vtop
-tran 1p 3.244n 0 1p
-meas tran inet avg i(Vvc) from=1.7222n to=3.244n
-meas tran iref avg @n.xcp.xmrefp.nsg13_lv_nmos[ids] from=1.7222n to=3.244n
+tran 1p 6.288n 0 1p
+meas tran inet avg i(Vvc) from=4.766n to=6.288n
+meas tran iref avg @n.xcp.xmrefp.nsg13_lv_nmos[ids] from=4.766n to=6.288n
 let share = inet/iref*100
 set null_high = "$&share"
 echo "null_pct_vc_high = $&share"
