@@ -66,8 +66,8 @@ XMpo    VC    PIN   VDD  VDD  sg13_lv_pmos w=108u l=0.4u ng=12 as=19.9p ad=19.9p
 * The idle sides of the ERR and REF pairs dump into diodes like the mirror's
 * input, which carry the same mean current in lock. Both drains of each pair
 * then sit at one voltage, so its common source holds still as it switches.
-* With the idle sides at VDD the common source jumped by 0.2 V on each ERR
-* edge and took about 13 % of the ERR pulse area.
+* With the idle sides at VDD the common source moved on every ERR edge, and
+* the null of a 50 % ERR sat 6 % of REF lower.
 XMedd   EDMP  EDMP  VDD  VDD  sg13_lv_pmos w=108u l=0.4u ng=12 as=19.9p ad=19.9p ps=121.4u pd=121.4u
 XMrdd   RDMP  RDMP  VDD  VDD  sg13_lv_pmos w=108u l=0.4u ng=12 as=19.9p ad=19.9p ps=121.4u pd=121.4u
 
