@@ -14,7 +14,7 @@ RELEASE_S = 3e-9
 RELEASE_EDGE_S = 50e-12
 STEP_S = 4e-12
 POWER_FROM_S = 20e-9
-STEP_WINDOW_S = 0.15e-9
+STEP_WINDOW_S = 0.3e-9
 TRIM_TEMP = 27.0
 TESTER_VIN = 0.040
 PRBS_STATE = 0x5A
@@ -54,11 +54,13 @@ def evaluate(data, sent, vdd):
     last = RELEASE_S + details["offset"] + (details["window_bits"] - 1) / stimulus.BIT_RATE
     lock_s = last - (bits - 1) / stimulus.BIT_RATE
     supply = measure.mean(time, -data["i(vdd)"], POWER_FROM_S, time[-1])
-    # the step is read over one ERR period on either side of the TEST edge
+    # The release step is the largest excursion of the fine-control net in the
+    # first 0.3 ns after TEST falls, from its mean before. It holds the pump
+    # ripple of about 10 mV, and C1 takes the charge back within about 1 ns.
     vc = data["v(xdut.vc)"]
-    after = RELEASE_S + RELEASE_EDGE_S
-    vc_step = (measure.mean(time, vc, after, after + STEP_WINDOW_S)
-               - measure.mean(time, vc, RELEASE_S - STEP_WINDOW_S, RELEASE_S))
+    deviation = (measure.window(time, vc, RELEASE_S, RELEASE_S + STEP_WINDOW_S)[1]
+                 - measure.mean(time, vc, RELEASE_S - STEP_WINDOW_S, RELEASE_S))
+    vc_step = deviation[np.argmax(np.abs(deviation))]
     swings = [np.ptp(measure.window(time, data[name], POWER_FROM_S, time[-1])[1])
               for name in ("v(out_p)", "v(out_n)")]
     return {
