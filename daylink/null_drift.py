@@ -8,7 +8,9 @@ from daylink import measure, pump_null
 from daylink.bench import LO_PERIOD, BenchError, Context, arguments, report
 
 TRIM_TEMP = 27.0
-TEMPS = (-40.0, 105.0)
+# 27 C is printed as the reference, and the budget holds at the ends
+TEMPS = (-40.0, 27.0, 105.0)
+ENDS = (-40.0, 105.0)
 COMPLIANCE_V = 0.30
 SLOPE_RAD = 0.1
 BUDGET_PS = 15.0
@@ -66,7 +68,8 @@ def main(argv=None):
             report(f"null_pct_{name}", 100 * null)
             report(f"slope_pct_ps_{name}", 100 * slope * 2 * math.pi / LO_PERIOD * 1e-12)
             report(f"error_ps_{name}", error * 1e12)
-            errors.append(error * 1e12)
+            if temp in ENDS:
+                errors.append(error * 1e12)
 
     largest = worst(errors)
     report("worst_error_ps", largest)

@@ -212,7 +212,8 @@ def find_flip(state, period=LO_PERIOD, points=COARSE_POINTS, resolution=RESOLUTI
     # bracket its points serve both as well.
     tests = {"start": lambda found: found == "H", "end": lambda found: found != "L"}
     while True:
-        brackets = sorted({ends[name] for name in ends if ends[name][1] - ends[name][0] > resolution})
+        brackets = sorted({bracket for bracket in ends.values()
+                           if bracket[1] - bracket[0] > resolution})
         if not brackets:
             break
         count = max(1, (batch or 1) // len(brackets))
@@ -222,7 +223,8 @@ def find_flip(state, period=LO_PERIOD, points=COARSE_POINTS, resolution=RESOLUTI
         for name in ends:
             if ends[name] in inner:
                 points = inner[ends[name]]
-                ends[name] = narrow(*ends[name], points, [tests[name](found) for found in ask(points)])
+                below = [tests[name](found) for found in ask(points)]
+                ends[name] = narrow(*ends[name], points, below)
     start = 0.5 * sum(ends["start"])
     end = 0.5 * sum(ends["end"])
     if end < start:
