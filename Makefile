@@ -37,7 +37,7 @@ clean:
 # any failure, in design/results/TARGET.txt.
 RECORD    = $(PYTHON) -m daylink.record
 
-design: closed-loop latch headroom testgate pump-dc limiter outbuf vco-tune
+design: closed-loop latch headroom testgate pump-dc limiter outbuf vco-tune null-drift acquisition
 
 closed-loop:
 	$(RECORD) $@ -- $(PYTHON) -m daylink.closed_loop --corner {corner} --out build/design/$@.{corner}
