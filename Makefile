@@ -83,7 +83,10 @@ CROSSED_DECKS := design/limiter_ac.sp design/latch.sp design/headroom_front.sp d
                  design/headroom_loop.sp design/testgate.sp benches/pump_compliance.sp \
                  design/outbuf_tran.sp design/vco_tune.sp benches/vco_startup.sp
 
-crossed: crossed-blocks crossed-macro
+# the macro runs append to the block runs' record, so they follow in turn
+crossed:
+	$(MAKE) crossed-blocks
+	$(MAKE) crossed-macro
 
 crossed-blocks:
 	rm -f design/results/crossed.txt
