@@ -19,10 +19,10 @@ XCAP   A_P    AL_P   cap_cmim w=6u l=6u
 XCAN   A_N    AL_N   cap_cmim w=6u l=6u
 XCBP   B_P    BL_P   cap_cmim w=6u l=6u
 XCBN   B_N    BL_N   cap_cmim w=6u l=6u
-XMSAP  AL_P   VS     VSS    VSS  sg13_lv_nmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u
-XMSAN  AL_N   VS     VSS    VSS  sg13_lv_nmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u
-XMSBP  BL_P   VS     VSS    VSS  sg13_lv_nmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u
-XMSBN  BL_N   VS     VSS    VSS  sg13_lv_nmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u
+XMSAP  AL_P   VS     VSS    VSS  sg13_lv_nmos w=16u l=0.5u ng=4 as=3.06p ad=3.06p ps=21.06u pd=21.06u    $ low density, the shifted low level nears 0.25 V at ff
+XMSAN  AL_N   VS     VSS    VSS  sg13_lv_nmos w=16u l=0.5u ng=4 as=3.06p ad=3.06p ps=21.06u pd=21.06u
+XMSBP  BL_P   VS     VSS    VSS  sg13_lv_nmos w=16u l=0.5u ng=4 as=3.06p ad=3.06p ps=21.06u pd=21.06u
+XMSBN  BL_N   VS     VSS    VSS  sg13_lv_nmos w=16u l=0.5u ng=4 as=3.06p ad=3.06p ps=21.06u pd=21.06u
 
 * -----------------------------------------------------------------------------
 * Loads

@@ -37,11 +37,11 @@ XCKB   CKB    VSS    cap_cmim w=20u l=20u
 * on VS. XCXD makes XD the dominant pole of that loop.
 XRXL   VDD    XT     VSS  rsil w=1u l=58.5u b=0
 XRXS   XT     XH     VSS  rsil w=0.5u l=220u b=0
-XMXS   XH     VS     VSS    VSS  sg13_lv_nmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u
+XMXS   XH     VS     VSS    VSS  sg13_lv_nmos w=16u l=0.5u ng=4 as=3.06p ad=3.06p ps=21.06u pd=21.06u
 XMXQ   XD     XT     XQ     VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMXL   XQ     XH     VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMXP   VS     XD     VDD    VDD  sg13_lv_pmos w=40u l=0.5u ng=8 as=7.48p ad=6.8p ps=52.68u pd=48.4u    $ wide, so XD sits high enough for the replica
-XMXD   VS     VS     VSS    VSS  sg13_lv_nmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u
+XMXD   VS     VS     VSS    VSS  sg13_lv_nmos w=16u l=0.5u ng=4 as=3.06p ad=3.06p ps=21.06u pd=21.06u
 XCXD   XD     VDD    cap_cmim w=32u l=32u
 
 * -----------------------------------------------------------------------------
