@@ -24,8 +24,10 @@ lock:
 	signoff lock
 
 # one bench at one corner while designing: make sim BENCH=prbs CORNER=tt_1v20_27C
+# JOBS bounds the ngspice runs of a bench with samples, on a shared machine
+JOBS    ?= 2
 sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
 
 clean:
 	rm -rf build
