@@ -45,7 +45,7 @@ closed-loop:
 	$(RECORD) $@ -- $(PYTHON) -m daylink.closed_loop --corner {corner} --out build/design/$@.{corner}
 
 latch:
-	$(RECORD) $@ -- $(DESIGN) design/latch.sp --corner {corner} --out build/design/$@.{corner}
+	$(RECORD) $@ --temps -- $(DESIGN) design/latch.sp --corner {corner} {temp} --out build/design/$@.{corner}{temp_tag}
 
 headroom:
 	$(RECORD) $@ --temps -- $(DESIGN) design/headroom_front.sp --corner {corner} {temp} --out build/design/$@.front.{corner}{temp_tag}
@@ -57,6 +57,7 @@ testgate:
 
 pump-dc:
 	$(RECORD) $@ --temps -- $(DESIGN) design/pump_dc.sp --corner {corner} {temp} --out build/design/$@.{corner}{temp_tag}
+	$(RECORD) $@ --temps --append -- $(DESIGN) design/pump_amp.sp --corner {corner} {temp} --out build/design/pump-amp.{corner}{temp_tag}
 
 limiter:
 	$(RECORD) $@ -- $(DESIGN) design/limiter_ac.sp --corner {corner} --out build/design/$@.ac.{corner}

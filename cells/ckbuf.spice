@@ -6,9 +6,9 @@
 * -----------------------------------------------------------------------------
 * Bias
 * -----------------------------------------------------------------------------
-XMB    IB     IB     VSS    VSS  sg13_lv_nmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u    $ unit, 50 uA at half the usual density, for tail margin
-XMBI   VBI    IB     VSS    VSS  sg13_lv_nmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u
-XRBI   VDD    VBI    VSS  rsil w=0.5u l=214u b=0    $ input gates 0.15 V below VDD, for the select tails
+XMB    IB     IB     VSS    VSS  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ unit, 50 uA
+XMBI   VBI    IB     VSS    VSS  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRBI   VDD    VBI    VSS  rsil w=0.5u l=356.50u b=0    $ input gates 0.25 V below VDD
 XCBI   VBI    VSS    cap_cmim w=14.14u l=14.14u
 
 * -----------------------------------------------------------------------------
@@ -16,14 +16,6 @@ XCBI   VBI    VSS    cap_cmim w=14.14u l=14.14u
 * -----------------------------------------------------------------------------
 XMSN   SELB   LO_SEL VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSP   SELB   LO_SEL VDD    VDD  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* tail gates switched between IB and VSS, so that no switch sits in the stack
-XMGVN  NV     SELB   IB     VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGVP  NV     LO_SEL IB     VDD  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGVO  NV     LO_SEL VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGTN  NT     LO_SEL IB     VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGTP  NT     SELB   IB     VDD  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGTO  NT     SELB   VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * -----------------------------------------------------------------------------
 * Inputs
@@ -52,17 +44,20 @@ XMVP   SO_N   GV_P   SV     VSS  sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.0
 XMVN   SO_P   GV_N   SV     VSS  sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
 XMTP   SO_N   GT_P   ST     VSS  sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
 XMTN   SO_P   GT_N   ST     VSS  sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
-XMTV   SV     NV     VSS    VSS  sg13_lv_nmos w=160u l=0.5u ng=40 as=27.9p ad=27.9p ps=177.9u pd=177.9u    $ 20 units, 1 mA
-XMTT   ST     NT     VSS    VSS  sg13_lv_nmos w=160u l=0.5u ng=40 as=27.9p ad=27.9p ps=177.9u pd=177.9u
+* static select switches, driven rail to rail
+XMSV   SV     SELB   TS     VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+XMST   ST     LO_SEL TS     VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+XMTS   TS     IB     VSS    VSS  sg13_lv_nmos w=80u l=0.5u ng=20 as=14.3p ad=14.3p ps=91.14u pd=91.14u    $ 20 units, 1 mA
 
 * -----------------------------------------------------------------------------
 * Clock driver
 * -----------------------------------------------------------------------------
-* The core couples the clock through cmim and sets its own common mode, so the
-* loads go to VDD and the swing is wide enough to turn the switched sources off.
-XRCP   VDD    CK_P   VSS  rsil w=2u l=70.9u b=0    $ 250 ohm, the 0.3 pF clock spine holds the swing near 0.45 V
-XRCN   VDD    CK_N   VSS  rsil w=2u l=70.9u b=0
-XMDP   CK_N   SO_P   SD     VSS  sg13_lv_nmos w=48u l=0.13u ng=24 as=8.84p ad=8.16p ps=60.84u pd=56.16u    $ wide, so that SD keeps the tail saturated at ss
-XMDN   CK_P   SO_N   SD     VSS  sg13_lv_nmos w=48u l=0.13u ng=24 as=8.84p ad=8.16p ps=60.84u pd=56.16u
-XMTD   SD     IB     VSS    VSS  sg13_lv_nmos w=320u l=0.5u ng=80 as=55.1p ad=55.1p ps=351.4u pd=351.4u    $ 40 units, 2 mA
+* The loads hang from a common resistor that drops the clock common mode
+* 0.2 V below VDD, to leave room for the gate tails under the latch clock pairs.
+XRCM   VDD    CKTOP  VSS  rsil w=4u l=56.50u b=0    $ 0.2 V at 2 mA
+XRCP   CKTOP  CK_P   VSS  rsil w=2u l=49.36u b=0    $ 0.35 V swing
+XRCN   CKTOP  CK_N   VSS  rsil w=2u l=49.36u b=0
+XMDP   CK_N   SO_P   SD     VSS  sg13_lv_nmos w=20u l=0.13u ng=10 as=3.74p ad=3.74p ps=25.74u pd=25.74u
+XMDN   CK_P   SO_N   SD     VSS  sg13_lv_nmos w=20u l=0.13u ng=10 as=3.74p ad=3.74p ps=25.74u pd=25.74u
+XMTD   SD     IB     VSS    VSS  sg13_lv_nmos w=160u l=0.5u ng=40 as=27.9p ad=27.9p ps=177.9u pd=177.9u    $ 40 units, 2 mA
 .ends ckbuf

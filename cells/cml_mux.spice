@@ -1,13 +1,13 @@
 * =============================================================================
-* cml_mux.spice      Two-level CML 2:1 select
+* cml_mux.spice      CML 2:1 select with tail
 * =============================================================================
-.subckt cml_mux A_P A_N B_P B_N SEL_P SEL_N OUT_P OUT_N VDD VSS
+.subckt cml_mux A_P A_N B_P B_N SEL_P SEL_N OUT_P OUT_N NB VDD VSS
 
 * -----------------------------------------------------------------------------
 * Loads
 * -----------------------------------------------------------------------------
-XRP    VDD    OUT_P  VSS  rsil w=1u l=64u b=0    $ 0.55 V swing at 1.2 mA, 0.36 V at ss for outbuf
-XRN    VDD    OUT_N  VSS  rsil w=1u l=64u b=0
+XRP    VDD    OUT_P  VSS  rsil w=1u l=49.36u b=0
+XRN    VDD    OUT_N  VSS  rsil w=1u l=49.36u b=0
 
 * -----------------------------------------------------------------------------
 * Input pairs
@@ -18,9 +18,9 @@ XMBP   OUT_N  B_P    SB     VSS  sg13_lv_nmos w=10u l=0.13u ng=4 as=2.12p ad=2.1
 XMBN   OUT_P  B_N    SB     VSS  sg13_lv_nmos w=10u l=0.13u ng=4 as=2.12p ad=2.12p ps=14.2u pd=14.2u
 
 * -----------------------------------------------------------------------------
-* Select pair
+* Select pair and tail
 * -----------------------------------------------------------------------------
-* Switched sources on the latch clock, as in cml_latch.
-XMSA   SA     SEL_P  VSS    VSS  sg13_lv_nmos w=16u l=0.13u ng=16 as=3.74p ad=3.4p ps=27.48u pd=24.64u
-XMSB   SB     SEL_N  VSS    VSS  sg13_lv_nmos w=16u l=0.13u ng=16 as=3.74p ad=3.4p ps=27.48u pd=24.64u
+XMSA   SA     SEL_P  TL     VSS  sg13_lv_nmos w=12u l=0.13u ng=6 as=2.38p ad=2.38p ps=16.38u pd=16.38u
+XMSB   SB     SEL_N  TL     VSS  sg13_lv_nmos w=12u l=0.13u ng=6 as=2.38p ad=2.38p ps=16.38u pd=16.38u
+XMT    TL     NB     VSS    VSS  sg13_lv_nmos w=96u l=0.5u ng=24 as=17p ad=17p ps=108.5u pd=108.5u    $ 24 units, 1.2 mA
 .ends cml_mux

@@ -6,73 +6,33 @@
 * -----------------------------------------------------------------------------
 * Bias
 * -----------------------------------------------------------------------------
-XMB    IB     IB     VSS    VSS  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ unit, 50 uA
-XMBN   PB     IB     VSS    VSS  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBP   PB     PB     VDD    VDD  sg13_lv_pmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u
-XMPC   CKB    PB     VDD    VDD  sg13_lv_pmos w=4.8u l=0.5u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u    $ clock replica, 30 uA
-XMPX   XD     PB     VDD    VDD  sg13_lv_pmos w=15u l=0.5u ng=3 as=2.89p ad=2.89p ps=19.88u pd=19.88u    $ shift replica, 94 uA
-
-* -----------------------------------------------------------------------------
-* Clock coupling and replica
-* -----------------------------------------------------------------------------
-* The clock reaches the switched sources through cmim, biased from CKB. The
-* replica is one 1 um finger of a latch (input device on, clock device on CKB)
-* at 30 uA, so at each clock crossing both clock devices of a gate carry about
-* 0.48 mA. The on device carries 1.2 mA to 1.6 mA, depending on the clock
-* swing that ckbuf reaches at the corner.
-XCCP   CK_P   CKL_P  cap_cmim w=30u l=30u
-XCCN   CK_N   CKL_N  cap_cmim w=30u l=30u
-XRBP   CKB    CKL_P  VSS  rsil w=0.5u l=733u b=0    $ 10 kohm
-XRBN   CKB    CKL_N  VSS  rsil w=0.5u l=733u b=0
-XMRI   CKB    VDD    CKS    VSS  sg13_lv_nmos w=0.63u l=0.13u ng=1 as=0.21p ad=0.21p ps=1.94u pd=1.94u
-XMRC   CKS    CKB    VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCKB   CKB    VSS    cap_cmim w=20u l=20u
-
-* -----------------------------------------------------------------------------
-* Level-shift replica
-* -----------------------------------------------------------------------------
-* A latch load and a shift resistor carry the sink current to XH, the shifted
-* high level. XD compares one 1 um finger of a lower device (1/8) at XH, under
-* a quad replica, with 94 uA, and the PMOS turns the error into sink current
-* on VS. XCXD makes XD the dominant pole of that loop.
-XRXL   VDD    XT     VSS  rsil w=1u l=58.5u b=0
-XRXS   XT     XH     VSS  rsil w=0.5u l=220u b=0
-XMXS   XH     VS     VSS    VSS  sg13_lv_nmos w=16u l=0.5u ng=4 as=3.06p ad=3.06p ps=21.06u pd=21.06u
-XMXQ   XD     XT     XQ     VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMXL   XQ     XH     VSS    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMXP   VS     XD     VDD    VDD  sg13_lv_pmos w=40u l=0.5u ng=8 as=7.48p ad=6.8p ps=52.68u pd=48.4u    $ wide, so XD sits high enough for the replica
-XMXD   VS     VS     VSS    VSS  sg13_lv_nmos w=16u l=0.5u ng=4 as=3.06p ad=3.06p ps=21.06u pd=21.06u
-XCXD   XD     VDD    cap_cmim w=32u l=32u
+* IB is the gate line of every gate tail in the core.
+XMB  IB IB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ unit, 50 uA
 
 * -----------------------------------------------------------------------------
 * Samplers
 * -----------------------------------------------------------------------------
-* D reaches the samplers through rsil, whose RC with their gates delays the
-* data-to-output path by about as much as the clock-to-output path exceeds
-* it. That difference would otherwise widen every ERR pulse.
-XRDP D_P DL_P VSS rsil w=1u l=71u b=0    $ 500 ohm
-XRDN D_N DL_N VSS rsil w=1u l=71u b=0
-XL1  DL_P DL_N CKL_P CKL_N X_P X_N VDD VSS cml_latch      $ open while CK high
-XL2  DL_P DL_N CKL_N CKL_P Y_P Y_N VDD VSS cml_latch      $ open while CK low
+XL1  D_P D_N CK_P CK_N X_P X_N IB VDD VSS cml_latch      $ open while CK high
+XL2  D_P D_N CK_N CK_P Y_P Y_N IB VDD VSS cml_latch      $ open while CK low
 
 * -----------------------------------------------------------------------------
 * Retimers
 * -----------------------------------------------------------------------------
-XL3  X_P X_N CKL_N CKL_P X3_P X3_N VDD VSS cml_latch
-XL4  Y_P Y_N CKL_P CKL_N Y4_P Y4_N VDD VSS cml_latch
+XL3  X_P X_N CK_N CK_P X3_P X3_N IB VDD VSS cml_latch
+XL4  Y_P Y_N CK_P CK_N Y4_P Y4_N IB VDD VSS cml_latch
 
 * -----------------------------------------------------------------------------
 * Error and reference
 * -----------------------------------------------------------------------------
-XERR Y_P Y_N X_P X_N ERR_P ERR_N VS VDD VSS cml_xor
-XREF Y4_P Y4_N X3_P X3_N REF_P REF_N VS VDD VSS cml_xor
+XERR Y_P Y_N X_P X_N ERR_P ERR_N IB VDD VSS cml_xor
+XREF Y4_P Y4_N X3_P X3_N REF_P REF_N IB VDD VSS cml_xor
 
 * -----------------------------------------------------------------------------
 * Data
 * -----------------------------------------------------------------------------
 * X passes while CK is low. Y enters crossed and passes while CK is high, so the
 * bits taken on the falling edge come out inverted.
-XMUX X_P X_N Y_N Y_P CKL_N CKL_P Q_P Q_N VDD VSS cml_mux
+XMUX X_P X_N Y_N Y_P CK_N CK_P Q_P Q_N IB VDD VSS cml_mux
 
 * -----------------------------------------------------------------------------
 * Charge pump
@@ -86,9 +46,8 @@ Cwire_x_p   X_P   VSS 10f    $ sampler to XOR, retimer and MUX
 Cwire_x_n   X_N   VSS 10f
 Cwire_y_p   Y_P   VSS 10f
 Cwire_y_n   Y_N   VSS 10f
-Cwire_ck_p  CKL_P VSS 20f    $ clock spine to five pairs
-Cwire_ck_n  CKL_N VSS 20f
-Cwire_vs    VS    VSS 10f
+Cwire_ck_p  CK_P  VSS 20f    $ clock spine to five pairs
+Cwire_ck_n  CK_N  VSS 20f
 Cwire_err_p ERR_P VSS 8f     $ into the pump array
 Cwire_err_n ERR_N VSS 8f
 Cwire_ref_p REF_P VSS 8f

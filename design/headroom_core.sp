@@ -6,11 +6,8 @@
 * Bench
 * -----------------------------------------------------------------------------
 * ckbuf on a 3.285 GHz test clock and pd_core on a steady CML carrier, with
-* the fine-control net held at VDD/2. Every tail, sink, mirror and replica
-* must keep 100 mV above saturation. A switched source is read at the instant
-* its gate is highest in the last period of the window, which is the middle of
-* its on phase.
-.param per=304.414p lag=67p
+* the fine-control net held at VDD/2. Every tail and sink must keep 100 mV.
+.param per=304.414p lag=45p
 VDD  vdd 0 dc {vdd}
 ICK  vdd ib_ck dc {0.5*iref}
 IPD  vdd ib_pd dc {0.5*iref}
@@ -37,117 +34,33 @@ CLQN q_n 0 20f
 
 .option method=gear reltol=1e-4
 .control
-save @n.xckb.xmtt.nsg13_lv_nmos[vds] @n.xckb.xmtt.nsg13_lv_nmos[vdss] @n.xckb.xmtd.nsg13_lv_nmos[vds] @n.xckb.xmtd.nsg13_lv_nmos[vdss] @n.xcore.xmbn.nsg13_lv_nmos[vds] @n.xcore.xmbn.nsg13_lv_nmos[vdss]
-save @n.xcore.xmpc.nsg13_lv_pmos[vds] @n.xcore.xmpc.nsg13_lv_pmos[vdss] @n.xcore.xmpx.nsg13_lv_pmos[vds] @n.xcore.xmpx.nsg13_lv_pmos[vdss] @n.xcore.xmxp.nsg13_lv_pmos[vds] @n.xcore.xmxp.nsg13_lv_pmos[vdss]
-save @n.xcore.xmxs.nsg13_lv_nmos[vds] @n.xcore.xmxs.nsg13_lv_nmos[vdss] @n.xcore.xmxq.nsg13_lv_nmos[vds] @n.xcore.xmxq.nsg13_lv_nmos[vdss] @n.xcore.xmxl.nsg13_lv_nmos[vds] @n.xcore.xmxl.nsg13_lv_nmos[vdss]
-save @n.xcore.xerr.xmsap.nsg13_lv_nmos[vds] @n.xcore.xerr.xmsap.nsg13_lv_nmos[vdss] @n.xcore.xerr.xmsan.nsg13_lv_nmos[vds] @n.xcore.xerr.xmsan.nsg13_lv_nmos[vdss]
-save @n.xcore.xerr.xmsbp.nsg13_lv_nmos[vds] @n.xcore.xerr.xmsbp.nsg13_lv_nmos[vdss] @n.xcore.xerr.xmsbn.nsg13_lv_nmos[vds] @n.xcore.xerr.xmsbn.nsg13_lv_nmos[vdss] @n.xcore.xref.xmsap.nsg13_lv_nmos[vds] @n.xcore.xref.xmsap.nsg13_lv_nmos[vdss]
-save @n.xcore.xref.xmsan.nsg13_lv_nmos[vds] @n.xcore.xref.xmsan.nsg13_lv_nmos[vdss] @n.xcore.xref.xmsbp.nsg13_lv_nmos[vds] @n.xcore.xref.xmsbp.nsg13_lv_nmos[vdss] @n.xcore.xref.xmsbn.nsg13_lv_nmos[vds] @n.xcore.xref.xmsbn.nsg13_lv_nmos[vdss]
-save @n.xcore.xl1.xmcs.nsg13_lv_nmos[vds] @n.xcore.xl1.xmcs.nsg13_lv_nmos[vdss] @n.xcore.xl1.xmcs.nsg13_lv_nmos[vgs] @n.xcore.xl1.xmch.nsg13_lv_nmos[vds] @n.xcore.xl1.xmch.nsg13_lv_nmos[vdss] @n.xcore.xl1.xmch.nsg13_lv_nmos[vgs]
-save @n.xcore.xl2.xmcs.nsg13_lv_nmos[vds] @n.xcore.xl2.xmcs.nsg13_lv_nmos[vdss] @n.xcore.xl2.xmcs.nsg13_lv_nmos[vgs] @n.xcore.xl2.xmch.nsg13_lv_nmos[vds] @n.xcore.xl2.xmch.nsg13_lv_nmos[vdss] @n.xcore.xl2.xmch.nsg13_lv_nmos[vgs]
-save @n.xcore.xl3.xmcs.nsg13_lv_nmos[vds] @n.xcore.xl3.xmcs.nsg13_lv_nmos[vdss] @n.xcore.xl3.xmcs.nsg13_lv_nmos[vgs] @n.xcore.xl3.xmch.nsg13_lv_nmos[vds] @n.xcore.xl3.xmch.nsg13_lv_nmos[vdss] @n.xcore.xl3.xmch.nsg13_lv_nmos[vgs]
-save @n.xcore.xl4.xmcs.nsg13_lv_nmos[vds] @n.xcore.xl4.xmcs.nsg13_lv_nmos[vdss] @n.xcore.xl4.xmcs.nsg13_lv_nmos[vgs] @n.xcore.xl4.xmch.nsg13_lv_nmos[vds] @n.xcore.xl4.xmch.nsg13_lv_nmos[vdss] @n.xcore.xl4.xmch.nsg13_lv_nmos[vgs]
-save @n.xcore.xmux.xmsa.nsg13_lv_nmos[vds] @n.xcore.xmux.xmsa.nsg13_lv_nmos[vdss] @n.xcore.xmux.xmsa.nsg13_lv_nmos[vgs] @n.xcore.xmux.xmsb.nsg13_lv_nmos[vds] @n.xcore.xmux.xmsb.nsg13_lv_nmos[vdss] @n.xcore.xmux.xmsb.nsg13_lv_nmos[vgs]
-save @n.xcore.xmrc.nsg13_lv_nmos[vds] @n.xcore.xmrc.nsg13_lv_nmos[vdss] @n.xcore.xmri.nsg13_lv_nmos[vds] @n.xcore.xmri.nsg13_lv_nmos[vdss]
-save @n.xcore.xerr.xml1a.nsg13_lv_nmos[vds] @n.xcore.xerr.xml1a.nsg13_lv_nmos[vdss] @n.xcore.xerr.xml1a.nsg13_lv_nmos[vgs] @n.xcore.xerr.xml2a.nsg13_lv_nmos[vds] @n.xcore.xerr.xml2a.nsg13_lv_nmos[vdss] @n.xcore.xerr.xml2a.nsg13_lv_nmos[vgs]
-save @n.xcore.xerr.xml1b.nsg13_lv_nmos[vds] @n.xcore.xerr.xml1b.nsg13_lv_nmos[vdss] @n.xcore.xerr.xml1b.nsg13_lv_nmos[vgs] @n.xcore.xerr.xml2b.nsg13_lv_nmos[vds] @n.xcore.xerr.xml2b.nsg13_lv_nmos[vdss] @n.xcore.xerr.xml2b.nsg13_lv_nmos[vgs]
-save @n.xcore.xref.xml1a.nsg13_lv_nmos[vds] @n.xcore.xref.xml1a.nsg13_lv_nmos[vdss] @n.xcore.xref.xml1a.nsg13_lv_nmos[vgs] @n.xcore.xref.xml2a.nsg13_lv_nmos[vds] @n.xcore.xref.xml2a.nsg13_lv_nmos[vdss] @n.xcore.xref.xml2a.nsg13_lv_nmos[vgs]
-save @n.xcore.xref.xml1b.nsg13_lv_nmos[vds] @n.xcore.xref.xml1b.nsg13_lv_nmos[vdss] @n.xcore.xref.xml1b.nsg13_lv_nmos[vgs] @n.xcore.xref.xml2b.nsg13_lv_nmos[vds] @n.xcore.xref.xml2b.nsg13_lv_nmos[vdss] @n.xcore.xref.xml2b.nsg13_lv_nmos[vgs]
-tran 1p 4n
+save @n.xckb.xmts.nsg13_lv_nmos[vds] @n.xckb.xmts.nsg13_lv_nmos[vdss] @n.xckb.xmtd.nsg13_lv_nmos[vds] @n.xckb.xmtd.nsg13_lv_nmos[vdss] @n.xcore.xl1.xmt.nsg13_lv_nmos[vds] @n.xcore.xl1.xmt.nsg13_lv_nmos[vdss] @n.xcore.xl2.xmt.nsg13_lv_nmos[vds] @n.xcore.xl2.xmt.nsg13_lv_nmos[vdss] @n.xcore.xl3.xmt.nsg13_lv_nmos[vds] @n.xcore.xl3.xmt.nsg13_lv_nmos[vdss] @n.xcore.xl4.xmt.nsg13_lv_nmos[vds] @n.xcore.xl4.xmt.nsg13_lv_nmos[vdss] @n.xcore.xmux.xmt.nsg13_lv_nmos[vds] @n.xcore.xmux.xmt.nsg13_lv_nmos[vdss] @n.xcore.xerr.xmt.nsg13_lv_nmos[vds] @n.xcore.xerr.xmt.nsg13_lv_nmos[vdss] @n.xcore.xref.xmt.nsg13_lv_nmos[vds] @n.xcore.xref.xmt.nsg13_lv_nmos[vdss] @n.xcore.xerr.xmsp.nsg13_lv_nmos[vds] @n.xcore.xerr.xmsp.nsg13_lv_nmos[vdss] @n.xcore.xerr.xmsn.nsg13_lv_nmos[vds] @n.xcore.xerr.xmsn.nsg13_lv_nmos[vdss] @n.xcore.xref.xmsp.nsg13_lv_nmos[vds] @n.xcore.xref.xmsp.nsg13_lv_nmos[vdss] @n.xcore.xref.xmsn.nsg13_lv_nmos[vds] @n.xcore.xref.xmsn.nsg13_lv_nmos[vdss]
+tran 1p 3n
 
-* tails, sinks, mirrors and replicas that always conduct
-let m = 1000*(abs(@n.xckb.xmtt.nsg13_lv_nmos[vds]) - abs(@n.xckb.xmtt.nsg13_lv_nmos[vdss]))
-meas tran ckbuf_select_tail_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xckb.xmtd.nsg13_lv_nmos[vds]) - abs(@n.xckb.xmtd.nsg13_lv_nmos[vdss]))
-meas tran ckbuf_driver_tail_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xcore.xmbn.nsg13_lv_nmos[vds]) - abs(@n.xcore.xmbn.nsg13_lv_nmos[vdss]))
-meas tran core_bias_mirror_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xcore.xmpc.nsg13_lv_pmos[vds]) - abs(@n.xcore.xmpc.nsg13_lv_pmos[vdss]))
-meas tran clock_replica_source_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xcore.xmpx.nsg13_lv_pmos[vds]) - abs(@n.xcore.xmpx.nsg13_lv_pmos[vdss]))
-meas tran shift_replica_source_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xcore.xmxp.nsg13_lv_pmos[vds]) - abs(@n.xcore.xmxp.nsg13_lv_pmos[vdss]))
-meas tran shift_replica_pmos_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xcore.xmxs.nsg13_lv_nmos[vds]) - abs(@n.xcore.xmxs.nsg13_lv_nmos[vdss]))
-meas tran shift_replica_sink_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xcore.xmxq.nsg13_lv_nmos[vds]) - abs(@n.xcore.xmxq.nsg13_lv_nmos[vdss]))
-meas tran shift_replica_quad_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xcore.xmxl.nsg13_lv_nmos[vds]) - abs(@n.xcore.xmxl.nsg13_lv_nmos[vdss]))
-meas tran shift_replica_lower_margin_mv min m from=3n to=4n
-let m = 1000*(@n.xcore.xmri.nsg13_lv_nmos[vds] - @n.xcore.xmri.nsg13_lv_nmos[vdss])
-meas tran clock_replica_input_margin_mv min m from=3n to=4n
-let m = 1000*(@n.xcore.xmrc.nsg13_lv_nmos[vds] - @n.xcore.xmrc.nsg13_lv_nmos[vdss])
-meas tran clock_replica_device_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xcore.xerr.xmsap.nsg13_lv_nmos[vds]) - abs(@n.xcore.xerr.xmsap.nsg13_lv_nmos[vdss]))
-meas tran err_shift_sink_ap_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xcore.xerr.xmsan.nsg13_lv_nmos[vds]) - abs(@n.xcore.xerr.xmsan.nsg13_lv_nmos[vdss]))
-meas tran err_shift_sink_an_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xcore.xerr.xmsbp.nsg13_lv_nmos[vds]) - abs(@n.xcore.xerr.xmsbp.nsg13_lv_nmos[vdss]))
-meas tran err_shift_sink_bp_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xcore.xerr.xmsbn.nsg13_lv_nmos[vds]) - abs(@n.xcore.xerr.xmsbn.nsg13_lv_nmos[vdss]))
-meas tran err_shift_sink_bn_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xcore.xref.xmsap.nsg13_lv_nmos[vds]) - abs(@n.xcore.xref.xmsap.nsg13_lv_nmos[vdss]))
-meas tran ref_shift_sink_ap_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xcore.xref.xmsan.nsg13_lv_nmos[vds]) - abs(@n.xcore.xref.xmsan.nsg13_lv_nmos[vdss]))
-meas tran ref_shift_sink_an_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xcore.xref.xmsbp.nsg13_lv_nmos[vds]) - abs(@n.xcore.xref.xmsbp.nsg13_lv_nmos[vdss]))
-meas tran ref_shift_sink_bp_margin_mv min m from=3n to=4n
-let m = 1000*(abs(@n.xcore.xref.xmsbn.nsg13_lv_nmos[vds]) - abs(@n.xcore.xref.xmsbn.nsg13_lv_nmos[vdss]))
-meas tran ref_shift_sink_bn_margin_mv min m from=3n to=4n
-
-* switched sources in their on phase
-meas tran on_l1_clock_sense max_at @n.xcore.xl1.xmcs.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xl1.xmcs.nsg13_lv_nmos[vds] - @n.xcore.xl1.xmcs.nsg13_lv_nmos[vdss])
-meas tran l1_clock_sense_margin_mv find m at=on_l1_clock_sense
-meas tran on_l1_clock_hold max_at @n.xcore.xl1.xmch.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xl1.xmch.nsg13_lv_nmos[vds] - @n.xcore.xl1.xmch.nsg13_lv_nmos[vdss])
-meas tran l1_clock_hold_margin_mv find m at=on_l1_clock_hold
-meas tran on_l2_clock_sense max_at @n.xcore.xl2.xmcs.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xl2.xmcs.nsg13_lv_nmos[vds] - @n.xcore.xl2.xmcs.nsg13_lv_nmos[vdss])
-meas tran l2_clock_sense_margin_mv find m at=on_l2_clock_sense
-meas tran on_l2_clock_hold max_at @n.xcore.xl2.xmch.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xl2.xmch.nsg13_lv_nmos[vds] - @n.xcore.xl2.xmch.nsg13_lv_nmos[vdss])
-meas tran l2_clock_hold_margin_mv find m at=on_l2_clock_hold
-meas tran on_l3_clock_sense max_at @n.xcore.xl3.xmcs.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xl3.xmcs.nsg13_lv_nmos[vds] - @n.xcore.xl3.xmcs.nsg13_lv_nmos[vdss])
-meas tran l3_clock_sense_margin_mv find m at=on_l3_clock_sense
-meas tran on_l3_clock_hold max_at @n.xcore.xl3.xmch.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xl3.xmch.nsg13_lv_nmos[vds] - @n.xcore.xl3.xmch.nsg13_lv_nmos[vdss])
-meas tran l3_clock_hold_margin_mv find m at=on_l3_clock_hold
-meas tran on_l4_clock_sense max_at @n.xcore.xl4.xmcs.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xl4.xmcs.nsg13_lv_nmos[vds] - @n.xcore.xl4.xmcs.nsg13_lv_nmos[vdss])
-meas tran l4_clock_sense_margin_mv find m at=on_l4_clock_sense
-meas tran on_l4_clock_hold max_at @n.xcore.xl4.xmch.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xl4.xmch.nsg13_lv_nmos[vds] - @n.xcore.xl4.xmch.nsg13_lv_nmos[vdss])
-meas tran l4_clock_hold_margin_mv find m at=on_l4_clock_hold
-meas tran on_mux_select_a max_at @n.xcore.xmux.xmsa.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xmux.xmsa.nsg13_lv_nmos[vds] - @n.xcore.xmux.xmsa.nsg13_lv_nmos[vdss])
-meas tran mux_select_a_margin_mv find m at=on_mux_select_a
-meas tran on_mux_select_b max_at @n.xcore.xmux.xmsb.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xmux.xmsb.nsg13_lv_nmos[vds] - @n.xcore.xmux.xmsb.nsg13_lv_nmos[vdss])
-meas tran mux_select_b_margin_mv find m at=on_mux_select_b
-meas tran on_err_lower_1a max_at @n.xcore.xerr.xml1a.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xerr.xml1a.nsg13_lv_nmos[vds] - @n.xcore.xerr.xml1a.nsg13_lv_nmos[vdss])
-meas tran err_lower_1a_margin_mv find m at=on_err_lower_1a
-meas tran on_err_lower_2a max_at @n.xcore.xerr.xml2a.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xerr.xml2a.nsg13_lv_nmos[vds] - @n.xcore.xerr.xml2a.nsg13_lv_nmos[vdss])
-meas tran err_lower_2a_margin_mv find m at=on_err_lower_2a
-meas tran on_err_lower_1b max_at @n.xcore.xerr.xml1b.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xerr.xml1b.nsg13_lv_nmos[vds] - @n.xcore.xerr.xml1b.nsg13_lv_nmos[vdss])
-meas tran err_lower_1b_margin_mv find m at=on_err_lower_1b
-meas tran on_err_lower_2b max_at @n.xcore.xerr.xml2b.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xerr.xml2b.nsg13_lv_nmos[vds] - @n.xcore.xerr.xml2b.nsg13_lv_nmos[vdss])
-meas tran err_lower_2b_margin_mv find m at=on_err_lower_2b
-meas tran on_ref_lower_1a max_at @n.xcore.xref.xml1a.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xref.xml1a.nsg13_lv_nmos[vds] - @n.xcore.xref.xml1a.nsg13_lv_nmos[vdss])
-meas tran ref_lower_1a_margin_mv find m at=on_ref_lower_1a
-meas tran on_ref_lower_2a max_at @n.xcore.xref.xml2a.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xref.xml2a.nsg13_lv_nmos[vds] - @n.xcore.xref.xml2a.nsg13_lv_nmos[vdss])
-meas tran ref_lower_2a_margin_mv find m at=on_ref_lower_2a
-meas tran on_ref_lower_1b max_at @n.xcore.xref.xml1b.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xref.xml1b.nsg13_lv_nmos[vds] - @n.xcore.xref.xml1b.nsg13_lv_nmos[vdss])
-meas tran ref_lower_1b_margin_mv find m at=on_ref_lower_1b
-meas tran on_ref_lower_2b max_at @n.xcore.xref.xml2b.nsg13_lv_nmos[vgs] from=3n to=4n
-let m = 1000*(@n.xcore.xref.xml2b.nsg13_lv_nmos[vds] - @n.xcore.xref.xml2b.nsg13_lv_nmos[vdss])
-meas tran ref_lower_2b_margin_mv find m at=on_ref_lower_2b
+let m = 1000*(@n.xckb.xmts.nsg13_lv_nmos[vds] - @n.xckb.xmts.nsg13_lv_nmos[vdss])
+meas tran ckbuf_select_tail_margin_mv min m from=2n to=3n
+let m = 1000*(@n.xckb.xmtd.nsg13_lv_nmos[vds] - @n.xckb.xmtd.nsg13_lv_nmos[vdss])
+meas tran ckbuf_driver_tail_margin_mv min m from=2n to=3n
+let m = 1000*(@n.xcore.xl1.xmt.nsg13_lv_nmos[vds] - @n.xcore.xl1.xmt.nsg13_lv_nmos[vdss])
+meas tran l1_tail_margin_mv min m from=2n to=3n
+let m = 1000*(@n.xcore.xl2.xmt.nsg13_lv_nmos[vds] - @n.xcore.xl2.xmt.nsg13_lv_nmos[vdss])
+meas tran l2_tail_margin_mv min m from=2n to=3n
+let m = 1000*(@n.xcore.xl3.xmt.nsg13_lv_nmos[vds] - @n.xcore.xl3.xmt.nsg13_lv_nmos[vdss])
+meas tran l3_tail_margin_mv min m from=2n to=3n
+let m = 1000*(@n.xcore.xl4.xmt.nsg13_lv_nmos[vds] - @n.xcore.xl4.xmt.nsg13_lv_nmos[vdss])
+meas tran l4_tail_margin_mv min m from=2n to=3n
+let m = 1000*(@n.xcore.xmux.xmt.nsg13_lv_nmos[vds] - @n.xcore.xmux.xmt.nsg13_lv_nmos[vdss])
+meas tran mux_tail_margin_mv min m from=2n to=3n
+let m = 1000*(@n.xcore.xerr.xmt.nsg13_lv_nmos[vds] - @n.xcore.xerr.xmt.nsg13_lv_nmos[vdss])
+meas tran err_tail_margin_mv min m from=2n to=3n
+let m = 1000*(@n.xcore.xref.xmt.nsg13_lv_nmos[vds] - @n.xcore.xref.xmt.nsg13_lv_nmos[vdss])
+meas tran ref_tail_margin_mv min m from=2n to=3n
+let m = 1000*(@n.xcore.xerr.xmsp.nsg13_lv_nmos[vds] - @n.xcore.xerr.xmsp.nsg13_lv_nmos[vdss])
+meas tran err_shift_sink_p_margin_mv min m from=2n to=3n
+let m = 1000*(@n.xcore.xerr.xmsn.nsg13_lv_nmos[vds] - @n.xcore.xerr.xmsn.nsg13_lv_nmos[vdss])
+meas tran err_shift_sink_n_margin_mv min m from=2n to=3n
+let m = 1000*(@n.xcore.xref.xmsp.nsg13_lv_nmos[vds] - @n.xcore.xref.xmsp.nsg13_lv_nmos[vdss])
+meas tran ref_shift_sink_p_margin_mv min m from=2n to=3n
+let m = 1000*(@n.xcore.xref.xmsn.nsg13_lv_nmos[vds] - @n.xcore.xref.xmsn.nsg13_lv_nmos[vdss])
+meas tran ref_shift_sink_n_margin_mv min m from=2n to=3n
 .endc

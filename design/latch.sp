@@ -5,7 +5,7 @@
 * -----------------------------------------------------------------------------
 * Supplies and bias
 * -----------------------------------------------------------------------------
-.param per=304.414p lag=67p carrier=0 shift=0
+.param per=304.414p lag=45p carrier=0 shift=0
 VDD  vdd 0 dc {vdd}
 ICK  vdd ib_ck dc {0.5*iref}
 IPD  vdd ib_pd dc {0.5*iref}
@@ -58,7 +58,7 @@ ITN 0 xcore.x_n pulse(0 200u {ts} 1p 1p 120p 10n)
 
 .option method=gear reltol=1e-4
 .control
-save xcore.ckl_p xcore.ckl_n d_p d_n xcore.x_p xcore.x_n xcore.y_p xcore.y_n
+save ck_p ck_n d_p d_n xcore.x_p xcore.x_n xcore.y_p xcore.y_n
 + xcore.x3_p xcore.x3_n xcore.y4_p xcore.y4_n q_p q_n out_p out_n
 + xcore.err_p xcore.err_n xcore.ref_p xcore.ref_n @itp[current]
 
@@ -74,7 +74,7 @@ let w3 = 14.15 * per + lag
 let w4 = 16.65 * per + lag
 
 tran 0.5p 6.2n
-let ckd = v(xcore.ckl_p) - v(xcore.ckl_n)
+let ckd = v(ck_p) - v(ck_n)
 let dd  = v(d_p) - v(d_n)
 let xd  = v(xcore.x_p) - v(xcore.x_n)
 
@@ -144,7 +144,7 @@ set ref_low = "$&rl"
 alterparam carrier=1
 reset
 tran 0.5p 4n
-let ckd = v(xcore.ckl_p) - v(xcore.ckl_n)
+let ckd = v(ck_p) - v(ck_n)
 let dd  = v(d_p) - v(d_n)
 let xd  = v(xcore.x_p) - v(xcore.x_n)
 let yd  = v(xcore.y_p) - v(xcore.y_n)

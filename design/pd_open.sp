@@ -5,7 +5,7 @@
 * -----------------------------------------------------------------------------
 * Supplies, bias and control pins
 * -----------------------------------------------------------------------------
-.param per=304.414p lag=67p dlag=20p phase=0 tflip=6.4n
+.param per=304.414p lag=45p phase=0 tflip=6.4n
 VDD  vdd 0 dc {vdd}
 ICK  vdd ib_ck dc {0.5*iref}
 IPD  vdd ib_pd dc {0.5*iref}
@@ -30,10 +30,9 @@ XCKB 0 0 tclk_p tclk_n lo_sel ck_p ck_n ib_ck vdd 0 ckbuf
 * -----------------------------------------------------------------------------
 * Carrier at CML levels, 50 ohm per side
 * -----------------------------------------------------------------------------
-* lag is the delay from the test clock to the latch clock pins and dlag that of
-* the core's data input to the sampler gates, so phase=0 puts the clock edges
-* midway between carrier edges at the samplers. The carrier inverts at tflip.
-VSQ sq 0 pulse(-1 1 {lag-dlag-per/4-phase} 25p 25p {per/2-25p} {per})
+* lag is the clock buffer delay, so phase=0 puts the clock edges midway between
+* carrier edges at the core pins. The carrier inverts at tflip.
+VSQ sq 0 pulse(-1 1 {lag-per/4-phase} 25p 25p {per/2-25p} {per})
 VSG sg 0 pwl(0 1 {tflip} 1 {tflip+25p} -1)
 BDP dp 0 v={vdd-0.175+0.175*v(sq)*v(sg)}
 BDN dn 0 v={vdd-0.175-0.175*v(sq)*v(sg)}
@@ -49,20 +48,20 @@ CLQN q_n 0 20f
 
 .option method=gear reltol=1e-4
 .control
-save xcore.ckl_p xcore.ckl_n xcore.dl_p xcore.dl_n q_p q_n xcore.err_p xcore.err_n xcore.ref_p xcore.ref_n i(vvc)
+save ck_p ck_n d_p d_n q_p q_n xcore.err_p xcore.err_n xcore.ref_p xcore.ref_n i(vvc)
 foreach ph 0 -38e-12 38e-12
   alterparam phase = $ph
   reset
   tran 0.5p 8n
 
-  let ckd = v(xcore.ckl_p) - v(xcore.ckl_n)
-  let dd  = v(xcore.dl_p) - v(xcore.dl_n)
+  let ckd = v(ck_p) - v(ck_n)
+  let dd  = v(d_p) - v(d_n)
   let qd  = v(q_p) - v(q_n)
   let err = (v(xcore.err_p) - v(xcore.err_n)) gt 0
   let ref = (v(xcore.ref_p) - v(xcore.ref_n)) gt 0
   let ivc = i(vvc)
 
-  * phase at the sampler pins, positive for a late clock
+  * phase at the pins, positive for a late clock
   meas tran tck when ckd=0 rise=1 from=4n
   meas tran tdd when dd=0 cross=LAST from=3.5n to=$&tck
   let phase_ps = 1e12 * (tck - tdd - 76.1035p)
