@@ -122,15 +122,64 @@ corners.
 4. Charge pump
 ==============
 
+4.1 REF straight onto the net
+-----------------------------
+
 A REF switch pair sinking from the fine-control net directly cannot hold at
 the fast corner near 0.3 V. Its common source follows the net down while the
 off gate stays at VDD - 0.3 V, so the off side conducts. Source followers on
 the switch drive took a whole threshold of the sink's headroom and left REF at
-60 % of its target. The REF current is now steered into a PMOS diode and
-reaches the net through a PMOS and an NMOS mirror, so the switch pair's common
-source no longer depends on the net. ``design/pump_dc.sp`` then gives 647 uA of
-REF current at VDD/2 at tt_1v20_27C, with 21 % spread over the fine range,
-which the trim does not see but the loop gain does.
+60 % of its target. The first fix steered REF into a PMOS diode and reached the
+net through a PMOS and an NMOS mirror. REF then passed two mirrors and ERR
+one, so their pulse areas did not track, and the null moved by 46 % of REF per
+volt of the fine-control net.
+
+4.2 One mirror for REF and ERR
+------------------------------
+
+The ERR dischargers and the idle side of the REF pair now sink from the same
+PMOS mirror input, and a static sink of I_R on the net takes the current back,
+so the net current is still I_R (2 ERR - REF) and both pulse trains pass the
+same mirror. The static sink copies a quarter-scale replica of the mirror
+whose output an amplifier holds at the net's voltage, so the sink follows the
+mirror output as the net moves. The null in ``make pump-dc`` moves by 4.0 %/V
+to 4.6 %/V over 0.30 V to VDD - 0.30 V, and by 0.4 % (ss) and 0.8 % (ff) of
+REF between -40 C and 105 C. The pump draws 2.47 mA at tt_1v20_27C, about
+0.5 mA over its budget, because the steered sinks, the static sink and the
+replica all draw current at every instant.
+
+4.3 Replica amplifier
+---------------------
+
+The first amplifier, an NMOS pair beside a pair behind PMOS followers on one
+PMOS diode load, left that load about 0.7 V below VDD, under the shifted
+pair's sources. The replica node was not held (0.93 V with the net at 0.6 V)
+and the null drifted by 42 %/V. Complementary pairs now reach the sink gates
+through mirrors. A Miller capacitor alone left a feed-forward zero near
+95 MHz and 40 degrees of margin at tt, so an rsil of 1.5 kohm is in series
+with it. ``design/pump_amp.sp`` breaks the loop at the amplifier inputs,
+because a break at the sink gates put the Miller capacitor across the break
+and showed a false phase rise. It gives 36 dB to 54 dB of loop gain, 80 to 92
+degrees of phase margin and at least 16.4 dB of gain margin at the three
+corners and both crossed temperature ends, with the net at 0.30 V, VDD/2 and
+VDD - 0.30 V.
+
+4.4 Idle sides of the switch pairs
+----------------------------------
+
+With the idle side of the ERR pair at VDD, its common source jumped by 0.2 V
+on every edge and the null of a 50 % ERR sat 6 % of REF low. The idle sides of
+both pairs now dump into diodes like the mirror input, so both drains of each
+pair sit at one voltage.
+
+4.5 Mirror settling
+-------------------
+
+A 180 um by 0.8 um mirror took about 3 ns to settle its gate line, longer than
+a tester window. Fixed-phase readings drifted by 5 % of REF across the window
+and one trim step read 1.8 % instead of 3.7 %. The mirror is now 108 um by
+0.4 um, the replica making up for its lower output resistance. A 48 um by 1 um
+static sink had only 42 mV of margin at 0.30 V and was widened to 96 um.
 
 5. Phase detector core
 ======================
@@ -204,6 +253,29 @@ The cross-coupled pair of the first latch had a loop gain below 1 at 6 um and
 lost its state in the hold phase. The hold pair is now as wide as the sense
 pair.
 
+5.7 Two-level core
+------------------
+
+A core with at most two devices between load and VSS was built and run: the
+clock pairs at VSS as switched sources on an AC-coupled clock biased from a
+replica inside pd_core, each XOR two half-width Gilbert cells with the roles
+of its inputs swapped and both inputs shifted down by the same rsil network,
+and 500 ohm of rsil in D to match the data path to the clock path. It kept
+REF asserted for a steady carrier at every corner and gave a latch Delta of
+-0.6 ps, -3.0 ps and -2.7 ps at tt, ss and ff, but its clock-to-output and
+data-to-output delays were 48 ps at tt. When the sense clock device is off,
+the sense pair's common source rises toward VDD less a threshold and must be
+pulled down again as the coupled clock rises. In the macro the 25 % duty
+pulses of X and Y, about 76 ps long, never reached full swing, so ERR stayed
+between 0.15 V and 0.3 V differential and never crossed zero. The detector
+characteristic then peaked at only +8.5 % of REF, the production trim ran to
+code 0 at tt_1v20_27C, and ``prbs`` recovered 8 bits at tt_1v20_27C and 7 at
+ss_1v14_m40C, against 90 and 10 with the three-level core on the same pump.
+Its switched sources also ran 29 mV to 175 mV short of the 100 mV margin,
+because the kit's saturation voltage for them stays near 0.2 V even at low
+current density. The three-level core was kept, and the two-level attempt
+remains in the history of the cells.
+
 6. Benches
 ==========
 
@@ -228,11 +300,57 @@ delay, and the carrier at t = 0, so neither source steps.
 ------------
 
 One ``prbs`` run at ss_1v14_m40C, coarse search, pump-null trim and the 60 ns
-macro run together, took 6 min 52 s of CPU on one thread (R10 of the design
-review). The 60 ns run alone takes about 3 minutes. One whole
-``signoff run signoff/daylink.toml`` on commit dc2a0bc took 21 min 36 s on
-8 cores and 141 min of CPU, most of it the 30 pump_null samples. The whole of
-``.ci/run`` on a clean clone took 16 min 20 s and gave the same table.
+macro run together, took 6 min 52 s of CPU on one thread with the first
+pump-null search (R10 of the design review). The 60 ns run alone takes about
+3 minutes. One whole ``signoff run signoff/daylink.toml`` on commit dc2a0bc
+took 21 min 36 s on 8 cores and 141 min of CPU, most of it the 30 pump_null
+samples, which ran about 20 separate tester runs each.
+
+6.4 Pump-null sample in one netlist
+-----------------------------------
+
+A pump_null sample now keeps one netlist and changes only source values. The
+test clock's delay is a PWL node and the TRIM pins are PWL sources, so one run
+can visit many phases. The flip search takes three runs (ten coarse phases,
+then up to fourteen phases an end in each of two runs), and the code
+bisection one run per code. A sample took 48 s to 75 s of CPU at
+ss_1v14_m40C over ten mismatch seeds, against the 2 minutes of R22.
+
+Several things were found on the way. The pump current swings by tens of
+percent for the first 2.5 ns while the coupling networks charge, and a window
+that opened at 1.5 ns read the untrimmed null at ss as 16.9 % against 9.7 %
+once settled, so current windows open at 3 ns. Stepping TRIM within one run
+was tried and dropped, because after each step the VTUNE reading lags by up
+to 2.2 % of REF for about 10 ns while C1 takes part of the step through the
+test gate and gives it back. Tester runs step at most 5 ps, which found the
+same flip as 2 ps steps at half the CPU time, while 10 ps steps moved the flip
+by 0.8 ps. The ERR widening is taken from interpolated crossings, because the
+duty of a sampled 0/1 signal moved with the step size (19.7 ps at 10 ps steps,
+15.3 ps at 2 ps). ngspice prints the stop time rounded to 0.1 ps, so runs stop
+20 ps past their last window.
+
+6.5 Detector characteristic
+---------------------------
+
+``pd_curve`` trims at 27 C, finds the flip again at the corner's temperature
+(it moved by 14 ps at ss_1v14_m40C), and takes the slope and the plus and
+minus pi/4 points from four fixed-phase runs. The mean over one LO period
+comes from one run whose test clock is 1/64 slow, so that the phase slides
+over one period. At 64 periods the slide's quarter points agree with the
+fixed-phase points within 0.5 % of REF, and its mean moved by about 1 % of REF
+between 32, 64 and 128 periods, whereas at 32 periods the quarter points were
+10 % of REF apart. Sixteen fixed points would cost three times the slide and
+sample across the characteristic's jumps.
+
+6.6 Release step
+----------------
+
+The fine-control net steps when TEST falls. A mean over 0.15 ns after the
+edge read -75 mV at tt_1v20_27C, while the largest excursion within 0.3 ns,
+which ``prbs`` now prints as ``vc_step_mv``, reads about -110 mV, close to the
+0.12 V of R16. C1 takes the charge back within about 1 ns, and ``prbs`` at
+tt_1v20_27C still has 64 error-free bits from 3.1 ns, so the step costs no
+measurable lock time at typical.
 
 7. Corners
 ==========
@@ -240,28 +358,74 @@ review). The 60 ns run alone takes about 3 minutes. One whole
 7.1 Data at the slow corner
 ---------------------------
 
-At ss_1v14_m40C the ``prbs`` run ends with only 15 error-free bits and
-``lock_ns`` near the end of the record, although tt_1v20_27C and ff_1v26_105C
-recover all 90 bits. The slow corner has the weakest limiter output, the
-weakest gates and tails in triode (section 5.5), and its trimmed pump null sits
-at a different phase from the typical one. This is open with the corners.
+At ss_1v14_m40C ``prbs`` recovers only 10 error-free bits, although
+tt_1v20_27C and ff_1v26_105C recover all 90. The detector at that corner,
+swept by ``pd_curve``'s sliding run, gives a REF current of 230 uA to 310 uA
+of the 540 uA that a steady carrier should hold, and a net current that only
+swings from -2.6 % to +25 % of REF over the phase, so the loop pushes the
+oscillator up whatever the phase. Three attempts are recorded. The first
+circuit gave 15 bits. The two-level core of section 5.7 gave 7 bits. Raising
+the clock common mode of the three-level core by 0.1 V (ckbuf's common
+resistor halved) recovered about 30 mV of the latch tails' margin at ss, but
+the characteristic at ss no longer crossed zero and ``prbs`` still gave
+10 bits, so the change was dropped. The slow-corner row stays open until the
+core passes the steady carrier's 76 ps pulses at full swing at ss.
 
 7.2 Spread of the untrimmed null
 --------------------------------
 
-With the dischargers at 19 units, ``pump_null`` gives an untrimmed net current
-of -7.8 % at tt_1v20_27C. The earlier size of 23 units gave +7.1 %, +34.6 % and
-+13.4 % at tt, ss and ff, a spread of about 28 % that the trim span of about
-plus or minus 15 % only just covers. The spread comes mostly from the ERR
-width in the macro, which differs by corner through the XOR's level shift.
-This is open with the corners.
+With the first pump and the dischargers at 19 units, ``pump_null`` gave an
+untrimmed spread from -11.6 % to +34.3 % over corners and seeds, and the trim
+ran out at ss. With the shared-mirror pump of section 4.2 at 18 units, the
+untrimmed null spans -7.7 % to +0.2 % at tt_1v20_27C, +1.4 % to +16.2 % at
+ss_1v14_m40C and -3.2 % to +3.7 % at ff_1v26_105C over the ten seeds, the
+trim picks codes 4 to 6, 1 to 3 and 2 to 5, and every trimmed figure lies
+within -2.8 % and +2.3 % (``signoff sim`` of pump_null at each corner).
 
-7.3 Closed loop at the nominal trim code
+7.3 Closed loop with the production trim
 ----------------------------------------
 
-``make closed-loop`` runs with trim code 4 at every corner. It locks 20 MHz off
-at tt_1v20_27C with 18 ps of phase error at the core pins, is still 5.5 MHz
-off after 40 ns at ss_1v14_m40C, and stays 70 MHz off at ff_1v26_105C, where
-the pump needs code 7 to null. The ``prbs`` bench trims first and recovers all
-bits at ff_1v26_105C. The pull-in at the nominal code is open with the
-corners.
+``make closed-loop`` now takes the trim code from the production trim at
+27 C. It locks 20 MHz off at every corner: within 1.8 MHz and 5 ps at
+tt_1v20_27C, within 0.2 MHz and 3.4 ps at ff_1v26_105C, and within 1.1 MHz
+at ss_1v14_m40C, but there with -39 ps of phase error at the core pins,
+which is the slow corner's characteristic of section 7.1.
+
+7.4 Null drift after a 27 C trim
+--------------------------------
+
+``make null-drift`` shows the null with the 27 C code moving by 1 % to 7 % of
+REF over the fine-control range at tt and ss, and by up to 16 % at ff at
+-40 C. It moves more with temperature, through the core's ERR width: at
+-40 C it is +13 % to +19 % of REF at tt and +17 % to +34 % at ff, and at
+105 C +6 % to +9 % at tt. At the measured slopes of 0.25 %/ps to 0.74 %/ps
+that is a static phase error of up to 36 ps at tt, 16 ps at ss and 65 ps at
+ff, against the budget of 15 ps. This is open with the core.
+
+7.5 Acquisition
+---------------
+
+``make acquisition`` presets the fine-control net so that the oscillator
+starts 85 MHz above or below the carrier with the 27 C codes. No corner
+reaches 64 error-free bits within 20 ns of release from either side: the
+best record is 15 bits from below at ss_1v14_m40C. With the detector's slope
+at about half of 1.3 %/ps and a characteristic that is not symmetric about
+zero, the proportional path does not pull in 85 MHz. This is open with
+pd_slope.
+
+7.6 Crossed corners
+-------------------
+
+``make crossed`` ran each block's shortest bench at ss at 105 C, ff at -40 C,
+ff at 1.14 V and 105 C, and tt with rsil and cmim at wcs and at bcs, and
+``prbs`` at ss 105 C, at ff -40 C and at tt with the trims taken at 1.20 V and
+operation at 1.14 V and 1.26 V. The test gate, pump compliance, the pump's
+tails and the output driver hold everywhere, and both supply-end ``prbs`` runs
+recover all 90 bits. The failures are listed under crossed_corners in the
+pending list. The worst are the core's tails at ss 105 C, 150 mV to 200 mV in
+triode, with a latch time constant of 26 ps, and the core at ff -40 C, where
+REF swings only 49 mV and the latch Delta is -16.6 ps. ``prbs`` recovers 18
+and 10 bits there. At ss 105 C the oscillator also
+settles in 10.4 ns against 10 ns and its largest coarse step is 52.0 MHz
+against 50 MHz, and at ff, 1.14 V, 105 C the lower fine half is 146.8 MHz
+against 150 MHz. These are mended with the core, and stay listed until then.

@@ -159,3 +159,128 @@ status.
        output must count in C2 in the loop margin and the model.
      - ``make testgate`` prints the off capacitance. The loop_margin bench is
        not built yet, and the rule stands with it in the pending list.
+
+3. Review of the first circuit
+==============================
+
+The first circuit was read at the netlist level, run again on a clean clone,
+and its detector swept on the tester pins. The table lists each finding with
+the change made and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - Every core gate stacks a tail, a clock or select pair and an input
+       pair. At ss_1v14_m40C the latch swing falls to 0.25 V, REF of a steady
+       carrier holds a third of its duty, and the loop runs 30 MHz to 60 MHz
+       above the carrier.
+     - critical
+     - A two-level core was built (design notes, section 5.7). It kept REF
+       asserted at every corner but was too slow to pass the 76 ps pulses of
+       a steady carrier, and recovered fewer bits than the three-level core,
+       which stays. Open.
+     - ``make headroom``, ``make latch`` at the three corners and at ss 105 C
+       and ff -40 C; ``prbs_40mv`` at every corner; pending rows
+       ``core_headroom`` and ``daylink:spec:prbs_40mv``
+   * - R13
+     - The XOR's level-shifted input widens ERR by about 54 ps and spreads the
+       untrimmed null over more than the trim span.
+     - critical
+     - The two-level core's XORs were symmetric, two half cells with the
+       inputs' roles swapped; it was not kept (R12). REF and ERR now pass one
+       pump mirror. Open for the core.
+     - ``pump_null`` prints ``delta_ps``; project row ``pump_code`` (code 1 to
+       6 at every corner and seed)
+   * - R14
+     - The detector slope is half the plan's and one-sided, and no bench
+       measured it.
+     - critical
+     - The ``pd_curve`` bench on the tester pins measures it with the 27 C
+       trim code. The rows are missed with the present core.
+     - Project rows ``pd_slope``, ``pd_plus_quarter`` and ``pd_minus_quarter``
+   * - R15
+     - pump_null trims at the corner's own temperature, so a null that drifts
+       between 27 C and the temperature ends is not seen.
+     - major
+     - The drift of the null with the 27 C code is a recorded design figure.
+     - ``make null-drift``
+   * - R16
+     - The fine-control net steps by about 0.12 V when TEST falls.
+     - minor
+     - Measured and judged against lock time (design notes, section 6.6).
+     - ``prbs`` prints ``vc_step_mv`` and ``lock_ns``
+   * - R17
+     - OUT swings about 0.15 V per side at ss against 0.25 V.
+     - minor
+     - Not fixed with the three-level core (its MUX swing is the limit).
+       Open.
+     - ``prbs`` prints ``out_swing_mv``; ``make outbuf``; ``make latch``
+       prints the OUT swing with the real core
+
+4. Review of the revised core plan
+==================================
+
+The revised plan was read again before the core was rebuilt. The table lists
+each finding with its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R18
+     - At 175 uA per um no two-level gate keeps 100 mV under its input pair at
+       ss, 1.14 V, -40 C.
+     - critical
+     - The two-level core ran near 120 uA per um with replica-biased clock
+       pairs. Its switched sources still ran 29 mV to 175 mV short of the
+       margin (design notes, section 5.7). Open.
+     - ``make headroom`` and ``make latch`` at the three corners and at
+       ss 105 C and ff -40 C
+   * - R19
+     - An AC-coupled XOR input moves the crossings of 25 % duty pulses and
+       shrinks ERR by 7 ps to 10 ps.
+     - critical
+     - X and Y stay DC-coupled in both cores. ``make latch`` measures the
+       pulse widths.
+     - ``make latch`` prints ``x_high_ps`` and ``y_low_ps`` at both
+       temperature ends; ``pump_null`` prints ``delta_ps``
+   * - R20
+     - The null moves with temperature and with the fine-control voltage
+       after a 27 C trim.
+     - critical
+     - The pump's switched branches feed one mirror whose output the static
+       sink follows through a replica held at the net by an amplifier
+       (design notes, sections 4.2 and 4.3).
+     - ``make null-drift`` (budget 15 ps); ``make pump-dc`` prints the null
+       against the net and the amplifier's loop gain and margins
+   * - R21
+     - A block-level null does not stand for the macro.
+     - major
+     - Taken with the drawn core and its pd_null bench.
+     - Not built yet; pending rows ``layout`` and ``extracted``
+   * - R22
+     - Sixty trim samples at the first bench's cost overrun CI.
+     - major
+     - One netlist a sample, three flip runs and one run a code (design notes,
+       section 6.4): 48 s to 75 s of CPU at ss_1v14_m40C.
+     - ``pump_null`` prints ``cpu_s``; the wall time of ``.ci/run`` is
+       recorded in the README
+   * - R23
+     - The loop does not acquire from 85 MHz above or below the carrier
+       within 20 ns.
+     - critical
+     - Rests on the detector characteristic of R14, which is not met yet.
+       Open.
+     - ``make acquisition``
