@@ -81,7 +81,12 @@ and until it becomes steadily low, the midpoint of that window is the
 decision flip, and zero phase error lies a quarter LO period later. At that
 phase the trim code whose VTUNE current is nearest zero is kept, found by
 bisection from code 4. The benches `daylink/oscillator.py` and
-`daylink/pump_null.py` carry out these steps on the macro's pins.
+`daylink/pump_null.py` carry out these steps on the macro's pins. The
+simulated tester keeps one netlist for every run of a sample, so the sample's
+mismatch draw holds, and moves the TCLK delay and the TRIM pins by PWL
+sources. A sample takes six or seven runs and about one CPU minute at
+ss_1v14_m40C. `daylink/pd_curve.py` measures the detector characteristic on
+the same pins with the code trimmed at 27 C.
 
 ## 4. Running it
 
@@ -108,13 +113,16 @@ targets outside CI. Each records its figures, failures included, in
 | Target        | What it shows |
 |---------------|---------------|
 | `closed-loop` | Lock to a steady carrier 20 MHz off, final phase error at the core pins |
-| `latch`       | Latch clock-to-output and data-to-output delay, their difference, node time constant |
+| `latch`       | Latch delays, their difference, node time constant, gate swings and X and Y pulse widths, at both temperature ends |
 | `headroom`    | Saturation margin of every tail and mirror, with the other temperature end of ss and ff |
 | `testgate`    | Hold error of the test gate at plus and minus the pump current, and its off capacitance |
-| `pump-dc`     | Pump currents over the fine-control range |
+| `pump-dc`     | Pump currents and null over the fine-control range, replica amplifier loop gain |
 | `limiter`     | Limiter gain, bandwidth and swing |
 | `outbuf`      | Output swing into 100 fF |
 | `vco-tune`    | Coarse span and step, fine range and gain |
+| `null-drift`  | Pump null with the 27 C trim code at -40 C and 105 C over the fine-control range, and the static phase error it implies |
+| `acquisition` | Whole macro preset 85 MHz above and below the carrier, time to 64 error-free bits |
+| `crossed`     | Each block's shortest bench at the crossed corners, prbs at ss 105 C and ff -40 C and at the supply ends |
 
 ## 5. Layout of the project
 
