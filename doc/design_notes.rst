@@ -304,7 +304,9 @@ macro run together, took 6 min 52 s of CPU on one thread with the first
 pump-null search (R10 of the design review). The 60 ns run alone takes about
 3 minutes. One whole ``signoff run signoff/daylink.toml`` on commit dc2a0bc
 took 21 min 36 s on 8 cores and 141 min of CPU, most of it the 30 pump_null
-samples, which ran about 20 separate tester runs each.
+samples, which ran about 20 separate tester runs each. With the tester bench
+of section 6.4 and the new ``pd_curve`` bench, the clean-clone ``.ci/run`` of
+commit 9386a8f took 14 min 12 s on 8 cores.
 
 6.4 Pump-null sample in one netlist
 -----------------------------------

@@ -30,27 +30,32 @@ below is from the schematic with estimated wire loads.
 ## 1. Results
 
 The table below is the spec table of `signoff run signoff/daylink.toml`
-(signoff 1.6c) on commit dc2a0bc, whose last line was `SIGNOFF OPEN`. The
-clean-clone `.ci/run` of commit 1caaad3 gave the same table. Every
-figure is from the schematic, with estimated wire loads, because no block is
-drawn yet. The rows that are missed, and the loop margin and model rows that
-have no bench yet, stand in `signoff/pending` with their reasons. pump_null
-was run at ten mismatch seeds at each corner.
+(signoff 1.6c) in the clean-clone `.ci/run` of commit 9386a8f, whose last line
+was `SIGNOFF OPEN`. That `.ci/run` took 14 min 12 s on 8 cores. Every figure
+is from the schematic, with estimated wire loads, because no block is drawn
+yet. pump_null and the trim code were run at ten mismatch seeds at each
+corner. The rows that are missed, and the loop margin and model rows that have
+no bench yet, stand in `signoff/pending` with their reasons, together with the
+design-run budgets that are not met yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Consecutive PRBS7 bits without error at 40 mV input, typical | at least 64 | 90 | bits | tt_1v20_27C vin=0.04 | 90 | 90 | met on the schematic |
-| Consecutive PRBS7 bits without error at 40 mV input, every corner, extracted core | at least 64 | 15 | bits | ss_1v14_m40C vin=0.04 | 15 | 90 | missed on the schematic |
+| Consecutive PRBS7 bits without error at 40 mV input, every corner, extracted core | at least 64 | 10 | bits | ss_1v14_m40C vin=0.04 | 10 | 90 | missed on the schematic |
 | Consecutive PRBS7 bits without error at 15 mV input, typical, extracted core | at least 64 | 90 | bits | tt_1v20_27C vin=0.015 | 90 | 90 | met on the schematic (stretch) |
-| Macro power while demodulating | at most 36 | 29.4 | mW | tt_1v20_27C vin=0.04 | 29.4 | 29.4 | met on the schematic |
-| Net pump current at zero phase error after trim, share of average REF current | at least -3, at most 3 | 9.793 | % | ss_1v14_m40C sample 10 | -2.051 | 9.793 | missed on the schematic |
-| Net pump current at zero phase error at the nominal trim code, printed only | no limit | -9.732 | % | tt_1v20_27C sample 1 | -11.63 | 34.29 | measured on the schematic (stretch) |
-| Margin of 3.285 GHz inside the fine range at -40 and 105 C, coarse code set at 27 C | at least 60 | 136.2 | MHz | ss_1v14_m40C | 136.2 | 154.2 | met on the schematic |
+| Macro power while demodulating | at most 36 | 29.19 | mW | tt_1v20_27C vin=0.04 | 29.19 | 29.19 | met on the schematic |
+| Net pump current at zero phase error after trim, share of average REF current | at least -3, at most 3 | -2.787 | % | tt_1v20_27C sample 7 | -2.787 | 2.237 | met on the schematic |
+| Net pump current at zero phase error at the nominal trim code, printed only | no limit | -0.4285 | % | tt_1v20_27C sample 1 | -7.738 | 16.16 | measured on the schematic (stretch) |
+| Margin of 3.285 GHz inside the fine range at -40 and 105 C, coarse code set at 27 C | at least 60 | 138.7 | MHz | ss_1v14_m40C | 138.7 | 157.4 | met on the schematic |
 | Oscillator start-up: supply ramp to tank amplitude within 10 % of final | at most 10 | 8.4 | ns | ss_1v14_m40C | 6.8 | 8.4 | met on the schematic |
 | Loop phase margin, model with detector and oscillator gains from transistor runs | at least 50 |  | deg |  |  |  | not measured |
 | Model against transistors, average pump current at +-pi/4 phase error | at most 10 |  | % |  |  |  | not measured |
-| REF sink current with the fine-control net at 0.30 V, share of its value at VDD/2 | at least 80 | 87.398 | % | ss_1v14_m40C | 87.398 | 88.938 | met |
-| ERR source current with the fine-control net at VDD - 0.30 V, share of its value at VDD/2 | at least 80 | 93.822 | % | ff_1v26_105C | 93.822 | 95.879 | met |
+| REF sink current with the fine-control net at 0.30 V, share of its value at VDD/2 | at least 80 | 102.94 | % | ff_1v26_105C | 102.94 | 103.71 | met |
+| ERR source current with the fine-control net at VDD - 0.30 V, share of its value at VDD/2 | at least 80 | 92.368 | % | ff_1v26_105C | 92.368 | 93.7 | met |
+| Detector slope at zero phase error, share of average REF current per ps, 27 C trim code | at least 1 | 0.4362 | %/ps | ss_1v14_m40C | 0.4362 | 0.7123 | missed on the schematic |
+| Net pump current at +pi/4 phase error (clock late), share of average REF current | at least 40 | 13.9 | % | tt_1v20_27C | 13.9 | 21.5 | missed on the schematic |
+| Net pump current at -pi/4 phase error (clock early), share of average REF current | at most -40 | -5.14 | % | ss_1v14_m40C | -30.79 | -5.14 | missed on the schematic |
+| Trim code chosen by the production trim | at least 1, at most 6 | 6 | code | tt_1v20_27C sample 6 | 1 | 6 | met on the schematic |
 
 ## 2. Pins
 
