@@ -370,8 +370,12 @@ circuit gave 15 bits. The two-level core of section 5.7 gave 7 bits. Raising
 the clock common mode of the three-level core by 0.1 V (ckbuf's common
 resistor halved) recovered about 30 mV of the latch tails' margin at ss, but
 the characteristic at ss no longer crossed zero and ``prbs`` still gave
-10 bits, so the change was dropped. The slow-corner row stays open until the
-core passes the steady carrier's 76 ps pulses at full swing at ss.
+10 bits, so the change was dropped. A larger level shift in the XORs (118
+to 180 and 240 squares of rsil) raised REF's high level at ss but cut its
+swing from 100 mV to 84 mV and 52 mV in ``make latch``, because the XOR tail
+went deeper into triode, so it was dropped too. The slow-corner row stays
+open until the core passes the steady carrier's 76 ps pulses at full swing
+at ss.
 
 7.2 Spread of the untrimmed null
 --------------------------------
