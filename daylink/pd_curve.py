@@ -12,17 +12,12 @@ from daylink.bench import (LO_HZ, LO_PERIOD, SOURCE_CM_V, BenchError, Context, a
 TRIM_TEMP_C = 27.0
 QUARTER_S = LO_PERIOD / 8
 SLOPE_STEP_S = 5e-12
-FLIP_SPAN_S = 20e-12
-FLIP_RESOLUTION_S = 0.5e-12
 SLIDE_PERIODS = 64
 SLIDE_SETTLE_S = 1.5e-9
 SLIDE_FIT_S = 12e-12
 SLIDE_MARGIN_S = 20e-12
 FLAT_LIMIT_PCT = 5.0
 POINT_TOLERANCE_S = 0.1e-12
-
-# run names at the corner's temperature start here, after the trim's runs
-TEMPERATURE_RUN_BASE = 100
 
 
 # -----------------------------------------------------------------------------
@@ -115,48 +110,6 @@ def slide_figures(offsets, shares, fit_span=SLIDE_FIT_S, quarter=QUARTER_S):
 
 
 # -----------------------------------------------------------------------------
-# Flip near a known one
-# -----------------------------------------------------------------------------
-
-def flip_near(state, guess, span=FLIP_SPAN_S, resolution=FLIP_RESOLUTION_S):
-    """Decision flip within guess plus or minus span, or None when not bracketed.
-
-    The flip moves only a few picoseconds with temperature, so its window
-    edges are bisected inside a short bracket around the flip found at the
-    trim temperature. state(delay) returns 'H', 'L' or 'T' as for the
-    production flip search. Returns (flip, start, end).
-    """
-    cache = {}
-
-    def at(delay):
-        key = round(delay * 1e15)
-        if key not in cache:
-            cache[key] = state(delay)
-            if cache[key] not in ("H", "L", "T"):
-                raise BenchError(f"unknown output state {cache[key]!r}")
-        return cache[key]
-
-    def edge(below):
-        low, high = guess - span, guess + span
-        while high - low > resolution:
-            middle = 0.5 * (low + high)
-            if below(middle):
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
-
-    if at(guess - span) != "H" or at(guess + span) != "L":
-        return None
-    start = edge(lambda delay: at(delay) == "H")
-    end = edge(lambda delay: at(delay) != "L")
-    if end < start:
-        raise BenchError(f"flip window ends before it starts ({start * 1e12:.2f} ps, "
-                         f"{end * 1e12:.2f} ps)")
-    return 0.5 * (start + end), start, end
-
-
-# -----------------------------------------------------------------------------
 # Tester runs
 # -----------------------------------------------------------------------------
 
@@ -208,15 +161,11 @@ def curve(context, vin, coarse_code=0):
     code = outcome["code"]
     temp = context.temp
 
-    tester = pump_null.Tester(context, vin, coarse_code, temp=temp)
-    tester.runs = TEMPERATURE_RUN_BASE
+    tester = pump_null.Tester(context, vin, coarse_code, temp=temp, name="corner")
     if abs(temp - TRIM_TEMP_C) < 0.5:
         flip = outcome["flip_s"]
     else:
-        found = flip_near(tester.state, outcome["flip_s"])
-        if found is None:
-            found = pump_null.find_flip(tester.state)
-        flip = found[0]
+        flip, _, _ = pump_null.find_flip(tester.states, batch=pump_null.PHASES_PER_RUN)
     zero = flip + LO_PERIOD / 4
 
     offsets, shares = [], []

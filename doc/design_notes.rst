@@ -335,7 +335,8 @@ duty of a sampled 0/1 signal moved with the step size (19.7 ps at 10 ps steps,
 ---------------------------
 
 ``pd_curve`` trims at 27 C, finds the flip again at the corner's temperature
-(it moved by 14 ps at ss_1v14_m40C), and takes the slope and the plus and
+with the production search (it moves by several picoseconds between 27 C and
+the temperature ends), and takes the slope and the plus and
 minus pi/4 points from four fixed-phase runs. The mean over one LO period
 comes from one run whose test clock is 1/64 slow, so that the phase slides
 over one period. At 64 periods the slide's quarter points agree with the

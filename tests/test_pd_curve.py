@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from daylink import measure, pd_curve
-from daylink.bench import LO_HZ, LO_PERIOD, BenchError
+from daylink.bench import LO_HZ, LO_PERIOD
 
 QUARTER = pd_curve.QUARTER_S
 
@@ -116,32 +116,3 @@ def test_slide_figures_need_the_quarters():
     offsets = np.linspace(-20e-12, 20e-12, 9)
     with pytest.raises(measure.MeasureError):
         pd_curve.slide_figures(offsets, 1.3 * offsets * 1e12)
-
-
-# -----------------------------------------------------------------------------
-# Flip near a known one
-# -----------------------------------------------------------------------------
-
-def window(start, end):
-    """High before the window, toggling inside it, low after it."""
-    def state(delay):
-        if delay < start:
-            return "H"
-        return "T" if delay < end else "L"
-    return state
-
-
-@pytest.mark.parametrize("shift", [-9e-12, 0.0, 12e-12])
-def test_flip_near_a_moved_window(shift):
-    start, end = 150e-12 + shift, 157e-12 + shift
-    flip, found_start, found_end = pd_curve.flip_near(window(start, end), 153.5e-12)
-    assert found_start == pytest.approx(start, abs=0.5e-12)
-    assert found_end == pytest.approx(end, abs=0.5e-12)
-    assert flip == pytest.approx(0.5 * (start + end), abs=0.5e-12)
-
-
-def test_flip_near_gives_up_outside_its_bracket():
-    assert pd_curve.flip_near(window(200e-12, 205e-12), 153.5e-12) is None
-    assert pd_curve.flip_near(window(100e-12, 105e-12), 153.5e-12) is None
-    with pytest.raises(BenchError):
-        pd_curve.flip_near(lambda delay: "X", 153.5e-12)
