@@ -30,8 +30,8 @@ below is from the schematic with estimated wire loads.
 ## 1. Results
 
 The table below is the spec table of `signoff run signoff/daylink.toml`
-(signoff 1.6c) in the clean-clone `.ci/run` of commit 9386a8f, whose last line
-was `SIGNOFF OPEN`. That `.ci/run` took 14 min 12 s on 8 cores. Every figure
+(signoff 1.6c) in the clean-clone `.ci/run` of commit 3d24317, whose last line
+was `SIGNOFF OPEN`. That `.ci/run` took 14 min 5 s on 8 cores. Every figure
 is from the schematic, with estimated wire loads, because no block is drawn
 yet. pump_null and the trim code were run at ten mismatch seeds at each
 corner. The rows that are missed, and the loop margin and model rows that have
@@ -52,8 +52,8 @@ design-run budgets that are not met yet.
 | Model against transistors, average pump current at +-pi/4 phase error | at most 10 |  | % |  |  |  | not measured |
 | REF sink current with the fine-control net at 0.30 V, share of its value at VDD/2 | at least 80 | 102.94 | % | ff_1v26_105C | 102.94 | 103.71 | met |
 | ERR source current with the fine-control net at VDD - 0.30 V, share of its value at VDD/2 | at least 80 | 92.368 | % | ff_1v26_105C | 92.368 | 93.7 | met |
-| Detector slope at zero phase error, share of average REF current per ps, 27 C trim code | at least 1 | 0.4362 | %/ps | ss_1v14_m40C | 0.4362 | 0.7123 | missed on the schematic |
-| Net pump current at +pi/4 phase error (clock late), share of average REF current | at least 40 | 13.9 | % | tt_1v20_27C | 13.9 | 21.5 | missed on the schematic |
+| Detector slope at zero phase error, share of average REF current per ps, 27 C trim code | at least 1 | 0.4377 | %/ps | ss_1v14_m40C | 0.4377 | 0.7123 | missed on the schematic |
+| Net pump current at +pi/4 phase error (clock late), share of average REF current | at least 40 | 13.9 | % | tt_1v20_27C | 13.9 | 21.25 | missed on the schematic |
 | Net pump current at -pi/4 phase error (clock early), share of average REF current | at most -40 | -5.14 | % | ss_1v14_m40C | -30.79 | -5.14 | missed on the schematic |
 | Trim code chosen by the production trim | at least 1, at most 6 | 6 | code | tt_1v20_27C sample 6 | 1 | 6 | met on the schematic |
 
