@@ -6,7 +6,7 @@ CONFIG  := signoff/daylink.toml
 CORNER  ?= tt_1v20_27C
 DESIGN  := $(PYTHON) -m daylink.spice
 
-.PHONY: test unit signoff sim lock design closed-loop latch headroom testgate pump-dc limiter outbuf vco-tune
+.PHONY: test unit signoff sim lock design closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune
 .PHONY: null-drift acquisition crossed crossed-blocks crossed-macro clean
 
 # -----------------------------------------------------------------------------
@@ -39,13 +39,16 @@ clean:
 # any failure, in design/results/TARGET.txt.
 RECORD    = $(PYTHON) -m daylink.record
 
-design: closed-loop latch headroom testgate pump-dc limiter outbuf vco-tune null-drift acquisition
+design: closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune null-drift acquisition
 
 closed-loop:
 	$(RECORD) $@ -- $(PYTHON) -m daylink.closed_loop --corner {corner} --out build/design/$@.{corner}
 
 latch:
 	$(RECORD) $@ --temps -- $(DESIGN) design/latch.sp --corner {corner} {temp} --out build/design/$@.{corner}{temp_tag}
+
+pd-phase:
+	$(RECORD) $@ -- $(DESIGN) design/pd_phase.sp --corner {corner} --out build/design/$@.{corner}
 
 headroom:
 	$(RECORD) $@ --temps -- $(DESIGN) design/headroom_front.sp --corner {corner} {temp} --out build/design/$@.front.{corner}{temp_tag}

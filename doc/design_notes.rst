@@ -276,6 +276,108 @@ because the kit's saturation voltage for them stays near 0.2 V even at low
 current density. The three-level core was kept, and the two-level attempt
 remains in the history of the cells.
 
+5.8 Two-level core on a regulated clock top
+-------------------------------------------
+
+A second two-level core was built with the latch and MUX clock devices as
+switched sources at VSS, DC-coupled to ckbuf, whose clock loads hang from a
+top node CKT that pd_core holds. A twelfth of a latch sense stack, forced
+with 100 uA and its clock gate on its own drain, gives the level at which a
+clock device under a fully switched pair carries the gate current, and an
+amplifier with a PMOS pass device holds CKT there. In a latch bench with an
+ideal clock driver on such a top the latch gave 18 ps to 20 ps clock-to-output
+and 0.33 V to 0.35 V of swing at tt_1v20_27C and ss_1v14_m40C.
+
+Three things went wrong in the core. A plain current source into CKT with the
+replica as its only shunt put CKT 80 mV high, because ckbuf's driver tail took
+1.75 mA instead of 2.0 mA and the replica absorbed the difference, so the
+amplifier and pass device replaced it. The five switched sources on each clock
+phase (about 0.2 pF) behind a 250 ohm load gave clock edges of about 150 ps,
+which made the clock-to-output delay 48 ps. The driver needed 3.6 mA at
+125 ohm, with its input coupled and biased 0.3 of the way from CKT to VDD to
+keep its tail out of triode. Halving the latches to 0.6 mA did not help,
+because the XOR's inputs then dominated the output node and the delay rose to
+60 ps to 70 ps. The last build (latches at 1.2 mA and 0.46 V, 14 um clock
+devices) gave 43 ps to 50 ps clock-to-output, Delta of 15 ps to 19 ps, latch
+outputs of 0.36 V or more, 0.29 V at the MUX and REF asserted at
+tt_1v20_27C, ss_1v14_m40C and ff_1v26_105C. ``prbs`` at 40 mV then
+recovered 90 bits at tt_1v20_27C but 8 bits at ss_1v14_m40C and
+ff_1v26_105C, ``pd_curve`` at tt_1v20_27C gave
+0.54 %/ps, +3.7 % and -38.9 % of REF with a mean of -13.7 %, and the macro
+drew 34.5 mW at tt_1v20_27C. A build with the driver at 3.0 mA and the XORs
+at 1.0 mA, to save power, lost ERR's short pulses in the latch bench and was
+not run further. The attempt is in the history of the cells and was not kept.
+
+5.9 XOR outputs and pump switches on the three-level latches
+------------------------------------------------------------
+
+``make pd-phase`` steps a steady carrier's phase against the test clock (VCO
+off, trim code 4) and reads the pump's output current. It shows where the
+characteristic loses its positive half. At tt_1v20_27C with the carrier 38 ps early, ERR is asserted
+for the whole period, yet the net current is only +88 uA of the +600 uA that
+a fully steered ERR pair gives, because the ERR XOR's differential output
+stays between 0.04 V and 0.20 V. REF, asserted throughout, averages 0.14 V to
+0.23 V differential over the phase. With the pump driven from ideal copies of
+ERR and REF the ERR output still reached only 0.23 V, so the XOR and not its load sets the
+swing. The short pulses of X and Y, 67 ps at zero phase error and 35 ps at
+a quarter period early, arrive at part of their swing and the XOR passes only
+the part above its steering threshold.
+
+The following changes were run on the three-level latches. The table gives
+the error-free bits of ``prbs`` at 40 mV at tt_1v20_27C, ss_1v14_m40C and
+ff_1v26_105C where it was run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Bits at 40 mV
+     - Other result
+   * - Two-level symmetric XORs of section 5.7 with their shift replica
+     - 90, 32, 90
+     - 9 bits at 15 mV, tt_1v20_27C; ``pd_curve`` 0.77, 0.49 and 0.51 %/ps
+   * - The same with ERR switches of 60 um
+     - 90, 61, 90
+     - 11 bits at 15 mV, tt_1v20_27C
+   * - The same with ERR switches of 70 um
+     - 90, 61, 90
+     -
+   * - The same with ERR switches of 80 um
+     - 11, 90, 90
+     - ``pd_curve`` at tt_1v20_27C: +6.5 % and -42.9 %, mean -11.2 %
+   * - 80 um ERR switches and 48 um REF switches
+     - 7, not run, 90
+     -
+   * - 80 um ERR switches and 500 ohm of rsil in D
+     - 13 at tt_1v20_27C
+     - +7.5 % at plus a quarter period (1 kohm: +4.1 %)
+   * - Two-level XORs with lower devices at half density, 9 um caps
+     - not run
+     - ERR swing unchanged in the latch bench
+   * - Two-level XORs followed by CML buffers into the pump
+     - not run
+     - ERR swing unchanged at the buffer outputs
+   * - Three-level XORs at twice the current
+     - not run
+     - ERR swing smaller, the XOR tail deeper in triode
+   * - Three-level core with 10 um ERR and 8 um REF switches
+     - not run
+     - ``pd_curve`` at tt_1v20_27C: 0.51 %/ps, +11.8 % and -19.5 %
+   * - Two-level XOR for REF only, three-level XOR for ERR
+     - 90, 11, 90
+     - 90 bits at 15 mV, tt_1v20_27C
+
+The two-level XOR needs about 0.5 V at its inputs. From latches of 0.36 V its
+shifted lower inputs swing 0.21 V and their low level (0.59 V at
+tt_1v20_27C) leaves the off device conducting, so each half cell splits its
+current and the output stays near zero. Wider ERR switches steer more of the
+discharger current on the small ERR swing, which helps acquisition at the
+slow corner but moves the characteristic's mean at typical to -11 %, and the
+loop then drifts off at tt_1v20_27C. No change gave 64 bits at all three
+corners, and those with two-level XORs on both paths lost the 15 mV case
+that the three-level core passes, so the three-level core is kept unchanged.
+The cells of each change are in the history.
+
 6. Benches
 ==========
 
@@ -374,9 +476,13 @@ the characteristic at ss no longer crossed zero and ``prbs`` still gave
 10 bits, so the change was dropped. A larger level shift in the XORs (118
 to 180 and 240 squares of rsil) raised REF's high level at ss but cut its
 swing from 100 mV to 84 mV and 52 mV in ``make latch``, because the XOR tail
-went deeper into triode, so it was dropped too. The slow-corner row stays
-open until the core passes the steady carrier's 76 ps pulses at full swing
-at ss.
+went deeper into triode, so it was dropped too. The two-level core on a
+regulated clock top (section 5.8) gave 8 bits, and the two-level XORs on
+the three-level latches (section 5.9) gave 32 bits, 61 bits with wider ERR
+switches, and 90 bits with ERR switches of 80 um, which then lost lock at
+tt_1v20_27C. The slow-corner row stays open until the latches and XORs pass
+the steady carrier's short pulses at full swing at ss, so that the
+characteristic keeps its positive half.
 
 7.2 Spread of the untrimmed null
 --------------------------------

@@ -185,7 +185,9 @@ the change made and the run that covers it.
      - A two-level core was built (design notes, section 5.7). It kept REF
        asserted at every corner but was too slow to pass the 76 ps pulses of
        a steady carrier, and recovered fewer bits than the three-level core,
-       which stays. Open.
+       which stays. A second two-level core on a regulated clock top and the
+       two-level XORs on the three-level latches followed (sections 5.8 and
+       5.9). Neither recovered 64 bits at all three corners. Open.
      - ``make headroom``, ``make latch`` at the three corners and at ss 105 C
        and ff -40 C; ``prbs_40mv`` at every corner; pending rows
        ``core_headroom`` and ``daylink:spec:prbs_40mv``
@@ -203,8 +205,11 @@ the change made and the run that covers it.
        measured it.
      - critical
      - The ``pd_curve`` bench on the tester pins measures it with the 27 C
-       trim code. The rows are missed with the present core.
-     - Project rows ``pd_slope``, ``pd_plus_quarter`` and ``pd_minus_quarter``
+       trim code. The rows are missed with the present core, whose XOR
+       outputs stay within 0.2 V differential on the short pulses (design
+       notes, section 5.9).
+     - Project rows ``pd_slope``, ``pd_plus_quarter`` and
+       ``pd_minus_quarter``; ``make pd-phase``
    * - R15
      - pump_null trims at the corner's own temperature, so a null that drifts
        between 27 C and the temperature ends is not seen.
@@ -245,7 +250,9 @@ each finding with its status.
      - critical
      - The two-level core ran near 120 uA per um with replica-biased clock
        pairs. Its switched sources still ran 29 mV to 175 mV short of the
-       margin (design notes, section 5.7). Open.
+       margin (design notes, section 5.7). A second one held the clock's high
+       level at a replica and reached full swing at the three corners, but
+       its clock-to-output delay was 43 ps to 50 ps (section 5.8). Open.
      - ``make headroom`` and ``make latch`` at the three corners and at
        ss 105 C and ff -40 C
    * - R19
