@@ -18,7 +18,9 @@ Vtclk   TCLK  0     pwl(0 0 1n {vdd})
 * -----------------------------------------------------------------------------
 Xbias   IREF IB_LIM IB_CKB IB_PD IB_CP IB_VCO IB_OUT VDD 0 bias
 Xvco    LC_P LC_N VC CODE CODE CODE CODE 0 IB_VCO VDD 0 vco
-Xckbuf  LC_P LC_N TCLK TCLK 0 CK_P CK_N IB_CKB VDD 0 ckbuf
+Xckbuf  LC_P LC_N TCLK TCLK 0 CK_P CK_N CKT IB_CKB VDD 0 ckbuf
+* CKT stands for pd_core's clock replica: 2.0 mA in, held 0.35 V below VDD
+RCKT    VDD CKT 175
 Xcoil   LC_P LC_N VDD coil
 
 * unused bias outputs

@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt charge_pump ERR_P ERR_N REF_P REF_N TRIM2 TRIM1 TRIM0 VC IB VDD VSS
-+ err_units=18
++ err_units=15
 
 * -----------------------------------------------------------------------------
 * Unit counts

@@ -9,8 +9,8 @@ Xbias   IREF ib_lim ib_ckb ib_pd ib_cp ib_vco ib_out VDD VSS bias
 
 * signal path
 Xlim    IN_P IN_N d_p d_n ib_lim VDD VSS limiter
-Xckbuf  LC_P LC_N TCLK_P TCLK_N LO_SEL ck_p ck_n ib_ckb VDD VSS ckbuf
-Xcore   d_p d_n ck_p ck_n TRIM2 TRIM1 TRIM0 vc q_p q_n ib_pd ib_cp VDD VSS pd_core
+Xckbuf  LC_P LC_N TCLK_P TCLK_N LO_SEL ck_p ck_n ckt ib_ckb VDD VSS ckbuf
+Xcore   d_p d_n ck_p ck_n ckt TRIM2 TRIM1 TRIM0 vc q_p q_n ib_pd ib_cp VDD VSS pd_core
 Xout    q_p q_n OUT_P OUT_N ib_out VDD VSS outbuf
 
 * loop

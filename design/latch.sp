@@ -24,7 +24,7 @@ VTP tp 0 pulse(0.2 1.0 0 25p 25p {per/2-25p} {per})
 VTN tn 0 pulse(1.0 0.2 0 25p 25p {per/2-25p} {per})
 RTP tp tclk_p 50
 RTN tn tclk_n 50
-XCKB 0 0 tclk_p tclk_n lo_sel ck_p ck_n ib_ck vdd 0 ckbuf
+XCKB 0 0 tclk_p tclk_n lo_sel ck_p ck_n ckt ib_ck vdd 0 ckbuf
 
 * -----------------------------------------------------------------------------
 * Data, 50 ohm per side, 25 ps edges
@@ -46,7 +46,7 @@ RDN  dn d_n 50
 * -----------------------------------------------------------------------------
 * Core with its real fanout, output driver into 100 fF
 * -----------------------------------------------------------------------------
-XCORE d_p d_n ck_p ck_n trim2 trim1 trim0 vc q_p q_n ib_pd ib_cp vdd 0 pd_core
+XCORE d_p d_n ck_p ck_n ckt trim2 trim1 trim0 vc q_p q_n ib_pd ib_cp vdd 0 pd_core
 XOUT  q_p q_n out_p out_n ib_ob vdd 0 outbuf
 CLOP  out_p 0 100f
 CLON  out_n 0 100f

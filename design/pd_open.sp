@@ -25,7 +25,7 @@ VTP tp 0 pulse(0.2 1.0 0 25p 25p {per/2-25p} {per})
 VTN tn 0 pulse(1.0 0.2 0 25p 25p {per/2-25p} {per})
 RTP tp tclk_p 50
 RTN tn tclk_n 50
-XCKB 0 0 tclk_p tclk_n lo_sel ck_p ck_n ib_ck vdd 0 ckbuf
+XCKB 0 0 tclk_p tclk_n lo_sel ck_p ck_n ckt ib_ck vdd 0 ckbuf
 
 * -----------------------------------------------------------------------------
 * Carrier at CML levels, 50 ohm per side
@@ -42,7 +42,7 @@ RDN dn d_n 50
 * -----------------------------------------------------------------------------
 * Core and its data load
 * -----------------------------------------------------------------------------
-XCORE d_p d_n ck_p ck_n trim2 trim1 trim0 vc q_p q_n ib_pd ib_cp vdd 0 pd_core
+XCORE d_p d_n ck_p ck_n ckt trim2 trim1 trim0 vc q_p q_n ib_pd ib_cp vdd 0 pd_core
 CLQP q_p 0 20f
 CLQN q_n 0 20f
 
