@@ -31,8 +31,13 @@ XCXD   XD     VDD    cap_cmim w=32u l=32u
 * -----------------------------------------------------------------------------
 * Samplers
 * -----------------------------------------------------------------------------
-XL1  D_P D_N CK_P CK_N X_P X_N IB VDD VSS cml_latch      $ open while CK high
-XL2  D_P D_N CK_N CK_P Y_P Y_N IB VDD VSS cml_latch      $ open while CK low
+* D reaches the samplers through rsil, whose RC with their gates delays the
+* data-to-output path against the clock-to-output path, so that X and Y keep
+* longer pulses when the carrier's edge nears the sampling edge.
+XRDP D_P DL_P VSS rsil w=1u l=142u b=0    $ 1000 ohm
+XRDN D_N DL_N VSS rsil w=1u l=142u b=0
+XL1  DL_P DL_N CK_P CK_N X_P X_N IB VDD VSS cml_latch      $ open while CK high
+XL2  DL_P DL_N CK_N CK_P Y_P Y_N IB VDD VSS cml_latch      $ open while CK low
 
 * -----------------------------------------------------------------------------
 * Retimers
