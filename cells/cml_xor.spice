@@ -15,10 +15,10 @@ XRAP   A_P    AL_P   VSS  rsil w=0.5u l=220u b=0    $ 3 kohm
 XRAN   A_N    AL_N   VSS  rsil w=0.5u l=220u b=0
 XRBP   B_P    BL_P   VSS  rsil w=0.5u l=220u b=0
 XRBN   B_N    BL_N   VSS  rsil w=0.5u l=220u b=0
-XCAP   A_P    AL_P   cap_cmim w=6u l=6u
-XCAN   A_N    AL_N   cap_cmim w=6u l=6u
-XCBP   B_P    BL_P   cap_cmim w=6u l=6u
-XCBN   B_N    BL_N   cap_cmim w=6u l=6u
+XCAP   A_P    AL_P   cap_cmim w=9u l=9u
+XCAN   A_N    AL_N   cap_cmim w=9u l=9u
+XCBP   B_P    BL_P   cap_cmim w=9u l=9u
+XCBN   B_N    BL_N   cap_cmim w=9u l=9u
 XMSAP  AL_P   VS     VSS    VSS  sg13_lv_nmos w=16u l=0.5u ng=4 as=3.06p ad=3.06p ps=21.06u pd=21.06u    $ low density, the shifted low level nears 0.25 V at ff
 XMSAN  AL_N   VS     VSS    VSS  sg13_lv_nmos w=16u l=0.5u ng=4 as=3.06p ad=3.06p ps=21.06u pd=21.06u
 XMSBP  BL_P   VS     VSS    VSS  sg13_lv_nmos w=16u l=0.5u ng=4 as=3.06p ad=3.06p ps=21.06u pd=21.06u
@@ -33,20 +33,20 @@ XRN    VDD    OUT_N  VSS  rsil w=1u l=53.2u b=0
 * -----------------------------------------------------------------------------
 * Half cell with A on the quad, B on the lower level
 * -----------------------------------------------------------------------------
-XMQ1A  OUT_P  A_P    S1A    VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-XMQ2A  OUT_N  A_N    S1A    VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-XMQ3A  OUT_N  A_P    S2A    VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-XMQ4A  OUT_P  A_N    S2A    VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-XML1A  S1A    BL_P   VSS    VSS  sg13_lv_nmos w=8u l=0.13u ng=8 as=1.87p ad=1.7p ps=13.74u pd=12.32u    $ switched source, 0.75 mA when on
-XML2A  S2A    BL_N   VSS    VSS  sg13_lv_nmos w=8u l=0.13u ng=8 as=1.87p ad=1.7p ps=13.74u pd=12.32u
+XMQ1A  OUT_P  A_P    S1A    VSS  sg13_lv_nmos w=12u l=0.13u ng=6 as=2.38p ad=2.38p ps=16.38u pd=16.38u
+XMQ2A  OUT_N  A_N    S1A    VSS  sg13_lv_nmos w=12u l=0.13u ng=6 as=2.38p ad=2.38p ps=16.38u pd=16.38u
+XMQ3A  OUT_N  A_P    S2A    VSS  sg13_lv_nmos w=12u l=0.13u ng=6 as=2.38p ad=2.38p ps=16.38u pd=16.38u
+XMQ4A  OUT_P  A_N    S2A    VSS  sg13_lv_nmos w=12u l=0.13u ng=6 as=2.38p ad=2.38p ps=16.38u pd=16.38u
+XML1A  S1A    BL_P   VSS    VSS  sg13_lv_nmos w=16u l=0.13u ng=16 as=3.57p ad=3.4p ps=25.98u pd=24.56u    $ switched source, 0.75 mA when on, at 47 uA/um so that 0.25 V turns it off
+XML2A  S2A    BL_N   VSS    VSS  sg13_lv_nmos w=16u l=0.13u ng=16 as=3.57p ad=3.4p ps=25.98u pd=24.56u
 
 * -----------------------------------------------------------------------------
 * Half cell with B on the quad, A on the lower level
 * -----------------------------------------------------------------------------
-XMQ1B  OUT_P  B_P    S1B    VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-XMQ2B  OUT_N  B_N    S1B    VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-XMQ3B  OUT_N  B_P    S2B    VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-XMQ4B  OUT_P  B_N    S2B    VSS  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-XML1B  S1B    AL_P   VSS    VSS  sg13_lv_nmos w=8u l=0.13u ng=8 as=1.87p ad=1.7p ps=13.74u pd=12.32u
-XML2B  S2B    AL_N   VSS    VSS  sg13_lv_nmos w=8u l=0.13u ng=8 as=1.87p ad=1.7p ps=13.74u pd=12.32u
+XMQ1B  OUT_P  B_P    S1B    VSS  sg13_lv_nmos w=12u l=0.13u ng=6 as=2.38p ad=2.38p ps=16.38u pd=16.38u
+XMQ2B  OUT_N  B_N    S1B    VSS  sg13_lv_nmos w=12u l=0.13u ng=6 as=2.38p ad=2.38p ps=16.38u pd=16.38u
+XMQ3B  OUT_N  B_P    S2B    VSS  sg13_lv_nmos w=12u l=0.13u ng=6 as=2.38p ad=2.38p ps=16.38u pd=16.38u
+XMQ4B  OUT_P  B_N    S2B    VSS  sg13_lv_nmos w=12u l=0.13u ng=6 as=2.38p ad=2.38p ps=16.38u pd=16.38u
+XML1B  S1B    AL_P   VSS    VSS  sg13_lv_nmos w=16u l=0.13u ng=16 as=3.57p ad=3.4p ps=25.98u pd=24.56u
+XML2B  S2B    AL_N   VSS    VSS  sg13_lv_nmos w=16u l=0.13u ng=16 as=3.57p ad=3.4p ps=25.98u pd=24.56u
 .ends cml_xor

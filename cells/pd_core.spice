@@ -10,14 +10,14 @@
 XMB    IB     IB     VSS    VSS  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ unit, 50 uA
 XMBN   PB     IB     VSS    VSS  sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBP   PB     PB     VDD    VDD  sg13_lv_pmos w=8u l=0.5u ng=2 as=1.7p ad=1.36p ps=11.36u pd=8.68u
-XMPX   XD     PB     VDD    VDD  sg13_lv_pmos w=15u l=0.5u ng=3 as=2.89p ad=2.89p ps=19.88u pd=19.88u    $ shift replica, 94 uA
+XMPX   XD     PB     VDD    VDD  sg13_lv_pmos w=7.5u l=0.5u ng=3 as=1.62p ad=1.62p ps=11.38u pd=11.38u    $ shift replica, 47 uA
 
 * -----------------------------------------------------------------------------
 * Level-shift replica of the XORs
 * -----------------------------------------------------------------------------
 * A latch load and a shift resistor carry the sink current to XH, the shifted
-* high level. XD compares one 1 um finger of an XOR lower device (1/8) at XH,
-* under a quad replica, with 94 uA, and the PMOS turns the error into sink
+* high level. XD compares one 1 um finger of an XOR lower device (1/16) at XH,
+* under a quad replica, with 47 uA, and the PMOS turns the error into sink
 * current on VS. XCXD makes XD the dominant pole of that loop.
 XRXL   VDD    XT     VSS  rsil w=1u l=49.36u b=0
 XRXS   XT     XH     VSS  rsil w=0.5u l=220u b=0
