@@ -43,8 +43,13 @@ XL4  Y_P Y_N CK_P CK_N Y4_P Y4_N IB VDD VSS cml_latch
 * -----------------------------------------------------------------------------
 * Error and reference
 * -----------------------------------------------------------------------------
-XERR Y_P Y_N X_P X_N ERR_P ERR_N VS VDD VSS cml_xor
-XREF Y4_P Y4_N X3_P X3_N REF_P REF_N VS VDD VSS cml_xor
+XERR Y_P Y_N X_P X_N EX_P EX_N VS VDD VSS cml_xor
+XREF Y4_P Y4_N X3_P X3_N RX_P RX_N VS VDD VSS cml_xor
+
+* Both XORs reach the pump through the same buffer, which restores the swing
+* that the XOR outputs lose on the steady carrier's short pulses.
+XBE  EX_P EX_N ERR_P ERR_N IB VDD VSS cml_buf
+XBR  RX_P RX_N REF_P REF_N IB VDD VSS cml_buf
 
 * -----------------------------------------------------------------------------
 * Data
