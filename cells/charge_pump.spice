@@ -30,8 +30,8 @@ XMbias  IB    IB    VSS  VSS  sg13_lv_nmos w=5.33u l=0.5u ng=3 as=1.21p ad=1.21p
 * XMrefp carries the REF current while REF is asserted, so its drain current
 * is the switched REF current that the benches read.
 XMref   NREF  IB    VSS  VSS  sg13_lv_nmos w=64u l=0.5u ng=32 as=11.22p ad=11.22p ps=77.22u pd=77.22u
-XMrefp  RDMP  REF_P NREF VSS  sg13_lv_nmos w=24u l=0.13u ng=6 as=4.42p ad=4.42p ps=31.04u pd=31.04u
-XMrefn  PIN   REF_N NREF VSS  sg13_lv_nmos w=24u l=0.13u ng=6 as=4.42p ad=4.42p ps=31.04u pd=31.04u
+XMrefp  RDMP  REF_P NREF VSS  sg13_lv_nmos w=48u l=0.13u ng=12 as=8.84p ad=8.84p ps=62.08u pd=62.08u
+XMrefn  PIN   REF_N NREF VSS  sg13_lv_nmos w=48u l=0.13u ng=12 as=8.84p ad=8.84p ps=62.08u pd=62.08u
 
 * -----------------------------------------------------------------------------
 * ERR dischargers
@@ -80,7 +80,7 @@ XMrno   VC    G     VSS  VSS  sg13_lv_nmos w=96u l=1u ng=16 as=15.3p ad=15.3p ps
 * The replica sink sits behind an always-on switch like those of REF, so its
 * unit sees the same drain voltage as the REF and ERR sinks.
 XMrep   NRP   IB    VSS  VSS  sg13_lv_nmos w=16u l=0.5u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
-XMreps  RIN   VDD   NRP  VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMreps  RIN   VDD   NRP  VSS  sg13_lv_nmos w=12u l=0.13u ng=4 as=2.38p ad=2.38p ps=16.38u pd=16.38u
 XMrpd   RIN   RIN   VDD  VDD  sg13_lv_pmos w=27u l=0.4u ng=3 as=5.44p ad=5.44p ps=33.1u pd=33.1u
 XMrpo   R     RIN   VDD  VDD  sg13_lv_pmos w=27u l=0.4u ng=3 as=5.44p ad=5.44p ps=33.1u pd=33.1u
 XMrnd   R     G     VSS  VSS  sg13_lv_nmos w=24u l=1u ng=4 as=4.08p ad=4.08p ps=28.08u pd=28.08u
