@@ -50,8 +50,8 @@ XMe0    NERR  TRIM0 T0   VSS  sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p 
 XMe1    NERR  TRIM1 T1   VSS  sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 XMe2    NERR  TRIM2 T2   VSS  sg13_lv_nmos w=8u  l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-XMerrp  PIN   ERR_P NERR VSS  sg13_lv_nmos w=40u l=0.13u ng=10 as=7.48p ad=7.48p ps=51.48u pd=51.48u
-XMerrn  EDMP  ERR_N NERR VSS  sg13_lv_nmos w=40u l=0.13u ng=10 as=7.48p ad=7.48p ps=51.48u pd=51.48u
+XMerrp  PIN   ERR_P NERR VSS  sg13_lv_nmos w=70u l=0.13u ng=14 as=12.6p ad=12.6p ps=87.1u pd=87.1u
+XMerrn  EDMP  ERR_N NERR VSS  sg13_lv_nmos w=70u l=0.13u ng=14 as=12.6p ad=12.6p ps=87.1u pd=87.1u
 
 * -----------------------------------------------------------------------------
 * Mirror to VC
