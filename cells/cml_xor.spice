@@ -18,8 +18,8 @@ XMSN   BL_N   NB     VSS    VSS  sg13_lv_nmos w=12u l=0.5u ng=3 as=2.72p ad=2.72
 * -----------------------------------------------------------------------------
 * Loads
 * -----------------------------------------------------------------------------
-XRP    VDD    OUT_P  VSS  rsil w=1u l=70.79u b=0    $ 0.4 V swing at 0.8 mA
-XRN    VDD    OUT_N  VSS  rsil w=1u l=70.79u b=0
+XRP    VDD    OUT_P  VSS  rsil w=1u l=35.4u b=0    $ 0.4 V swing at 1.6 mA
+XRN    VDD    OUT_N  VSS  rsil w=1u l=35.4u b=0
 
 * -----------------------------------------------------------------------------
 * Switching quad
@@ -34,5 +34,5 @@ XMQ4   OUT_P  A_N    S2     VSS  sg13_lv_nmos w=10u l=0.13u ng=4 as=2.12p ad=2.1
 * -----------------------------------------------------------------------------
 XML1   S1     BL_P   TL     VSS  sg13_lv_nmos w=24u l=0.13u ng=12 as=4.42p ad=4.42p ps=30.42u pd=30.42u
 XML2   S2     BL_N   TL     VSS  sg13_lv_nmos w=24u l=0.13u ng=12 as=4.42p ad=4.42p ps=30.42u pd=30.42u
-XMT    TL     NB     VSS    VSS  sg13_lv_nmos w=64u l=0.5u ng=16 as=11.6p ad=11.6p ps=73.78u pd=73.78u    $ 16 units, 0.8 mA
+XMT    TL     NB     VSS    VSS  sg13_lv_nmos w=128u l=0.5u ng=32 as=22.9p ad=22.9p ps=143.9u pd=143.9u    $ 32 units, 1.6 mA
 .ends cml_xor
