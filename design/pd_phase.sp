@@ -75,6 +75,6 @@ foreach sh -57e-12 -38e-12 -19e-12 0 19e-12 38e-12 57e-12
   meas tran ref_avg avg rd from=3.0438n to=3.9571n
   let shift_ps = 1e12 * $sh
   let net_ua = 1e6 * ivc
-  print shift_ps net_ua err_on ref_on x_min x_max err_min err_max ref_avg
+  print shift_ps net_ua err_on ref_on ref_avg
 end
 .endc
