@@ -262,7 +262,8 @@ each finding with its status.
      - X and Y stay DC-coupled in both cores. ``make latch`` measures the
        pulse widths.
      - ``make latch`` prints ``x_high_ps`` and ``y_low_ps`` at both
-       temperature ends; ``pump_null`` prints ``delta_ps``
+       temperature ends; ``pump_null`` prints ``delta_ps``, which misses the
+       8 ps budget (pending key ``err_widening``)
    * - R20
      - The null moves with temperature and with the fine-control voltage
        after a 27 C trim.
