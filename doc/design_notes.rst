@@ -408,7 +408,8 @@ pump-null search (R10 of the design review). The 60 ns run alone takes about
 took 21 min 36 s on 8 cores and 141 min of CPU, most of it the 30 pump_null
 samples, which ran about 20 separate tester runs each. With the tester bench
 of section 6.4 and the new ``pd_curve`` bench, the clean-clone ``.ci/run`` of
-commit 3d24317 took 14 min 5 s on 8 cores.
+commit 3d24317 took 14 min 5 s on 8 cores, and that of commit 52fcc75
+13 min 57 s.
 
 6.4 Pump-null sample in one netlist
 -----------------------------------

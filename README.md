@@ -30,8 +30,8 @@ below is from the schematic with estimated wire loads.
 ## 1. Results
 
 The table below is the spec table of `signoff run signoff/daylink.toml`
-(signoff 1.6c) in the clean-clone `.ci/run` of commit 3d24317, whose last line
-was `SIGNOFF OPEN`. That `.ci/run` took 14 min 5 s on 8 cores. Every figure
+(signoff 1.6c) in the clean-clone `.ci/run` of commit 52fcc75, whose last line
+was `SIGNOFF OPEN`. That `.ci/run` took 13 min 57 s on 8 cores. Every figure
 is from the schematic, with estimated wire loads, because no block is drawn
 yet. pump_null and the trim code were run at ten mismatch seeds at each
 corner. The rows that are missed, and the loop margin and model rows that have
