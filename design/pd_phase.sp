@@ -55,7 +55,7 @@ save xcore.x_p xcore.x_n xcore.err_p xcore.err_n xcore.ref_p xcore.ref_n vvc#bra
 * -----------------------------------------------------------------------------
 * Trim code 4 and VC at VDD/2. Each step prints the pump current into VC over
 * the last three periods, the share of that time for which ERR and REF are
-* asserted, and the range of X, ERR and REF differential.
+* asserted, the range of X and ERR differential and the mean of REF's.
 foreach sh -57e-12 -38e-12 -19e-12 0 19e-12 38e-12 57e-12
   alterparam shift=$sh
   reset

@@ -366,6 +366,9 @@ ff_1v26_105C where it was run.
    * - Two-level XOR for REF only, three-level XOR for ERR
      - 90, 11, 90
      - 90 bits at 15 mV, tt_1v20_27C
+   * - 60 um ERR switches, latch loads raised to 0.5 V of swing
+     - 6, 7, 6
+     - The trim ran to code 0 at every corner, the null outside its range
 
 The two-level XOR needs about 0.5 V at its inputs. From latches of 0.36 V its
 shifted lower inputs swing 0.21 V and their low level (0.59 V at
