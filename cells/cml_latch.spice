@@ -6,8 +6,8 @@
 * -----------------------------------------------------------------------------
 * Loads
 * -----------------------------------------------------------------------------
-XRP    VDD    Q_P    VSS  rsil w=1u l=49.36u b=0    $ 0.4 V swing at 1.15 mA
-XRN    VDD    Q_N    VSS  rsil w=1u l=49.36u b=0
+XRP    VDD    Q_P    VSS  rsil w=1u l=62u b=0    $ 0.5 V swing at 1.15 mA for the two-level XORs
+XRN    VDD    Q_N    VSS  rsil w=1u l=62u b=0
 
 * -----------------------------------------------------------------------------
 * Sense and hold pairs

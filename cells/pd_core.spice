@@ -19,7 +19,7 @@ XMPX   XD     PB     VDD    VDD  sg13_lv_pmos w=15u l=0.5u ng=3 as=2.89p ad=2.89
 * high level. XD compares one 1 um finger of an XOR lower device (1/8) at XH,
 * under a quad replica, with 94 uA, and the PMOS turns the error into sink
 * current on VS. XCXD makes XD the dominant pole of that loop.
-XRXL   VDD    XT     VSS  rsil w=1u l=49.36u b=0
+XRXL   VDD    XT     VSS  rsil w=1u l=62u b=0
 XRXS   XT     XH     VSS  rsil w=0.5u l=220u b=0
 XMXS   XH     VS     VSS    VSS  sg13_lv_nmos w=16u l=0.5u ng=4 as=3.06p ad=3.06p ps=21.06u pd=21.06u
 XMXQ   XD     XT     XQ     VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
