@@ -313,15 +313,17 @@ not run further. The attempt is in the history of the cells and was not kept.
 
 ``make pd-phase`` steps a steady carrier's phase against the test clock (VCO
 off, trim code 4) and reads the pump's output current. It shows where the
-characteristic loses its positive half. At tt_1v20_27C with the carrier 38 ps early, ERR is asserted
-for the whole period, yet the net current is only +88 uA of the +600 uA that
-a fully steered ERR pair gives, because the ERR XOR's differential output
-stays between 0.04 V and 0.20 V. REF, asserted throughout, averages 0.14 V to
-0.23 V differential over the phase. With the pump driven from ideal copies of
-ERR and REF the ERR output still reached only 0.23 V, so the XOR and not its load sets the
-swing. The short pulses of X and Y, 67 ps at zero phase error and 35 ps at
-a quarter period early, arrive at part of their swing and the XOR passes only
-the part above its steering threshold.
+characteristic loses its positive half. At tt_1v20_27C with the carrier
+38 ps early, ERR is asserted for the whole period, yet the net current is
+only +88 uA of the +600 uA that a fully steered ERR pair gives, because the
+ERR XOR's differential output stays between 0.04 V and 0.20 V. REF, asserted
+throughout, averages 0.14 V to 0.23 V differential over the phase. With the
+pump driven from ideal copies of ERR and REF the ERR output still reached
+only 0.23 V, so the XOR and not its load sets the swing. The short pulses of
+X and Y (68 ps to 74 ps at zero phase error in ``make latch`` at
+tt_1v20_27C, and a quarter period shorter with the carrier 38 ps early)
+arrive at part of their swing, and the XOR passes only the part above its
+steering threshold.
 
 The following changes were run on the three-level latches. The table gives
 the error-free bits of ``prbs`` at 40 mV at tt_1v20_27C, ss_1v14_m40C and
