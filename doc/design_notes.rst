@@ -284,8 +284,8 @@ switched sources at VSS, DC-coupled to ckbuf, whose clock loads hang from a
 top node CKT that pd_core holds. A twelfth of a latch sense stack, forced
 with 100 uA and its clock gate on its own drain, gives the level at which a
 clock device under a fully switched pair carries the gate current, and an
-amplifier with a PMOS pass device holds CKT there. In a latch bench with an
-ideal clock driver on such a top the latch gave 18 ps to 20 ps clock-to-output
+amplifier with a PMOS pass device holds CKT there. In a standalone latch
+bench (not kept) with an ideal clock driver on such a top the latch gave 18 ps to 20 ps clock-to-output
 and 0.33 V to 0.35 V of swing at tt_1v20_27C and ss_1v14_m40C.
 
 Three things went wrong in the core. A plain current source into CKT with the
