@@ -119,7 +119,7 @@ targets outside CI. Each records its figures, failures included, in
 |---------------|---------------|
 | `closed-loop` | Lock to a steady carrier 20 MHz off, final phase error at the core pins |
 | `latch`       | Latch delays, their difference, node time constant, gate swings and X and Y pulse widths, at both temperature ends |
-| `pd-phase`    | Pump current, ERR and REF duty and the X, ERR and REF swings of a steady carrier stepped in 19 ps steps |
+| `pd-phase`    | Pump current, ERR and REF duty, X and ERR range and REF mean for a steady carrier stepped in 19 ps steps |
 | `headroom`    | Saturation margin of every tail and mirror, with the other temperature end of ss and ff |
 | `testgate`    | Hold error of the test gate at plus and minus the pump current, and its off capacitance |
 | `pump-dc`     | Pump currents and null over the fine-control range, replica amplifier loop gain |
