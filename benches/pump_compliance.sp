@@ -30,11 +30,11 @@ Iref_m  vdd ib_rm {0.5*iref}
 Iref_h  vdd ib_rh {0.5*iref}
 Ierr_m  vdd ib_em {0.5*iref}
 Ierr_h  vdd ib_eh {0.5*iref}
-Xref_l  cml_l cml_h cml_h cml_l trim2 0 0 vc_rl ib_rl vdd 0 charge_pump
-Xref_m  cml_l cml_h cml_h cml_l trim2 0 0 vc_rm ib_rm vdd 0 charge_pump
-Xref_h  cml_l cml_h cml_h cml_l trim2 0 0 vc_rh ib_rh vdd 0 charge_pump
-Xerr_m  cml_h cml_l cml_h cml_l trim2 0 0 vc_em ib_em vdd 0 charge_pump
-Xerr_h  cml_h cml_l cml_h cml_l trim2 0 0 vc_eh ib_eh vdd 0 charge_pump
+Xref_l  cml_l cml_h cml_h cml_l trim2 0 0 vc_rl ib_rl vdd vdd 0 charge_pump
+Xref_m  cml_l cml_h cml_h cml_l trim2 0 0 vc_rm ib_rm vdd vdd 0 charge_pump
+Xref_h  cml_l cml_h cml_h cml_l trim2 0 0 vc_rh ib_rh vdd vdd 0 charge_pump
+Xerr_m  cml_h cml_l cml_h cml_l trim2 0 0 vc_em ib_em vdd vdd 0 charge_pump
+Xerr_h  cml_h cml_l cml_h cml_l trim2 0 0 vc_eh ib_eh vdd vdd 0 charge_pump
 
 .control
 op

@@ -2,7 +2,7 @@
 * charge_pump.spice    ERR and REF charge pump onto the fine-control net
 * =============================================================================
 
-.subckt charge_pump ERR_P ERR_N REF_P REF_N TRIM2 TRIM1 TRIM0 VC IB VDD VSS
+.subckt charge_pump ERR_P ERR_N REF_P REF_N TRIM2 TRIM1 TRIM0 VC IB VDDR VDD VSS
 + err_units=18
 
 * -----------------------------------------------------------------------------
@@ -68,8 +68,11 @@ XMpo    VC    PIN   VDD  VDD  sg13_lv_pmos w=108u l=0.4u ng=12 as=19.9p ad=19.9p
 * then sit at one voltage, so its common source holds still as it switches.
 * With the idle sides at VDD the common source moved on every ERR edge, and
 * the null of a 50 % ERR sat 6 % of REF lower.
+* The REF diode's source is the pin VDDR, joined to VDD outside the core, so
+* that a tester bench reads the switched REF current as a pin current on the
+* drawn core too, where device currents can't be probed.
 XMedd   EDMP  EDMP  VDD  VDD  sg13_lv_pmos w=108u l=0.4u ng=12 as=19.9p ad=19.9p ps=121.4u pd=121.4u
-XMrdd   RDMP  RDMP  VDD  VDD  sg13_lv_pmos w=108u l=0.4u ng=12 as=19.9p ad=19.9p ps=121.4u pd=121.4u
+XMrdd   RDMP  RDMP  VDDR VDD  sg13_lv_pmos w=108u l=0.4u ng=12 as=19.9p ad=19.9p ps=121.4u pd=121.4u
 
 * static REF sink at VC, four replica sinks wide
 XMrno   VC    G     VSS  VSS  sg13_lv_nmos w=96u l=1u ng=16 as=15.3p ad=15.3p ps=110.04u pd=110.04u

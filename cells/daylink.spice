@@ -10,7 +10,11 @@ Xbias   IREF ib_lim ib_ckb ib_pd ib_cp ib_vco ib_out VDD VSS bias
 * signal path
 Xlim    IN_P IN_N d_p d_n ib_lim VDD VSS limiter
 Xckbuf  LC_P LC_N TCLK_P TCLK_N LO_SEL ck_p ck_n ib_ckb VDD VSS ckbuf
-Xcore   d_p d_n ck_p ck_n TRIM2 TRIM1 TRIM0 vc q_p q_n ib_pd ib_cp VDD VSS pd_core
+Xcore   d_p d_n ck_p ck_n TRIM2 TRIM1 TRIM0 vc q_p q_n ib_pd ib_cp vddr VDD VSS pd_core
+* The pump's REF diode is fed through a zero-volt ammeter, so that the tester
+* benches read the switched REF current on the schematic and on the drawn
+* core alike. It stands for the metal that joins VDDR to VDD.
+Vrefsense VDD vddr 0
 Xout    q_p q_n OUT_P OUT_N ib_out VDD VSS outbuf
 
 * loop

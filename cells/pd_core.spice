@@ -1,7 +1,7 @@
 * =============================================================================
 * pd_core.spice      Half-rate linear phase detector and pump
 * =============================================================================
-.subckt pd_core D_P D_N CK_P CK_N TRIM2 TRIM1 TRIM0 VC Q_P Q_N IB IB_CP VDD VSS
+.subckt pd_core D_P D_N CK_P CK_N TRIM2 TRIM1 TRIM0 VC Q_P Q_N IB IB_CP VDDR VDD VSS
 
 * -----------------------------------------------------------------------------
 * Bias
@@ -37,7 +37,7 @@ XMUX X_P X_N Y_N Y_P CK_N CK_P Q_P Q_N IB VDD VSS cml_mux
 * -----------------------------------------------------------------------------
 * Charge pump
 * -----------------------------------------------------------------------------
-XCP ERR_P ERR_N REF_P REF_N TRIM2 TRIM1 TRIM0 VC IB_CP VDD VSS charge_pump
+XCP ERR_P ERR_N REF_P REF_N TRIM2 TRIM1 TRIM0 VC IB_CP VDDR VDD VSS charge_pump
 
 * -----------------------------------------------------------------------------
 * Wire estimates

@@ -44,8 +44,9 @@ MAX_STEP_S = 5e-12
 # for about 10 ns and bias the first current windows.
 LOOP_FILTER_IC = ".ic v(xdut.xfilter.mid)={force}"
 
-# probes inside the macro for the REF sink and the core's ERR and data nets
-REF_SINK = "@n.xdut.xcore.xcp.xmrefp.nsg13_lv_nmos[ids]"
+# probes inside the macro: the switched REF current through the ammeter on the
+# core's VDDR pin, and the core's ERR and data nets
+REF_SINK = "i(v.xdut.vrefsense)"
 ERR_NETS = ("xdut.xcore.err_p", "xdut.xcore.err_n")
 D_NETS = ("xdut.d_p", "xdut.d_n")
 CK_NETS = ("xdut.ck_p", "xdut.ck_n")

@@ -34,7 +34,7 @@ Vrefn  REF_N 0 {vdd-0.3}
 Vtrim2 TRIM2 0 {vdd}
 Vtrim1 TRIM1 0 0
 Vtrim0 TRIM0 0 0
-Xcp    ERR_P ERR_N REF_P REF_N TRIM2 TRIM1 TRIM0 VCP IBC VDD 0 charge_pump
+Xcp    ERR_P ERR_N REF_P REF_N TRIM2 TRIM1 TRIM0 VCP IBC VDD VDD 0 charge_pump
 
 .option method=gear reltol=1e-4
 

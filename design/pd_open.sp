@@ -42,7 +42,7 @@ RDN dn d_n 50
 * -----------------------------------------------------------------------------
 * Core and its data load
 * -----------------------------------------------------------------------------
-XCORE d_p d_n ck_p ck_n trim2 trim1 trim0 vc q_p q_n ib_pd ib_cp vdd 0 pd_core
+XCORE d_p d_n ck_p ck_n trim2 trim1 trim0 vc q_p q_n ib_pd ib_cp vdd vdd 0 pd_core
 CLQP q_p 0 20f
 CLQN q_n 0 20f
 

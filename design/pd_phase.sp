@@ -41,7 +41,7 @@ RDN  dn d_n 50
 * -----------------------------------------------------------------------------
 * Core with its real fanout, output driver into 100 fF
 * -----------------------------------------------------------------------------
-XCORE d_p d_n ck_p ck_n trim2 trim1 trim0 vc q_p q_n ib_pd ib_cp vdd 0 pd_core
+XCORE d_p d_n ck_p ck_n trim2 trim1 trim0 vc q_p q_n ib_pd ib_cp vdd vdd 0 pd_core
 XOUT  q_p q_n out_p out_n ib_ob vdd 0 outbuf
 CLOP  out_p 0 100f
 CLON  out_n 0 100f

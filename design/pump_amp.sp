@@ -18,7 +18,7 @@ Vtrim1 TR1   0     0
 Vtrim0 TR0   0     0
 Vvc    VC    0     {vdd/2}
 
-Xcp    ERR_P ERR_N REF_P REF_N TR2 TR1 TR0 VC IB VDD 0 charge_pump
+Xcp    ERR_P ERR_N REF_P REF_N TR2 TR1 TR0 VC IB VDD VDD 0 charge_pump
 
 * -----------------------------------------------------------------------------
 * Loop break at the amplifier inputs

@@ -29,7 +29,7 @@ Vvc    VC   0    {vdd/2}
 * -----------------------------------------------------------------------------
 * Pump and the core's wire load on its inputs
 * -----------------------------------------------------------------------------
-Xcp    ERR_P ERR_N REF_P REF_N TR2 TR1 TR0 VC  IB  VDD 0 charge_pump
+Xcp    ERR_P ERR_N REF_P REF_N TR2 TR1 TR0 VC  IB  VDD VDD 0 charge_pump
 Cerr_p ERR_P 0 8f
 Cerr_n ERR_N 0 8f
 Cref_p REF_P 0 8f
