@@ -1,0 +1,236 @@
+# =============================================================================
+# devices.tcl    Device placement and wiring for the core layout
+# =============================================================================
+# Lengths are in um. A device is a dict of its origin, finger pitch and
+# finger width, so that the block scripts can reach its terminals.
+
+namespace eval core {
+    # pin places of each drawn cell: cell -> name -> {layer x y}
+    variable pins [dict create]
+    # drawn box of each finished cell
+    variable boxes [dict create]
+}
+
+# -----------------------------------------------------------------------------
+# Drawing
+# -----------------------------------------------------------------------------
+proc core::rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
+        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+# One via with 0.05 um of metal around it. The lower pad can be narrowed to
+# the 0.2 um of a finger or a gate bar, to leave no notch beside it.
+proc core::via {kind x y {lower_w 0.3} {lower_h 0.3}} {
+    set lower [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4} $kind]
+    set upper [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5} $kind]
+    core::rect $lower [expr {$x - $lower_w / 2}] [expr {$y - $lower_h / 2}] \
+        [expr {$x + $lower_w / 2}] [expr {$y + $lower_h / 2}]
+    core::rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    core::rect $kind  [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# via1 and via2 stacked, metal1 to metal3, on a metal2 pad of the minimum area
+proc core::stack {x y} {
+    core::via via1 $x $y
+    core::via via2 $x $y
+    core::rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+}
+
+# a straight wire of the given width between two points on one axis
+proc core::wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    core::rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# A port label, recorded so that the level above can find the pin.
+proc core::label {name layer x y} {
+    variable pins
+    box ${x}um ${y}um ${x}um ${y}um
+    ::magic::label $name c $layer
+    port make
+    dict set pins [cellname list self] $name [list $layer $x $y]
+}
+
+# -----------------------------------------------------------------------------
+# Hierarchy
+# -----------------------------------------------------------------------------
+# A block script ends with finish, so that place can put the block's origin
+# at a given point (getcell places the drawn box's corner).
+proc core::finish {} {
+    variable boxes
+    select top cell
+    dict set boxes [cellname list self] [box values]
+    select clear
+}
+
+proc core::place {cell name x y} {
+    variable boxes
+    lassign [dict get $boxes $cell] x1 y1
+    box [expr {$x + $x1}]um [expr {$y + $y1}]um [expr {$x + $x1}]um [expr {$y + $y1}]um
+    getcell $cell
+    identify $name
+    select clear
+}
+
+# a pin of an instance placed with its cell's origin at (x, y)
+proc core::pin {cell name x y} {
+    variable pins
+    lassign [dict get $pins $cell $name] layer px py
+    return [list [expr {$x + $px}] [expr {$y + $py}] $layer]
+}
+
+# -----------------------------------------------------------------------------
+# Devices
+# -----------------------------------------------------------------------------
+# Gates are contacted at both ends. With one end bare the generator draws the
+# guard ring closer than the 0.30 um that pSD needs from an NMOS gate.
+proc core::mos {name type w l nf x y} {
+    set finger [expr {double($w) / $nf}]
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::sg13_lv_$type $name w $finger l $l nf $nf \
+        conn_gates 1 guard 1
+    return [core::origin $name [dict create type $type w $finger l $l nf $nf \
+        pitch [expr {$l + 0.38}]]]
+}
+
+proc core::origin {name dev} {
+    set cell [instance list celldef $name]
+    set fixed [cellname property $cell FIXED_BBOX]
+    if {$fixed ne ""} {
+        lassign $fixed fx1 fy1 fx2 fy2
+        lassign [instance list abutment $name] ax1 ay1 ax2 ay2
+    } else {
+        # no fixed box (a bare resistor): the drawn box, which is symmetric
+        select cell $name
+        lassign [box values] ax1 ay1 ax2 ay2
+        select clear
+        set fx2 [expr {($ax2 - $ax1) / 2.0}]
+        set fy2 [expr {($ay2 - $ay1) / 2.0}]
+        set fx1 [expr {-$fx2}]
+        set fy1 [expr {-$fy2}]
+    }
+    dict set dev x [expr {$ax1 - $fx1}]
+    dict set dev y [expr {$ay1 - $fy1}]
+    dict set dev half_w $fx2
+    dict set dev half_h $fy2
+    return $dev
+}
+
+# The generator's guard ring sits closer to the salicide block than pSD
+# may, so the resistor is drawn bare and the block's taps tie the substrate.
+proc core::resistor {name w l x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::rsil $name w $w l $l bar 0 guard 0
+    return [core::origin $name [dict create w $w l $l]]
+}
+
+proc core::capacitor {name w l x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::cap_cmim $name w $w l $l
+    return [core::origin $name [dict create w $w l $l]]
+}
+
+# -----------------------------------------------------------------------------
+# Terminals
+# -----------------------------------------------------------------------------
+# Diffusion k of nf + 1 is a drain for even k and a source for odd k.
+proc core::fingers {dev side} {
+    set nf [dict get $dev nf]
+    set start [expr {$side eq "D" ? 0 : 1}]
+    set xs {}
+    for {set k $start} {$k <= $nf} {incr k 2} {
+        lappend xs [expr {[dict get $dev x] + ($k - $nf / 2.0) * [dict get $dev pitch]}]
+    }
+    return $xs
+}
+
+# y of the gate bar (metal2) used: above an NMOS, below a PMOS
+proc core::gate_y {dev} {
+    set offset [expr {[dict get $dev w] / 2.0 + 0.22}]
+    if {[dict get $dev type] eq "pmos"} {set offset [expr {-$offset}]}
+    return [expr {[dict get $dev y] + $offset}]
+}
+
+# x of the guard ring's left or right side
+proc core::ring_x {dev side} {
+    set offset [dict get $dev half_w]
+    if {$side eq "left"} {return [expr {[dict get $dev x] - $offset}]}
+    return [expr {[dict get $dev x] + $offset}]
+}
+
+# The guard ring taken up to metal3 on one side, at dy from the centre. A
+# supply rail over the ring's far side would run too close to the gate bar
+# there, so the rings are tied from their sides.
+proc core::ring_tap {dev side dy} {
+    set x [core::ring_x $dev $side]
+    set y [expr {[dict get $dev y] + $dy}]
+    core::stack $x $y
+    return [list $x $y]
+}
+
+# Join one side's fingers by a metal3 bar at height dy from the device's
+# centre, through a via2 on each finger's metal2. Returns the bar's x span.
+proc core::strap {dev side dy} {
+    set y [expr {[dict get $dev y] + $dy}]
+    set xs [core::fingers $dev $side]
+    foreach x $xs {core::via via2 $x $y 0.2 0.3}
+    core::wire metal3 0.3 [lindex $xs 0] $y [lindex $xs end] $y
+    return [list [lindex $xs 0] [lindex $xs end] $y]
+}
+
+# Tie one side's fingers to the bulk: a strap run out to the guard ring's
+# left side and taken down to its metal1 there. Returns the strap's span.
+proc core::tie {dev side dy} {
+    lassign [core::strap $dev $side $dy] x1 x2 y
+    lassign [core::ring_tap $dev left $dy] ring
+    core::wire metal3 0.3 $ring $y $x1 $y
+    return [list $ring $x2 $y]
+}
+
+# gate bar to a metal3 point above or below it
+proc core::gate_via {dev x} {
+    set y [core::gate_y $dev]
+    core::via via2 $x $y 0.3 0.2
+    return [list $x $y]
+}
+
+# -----------------------------------------------------------------------------
+# Resistor and capacitor terminals
+# -----------------------------------------------------------------------------
+# rsil ends (R1 at the top, R2 at the bottom), taken up to metal3
+proc core::res_end {dev end} {
+    set dy [expr {[dict get $dev l] / 2.0 + 0.2}]
+    if {$end eq "R2"} {set dy [expr {-$dy}]}
+    set x [dict get $dev x]
+    set y [expr {[dict get $dev y] + $dy}]
+    core::via via2 $x $y
+    return [list $x $y]
+}
+
+# MIM bottom plate (metal5) taken down to metal3 at dx from the centre
+proc core::cap_bottom {dev dx} {
+    set x [expr {[dict get $dev x] + $dx}]
+    set y [dict get $dev y]
+    core::via via4 $x $y
+    core::via via3 $x $y
+    core::rect metal4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    return [list $x $y]
+}
+
+# MIM top plate: TopMetal1 run past the plate's right edge, where TopVia1
+# lands on a metal5 pad of its own, taken down to metal3
+proc core::cap_top {dev} {
+    set x0 [dict get $dev x]
+    set y0 [dict get $dev y]
+    set x [expr {$x0 + [dict get $dev half_w] + 1.4}]
+    core::rect metal6 [expr {$x0 - 0.82}] [expr {$y0 - 0.82}] [expr {$x + 0.82}] [expr {$y0 + 0.82}]
+    core::rect metal5 [expr {$x - 0.6}] [expr {$y0 - 0.6}] [expr {$x + 0.6}] [expr {$y0 + 0.6}]
+    core::rect via5 [expr {$x - 0.31}] [expr {$y0 - 0.31}] [expr {$x + 0.31}] [expr {$y0 + 0.31}]
+    core::via via4 $x $y0
+    core::via via3 $x $y0
+    core::rect metal4 [expr {$x - 0.15}] [expr {$y0 - 0.25}] [expr {$x + 0.15}] [expr {$y0 + 0.25}]
+    return [list $x $y0]
+}
