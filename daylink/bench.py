@@ -4,8 +4,11 @@
 import argparse
 import os
 import pathlib
+import resource
 
-from daylink import spice
+import numpy as np
+
+from daylink import measure, spice
 
 ROOT = spice.ROOT
 TOP = ROOT / "cells" / "daylink.spice"
@@ -133,3 +136,360 @@ def arguments(description):
 
 def report(name, value, unit_format="{:.4g}"):
     print(f"{name} = {unit_format.format(value)}", flush=True)
+
+
+# =============================================================================
+# Production searches
+# =============================================================================
+# The tester steps of the trim, shared by the benches that run them on the
+# macro's pins and on the core's pins. Each bench gives a Tester its harness.
+
+NOMINAL_CODE = 4
+CODES = 8
+RESOLUTION_S = 0.5e-12
+
+# searches: ten coarse phases, then seven phases an end in each run, so two
+# runs take a bracket of a tenth of a period below 0.5 ps
+COARSE_POINTS = 10
+PHASES_PER_RUN = 14
+
+# windows of a run
+START_S = 0.8e-9
+MOVE_S = 0.15e-9
+EDGE_S = 20e-12
+STATE_SETTLE_S = 0.30e-9
+STATE_OBSERVE_S = 0.45e-9
+CURRENT_SETTLE_S = 1.2e-9
+CURRENT_CYCLES = 3
+
+# Tester runs step at most 5 ps. At ss_1v14_m40C this found the same flip as
+# 2 ps steps and a null 0.2 % of REF away, in half the CPU time, while 10 ps
+# steps moved the flip by 0.8 ps.
+MAX_STEP_S = 5e-12
+
+
+def as_points(value):
+    """A schedule of (time, value) points, or one value held from t = 0."""
+    if isinstance(value, (int, float)):
+        return [(0.0, value)]
+    points = list(value)
+    if not points or points[0][0] != 0:
+        raise BenchError("a schedule must start at t = 0")
+    return points
+
+
+def bit_levels(codes, bit):
+    """PWL text of one TRIM pin, with EDGE_S edges between held codes."""
+    points = []
+    for index, (time, code) in enumerate(codes):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        if index:
+            points.append(f"{time + EDGE_S:.6e} {level}")
+        else:
+            points.append(f"{time:.6e} {level}")
+        if index + 1 < len(codes):
+            points.append(f"{codes[index + 1][0]:.6e} {level}")
+    return " ".join(points)
+
+
+def schedule(settings, settle, observe, first=START_S):
+    """Delay and code points and observation windows for settings held in turn.
+
+    settings is a list of (delay, code). The first window opens after `first`
+    or after the settle time, whichever is later; every later setting is
+    reached by a ramp of the delay over MOVE_S and a code step at its start.
+    Returns (delay points, code points, windows, stop).
+    """
+    if not settings:
+        raise BenchError("no settings to schedule")
+    delay, code = settings[0]
+    delays, codes = [(0.0, delay)], [(0.0, code)]
+    opens = max(first, MOVE_S + settle)
+    windows = [(opens, opens + observe)]
+    for delay, code in settings[1:]:
+        time = windows[-1][1]
+        delays += [(time, delays[-1][1]), (time + MOVE_S, delay)]
+        codes.append((time, code))
+        opens = time + MOVE_S + settle
+        windows.append((opens, opens + observe))
+    return delays, codes, windows, windows[-1][1]
+
+
+def classify(time, value, start, stop=None):
+    """Output polarity over the window: 'H', 'L', or 'T' when it changes."""
+    keep = (time >= start) & (time <= (time[-1] if stop is None else stop))
+    if keep.sum() < 10:
+        raise BenchError("observation window holds too few points")
+    low, high = value[keep].min(), value[keep].max()
+    if low > 0:
+        return "H"
+    if high < 0:
+        return "L"
+    return "T"
+
+
+def narrow(low, high, points, below):
+    """Bracket (low, high) narrowed by rising inner points.
+
+    below holds, for each point, whether it still lies below the edge. The new
+    bracket ends at the first point that does not.
+    """
+    for point, flag in zip(points, below):
+        if not flag:
+            return low, point
+        low = point
+    return low, high
+
+
+def find_flip(state, period=LO_PERIOD, points=COARSE_POINTS, resolution=RESOLUTION_S,
+              batch=None):
+    """Midpoint of the decision-flip window from steady high to steady low.
+
+    state(delay) returns 'H', 'L' or 'T'; with batch set, state takes a list of
+    up to batch delays and returns their states, so each call is one run. The
+    window is where the two samplers disagree and OUT toggles. Both of its ends
+    are closed in from a coarse bracket until each is narrower than resolution,
+    and the flip is their midpoint. Returns (flip, start, end).
+    """
+    cache = {}
+
+    def ask(delays):
+        keys = [round(delay * 1e15) for delay in delays]
+        new = sorted(set(keys) - cache.keys())
+        size = batch or 1
+        for first in range(0, len(new), size):
+            chunk = new[first:first + size]
+            if batch:
+                answers = list(state([key * 1e-15 for key in chunk]))
+            else:
+                answers = [state(chunk[0] * 1e-15)]
+            if len(answers) != len(chunk):
+                raise BenchError(f"{len(answers)} states for {len(chunk)} delays")
+            for key, answer in zip(chunk, answers):
+                if answer not in ("H", "L", "T"):
+                    raise BenchError(f"unknown output state {answer!r}")
+                cache[key] = answer
+        return [cache[key] for key in keys]
+
+    step = period / points
+    coarse = ask([index * step for index in range(points)])
+    ends = None
+    for index in range(points):
+        if coarse[index] != "H" or coarse[(index + 1) % points] == "H":
+            continue
+        follow = index + 1
+        while coarse[follow % points] == "T" and follow < index + points:
+            follow += 1
+        if coarse[follow % points] == "L":
+            ends = {"start": (index * step, (index + 1) * step),
+                    "end": ((follow - 1) * step, follow * step)}
+            break
+    if ends is None:
+        raise BenchError("no change from steady high to steady low over one LO period: "
+                         + "".join(coarse))
+
+    # Both ends close in together, so each run serves both; while they share a
+    # bracket its points serve both as well.
+    tests = {"start": lambda found: found == "H", "end": lambda found: found != "L"}
+    while True:
+        brackets = sorted({bracket for bracket in ends.values()
+                           if bracket[1] - bracket[0] > resolution})
+        if not brackets:
+            break
+        count = max(1, (batch or 1) // len(brackets))
+        inner = {bracket: [bracket[0] + (bracket[1] - bracket[0]) * index / (count + 1)
+                           for index in range(1, count + 1)] for bracket in brackets}
+        ask([delay for bracket in brackets for delay in inner[bracket]])
+        for name in ends:
+            if ends[name] in inner:
+                points = inner[ends[name]]
+                below = [tests[name](found) for found in ask(points)]
+                ends[name] = narrow(*ends[name], points, below)
+    start = 0.5 * sum(ends["start"])
+    end = 0.5 * sum(ends["end"])
+    if end < start:
+        raise BenchError(f"flip window ends before it starts ({start * 1e12:.2f} ps, "
+                         f"{end * 1e12:.2f} ps)")
+    return 0.5 * (start + end), start, end
+
+
+def best_code(net_at, codes=CODES):
+    """Trim code whose net current is nearest zero; net current rises with code.
+
+    Bisection from the nominal code, then the nearer of the two codes that
+    straddle zero. Returns (code, cache of code to net current).
+    """
+    cache = {}
+
+    def at(code):
+        if code not in cache:
+            cache[code] = net_at(code)
+            if not np.isfinite(cache[code]):
+                raise BenchError(f"net current at code {code} is not finite")
+        return cache[code]
+
+    low, high = -1, codes
+    while high - low > 1:
+        middle = (low + high + 1) // 2
+        if at(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    candidates = [code for code in (low, high) if 0 <= code < codes]
+    return min(candidates, key=lambda code: abs(at(code))), cache
+
+
+def duty(time, value, start, stop):
+    """Share of the window in which value is positive, from interpolated crossings."""
+    time, value = measure.window(time, value, start, stop)
+    edges = sorted([(instant, True) for instant in measure.rising_crossings(time, value)]
+                   + [(instant, False) for instant in measure.rising_crossings(time, -value)])
+    high, positive, last = 0.0, value[0] > 0, time[0]
+    for instant, rising in edges:
+        if positive:
+            high += instant - last
+        positive, last = rising, instant
+    if positive:
+        high += time[-1] - last
+    return high / (time[-1] - time[0])
+
+
+def trim_sources(trim_code):
+    """PWL sources of the TRIM pins for a code or a schedule of codes."""
+    codes = as_points(trim_code)
+    return "\n".join(f"Vtrim{bit:<5d} trim{bit} 0 pwl({bit_levels(codes, bit)})"
+                     for bit in range(3))
+
+
+def delay_source(delay_s):
+    """The delay node, which carries picoseconds as volts."""
+    delays = [(time, delay * 1e12) for time, delay in as_points(delay_s)]
+    return f"Vdelay    tdelay 0 pwl({pwl(delays)})"
+
+
+def delta_from_err(data, start, stop, err_nets):
+    """Delta as the core sees it: ERR's widening over a quarter LO period.
+
+    Taken from ERR's duty cycle at zero phase error, so it holds the latch
+    delay difference and any skew between the XOR's two input paths.
+    """
+    err = data[f"v({err_nets[0]})"] - data[f"v({err_nets[1]})"]
+    return (duty(data["time"], err, start, stop) - 0.5) * LO_PERIOD / 2
+
+
+def pin_crossing_offset(data, start, stop, d_nets, ck_nets):
+    """Clock crossings at the core pins against the midpoints of the data crossings."""
+    time = data["time"]
+    data_diff = data[f"v({d_nets[0]})"] - data[f"v({d_nets[1]})"]
+    clock_diff = data[f"v({ck_nets[0]})"] - data[f"v({ck_nets[1]})"]
+    data_edges = np.sort(np.concatenate([measure.rising_crossings(time, data_diff),
+                                         measure.rising_crossings(time, -data_diff)]))
+    clock_edges = np.sort(np.concatenate([measure.rising_crossings(time, clock_diff),
+                                          measure.rising_crossings(time, -clock_diff)]))
+    data_edges = data_edges[(data_edges >= start) & (data_edges <= stop)]
+    clock_edges = clock_edges[(clock_edges >= start) & (clock_edges <= stop)]
+    if len(data_edges) < 4 or len(clock_edges) < 4:
+        raise BenchError("too few data or clock crossings at the core pins")
+    midpoints = 0.5 * (data_edges[:-1] + data_edges[1:])
+    offsets = [clock - midpoints[np.argmin(np.abs(midpoints - clock))] for clock in clock_edges]
+    return float(np.mean(offsets))
+
+
+class Tester:
+    """One sample on a tester harness. Every run uses the same netlist, so one mismatch draw.
+
+    A harness gives body(delays, codes, stop_s, saves), the netlist that holds
+    the delay and code schedules and writes the saved vectors to DATA_FILE,
+    and names its probes below. The net current flows out of the fine-control
+    net into the tester's source, and REF_CURRENT reads the switched REF current.
+    """
+    DATA_FILE = "tester.dat"
+    OUT_NETS = ("out_p", "out_n")
+    NET_CURRENT = "i(vtune)"
+    REF_CURRENT = None
+    PIN_NETS = ()
+    CURRENT_START_S = START_S
+
+    def __init__(self, context, temp=None, max_step_s=MAX_STEP_S, name="tester"):
+        self.context = context
+        self.temp = temp
+        self.max_step_s = max_step_s
+        self.name = name
+        self.runs = 0
+
+    def body(self, delays, codes, stop_s, saves):
+        raise NotImplementedError
+
+    def _run(self, tag, settings, settle, observe, saves, first=START_S):
+        delays, codes, windows, stop = schedule(settings, settle, observe, first)
+        # a little past the last window, because the stop time is printed rounded
+        stop += 20e-12
+        body = self.body(delays, codes, stop, saves)
+        self.runs += 1
+        _, folder = self.context.run(f"{self.name}_{self.runs:02d}_{tag}", body, self.temp)
+        data = measure.read_columns(folder / self.DATA_FILE, ["time"] + saves)
+        if data["time"][-1] < stop * 0.999:
+            raise BenchError(f"tester run ended at {data['time'][-1] * 1e9:.3f} ns")
+        return data, windows
+
+    def states(self, delays, trim_code=NOMINAL_CODE):
+        """OUT state at each delay, all in one run."""
+        saves = [f"v({net})" for net in self.OUT_NETS]
+        data, windows = self._run("states", [(delay, trim_code) for delay in delays],
+                                  STATE_SETTLE_S, STATE_OBSERVE_S, saves)
+        out = data[saves[0]] - data[saves[1]]
+        return [classify(data["time"], out, start, stop) for start, stop in windows]
+
+    def state(self, delay, trim_code=NOMINAL_CODE):
+        return self.states([delay], trim_code)[0]
+
+    def currents(self, delay, trim_code, cycles=CURRENT_CYCLES):
+        """Net current out of the fine-control net into the tester and the mean REF current."""
+        saves = [self.NET_CURRENT, self.REF_CURRENT, *[f"v({net})" for net in self.PIN_NETS]]
+        data, windows = self._run(f"trim{trim_code}", [(delay, trim_code)], CURRENT_SETTLE_S,
+                                  cycles * LO_PERIOD, saves, self.CURRENT_START_S)
+        start, stop = windows[0]
+        net = measure.mean(data["time"], data[self.NET_CURRENT], start, stop)
+        reference = measure.mean(data["time"], data[self.REF_CURRENT], start, stop)
+        if not reference > 0:
+            raise BenchError(f"REF current {reference:g} A is not positive")
+        return net, reference, data, start, stop
+
+
+def production_trim(tester):
+    """Production steps: flip, zero phase error, trim code.
+
+    Returns the figures and the nominal code's current run as (data, start, stop).
+    """
+    flip, start, end = find_flip(tester.states, batch=PHASES_PER_RUN)
+    zero = flip + LO_PERIOD / 4
+    results = {}
+
+    def net_at(code):
+        net, reference, data, window_start, window_stop = tester.currents(zero, code)
+        results[code] = (net, reference, data, window_start, window_stop)
+        return net / reference
+
+    code, ratios = best_code(net_at)
+    if NOMINAL_CODE not in results:
+        net_at(NOMINAL_CODE)
+    net, reference, data, window_start, window_stop = results[NOMINAL_CODE]
+    outcome = {
+        "trimmed_pct": 100 * ratios[code],
+        "untrimmed_pct": 100 * net / reference,
+        "code": code,
+        "zero_s": zero,
+        "flip_s": flip,
+        "flip_window_ps": (end - start) * 1e12,
+        "runs": tester.runs,
+    }
+    return outcome, (data, window_start, window_stop)
+
+
+def cpu_seconds():
+    """User and system time of this process and its finished children."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from daylink import oscillator, pump_null, tuning
+from daylink import bench, oscillator, tuning
 from daylink.bench import LO_PERIOD, BenchError
 
 
@@ -66,7 +66,7 @@ WINDOWS = [(100e-12, 119.5e-12), (40e-12, 41e-12), (230e-12, 260e-12), (60.5e-12
 
 @pytest.mark.parametrize("start,end", WINDOWS)
 def test_flip_is_window_midpoint(start, end):
-    flip, found_start, found_end = pump_null.find_flip(window_state(start, end))
+    flip, found_start, found_end = bench.find_flip(window_state(start, end))
     assert phase_error(found_start, start) <= 0.5e-12
     assert phase_error(found_end, end) <= 0.5e-12
     assert phase_error(flip, 0.5 * (start + end)) <= 0.5e-12
@@ -75,19 +75,19 @@ def test_flip_is_window_midpoint(start, end):
 @pytest.mark.parametrize("start,end", WINDOWS)
 def test_flip_in_three_runs(start, end):
     calls = []
-    flip, found_start, found_end = pump_null.find_flip(
-        batched(window_state(start, end), calls), batch=pump_null.PHASES_PER_RUN)
+    flip, found_start, found_end = bench.find_flip(
+        batched(window_state(start, end), calls), batch=bench.PHASES_PER_RUN)
     assert phase_error(found_start, start) <= 0.5e-12
     assert phase_error(found_end, end) <= 0.5e-12
     assert phase_error(flip, 0.5 * (start + end)) <= 0.5e-12
-    assert len(calls) == 3 and max(calls) <= pump_null.PHASES_PER_RUN
+    assert len(calls) == 3 and max(calls) <= bench.PHASES_PER_RUN
 
 
 @pytest.mark.parametrize("shift", [0.3e-12, -0.3e-12])
 def test_flip_follows_a_small_shift(shift):
     # the same window moved by less than a picosecond either way is told apart
-    base = pump_null.find_flip(batched(window_state(150e-12, 152e-12), []), batch=14)[0]
-    moved = pump_null.find_flip(batched(window_state(150e-12 + shift, 152e-12 + shift), []),
+    base = bench.find_flip(batched(window_state(150e-12, 152e-12), []), batch=14)[0]
+    moved = bench.find_flip(batched(window_state(150e-12 + shift, 152e-12 + shift), []),
                                 batch=14)[0]
     assert abs(moved - base - shift) <= 0.3e-12
 
@@ -96,23 +96,23 @@ def test_flip_direction_is_high_to_low():
     # an inverted output gives the other edge, half a period away
     state = window_state(100e-12, 110e-12)
     inverted = {"H": "L", "L": "H", "T": "T"}
-    flip = pump_null.find_flip(lambda delay: inverted[state(delay)])[0]
+    flip = bench.find_flip(lambda delay: inverted[state(delay)])[0]
     assert phase_error(flip, 105e-12 + LO_PERIOD / 2) <= 0.5e-12
 
 
 def test_flip_needs_a_change():
     with pytest.raises(BenchError):
-        pump_null.find_flip(lambda delay: "H")
+        bench.find_flip(lambda delay: "H")
     with pytest.raises(BenchError):
-        pump_null.find_flip(lambda delay: "X")
+        bench.find_flip(lambda delay: "X")
     with pytest.raises(BenchError):
-        pump_null.find_flip(lambda delays: ["H"] * (len(delays) - 1), batch=14)
+        bench.find_flip(lambda delays: ["H"] * (len(delays) - 1), batch=14)
 
 
 @pytest.mark.parametrize("zero_at,expected", [(3.4, 3), (3.6, 4), (4.45, 4), (4.55, 5),
                                               (-2.0, 0), (9.0, 7)])
 def test_best_code(zero_at, expected):
-    code, cache = pump_null.best_code(lambda code: 0.035 * (code - zero_at))
+    code, cache = bench.best_code(lambda code: 0.035 * (code - zero_at))
     assert code == expected
     assert len(cache) <= 4
 
@@ -121,62 +121,62 @@ def test_best_code_takes_the_nearer_neighbour_in_both_orders():
     # zero lies between codes 2 and 3, nearer 3 in one table and nearer 2 in the other
     nearer_upper = [-0.20, -0.13, -0.06, 0.01, 0.08, 0.15, 0.22, 0.29]
     nearer_lower = [-0.15, -0.08, -0.01, 0.06, 0.13, 0.20, 0.27, 0.34]
-    assert pump_null.best_code(lambda code: nearer_upper[code])[0] == 3
-    assert pump_null.best_code(lambda code: nearer_lower[code])[0] == 2
+    assert bench.best_code(lambda code: nearer_upper[code])[0] == 3
+    assert bench.best_code(lambda code: nearer_lower[code])[0] == 2
 
 
 def test_best_code_refuses_missing_values():
     with pytest.raises(BenchError):
-        pump_null.best_code(lambda code: float("nan"))
+        bench.best_code(lambda code: float("nan"))
 
 
 def test_schedule_holds_each_setting():
     settings = [(10e-12, 4), (40e-12, 5), (40e-12, 7)]
-    delays, codes, windows, stop = pump_null.schedule(settings, 1e-9, 0.5e-9, first=3e-9)
+    delays, codes, windows, stop = bench.schedule(settings, 1e-9, 0.5e-9, first=3e-9)
     assert windows[0] == (3e-9, 3.5e-9)
-    assert windows[1][0] == pytest.approx(3.5e-9 + pump_null.MOVE_S + 1e-9)
+    assert windows[1][0] == pytest.approx(3.5e-9 + bench.MOVE_S + 1e-9)
     assert stop == windows[-1][1]
     # the delay ramps only between windows, and each code holds from its step
     for (start, end), (delay, code) in zip(windows, settings):
         assert np.interp([start, end], *zip(*delays)) == pytest.approx([delay, delay])
         assert [c for t, c in codes if t <= start][-1] == code
     with pytest.raises(BenchError):
-        pump_null.schedule([], 1e-9, 1e-9)
+        bench.schedule([], 1e-9, 1e-9)
 
 
 def test_trim_pin_levels():
     codes = [(0.0, 4), (1e-9, 5), (2e-9, 3)]
-    bit0 = pump_null.bit_levels(codes, 0).split()
-    bit2 = pump_null.bit_levels(codes, 2).split()
+    bit0 = bench.bit_levels(codes, 0).split()
+    bit2 = bench.bit_levels(codes, 2).split()
     assert bit0[1::2] == ["0", "0", "{vdd}", "{vdd}", "{vdd}"]
     assert bit2[1::2] == ["{vdd}", "{vdd}", "{vdd}", "{vdd}", "0"]
-    assert float(bit0[4]) == pytest.approx(1e-9 + pump_null.EDGE_S)
+    assert float(bit0[4]) == pytest.approx(1e-9 + bench.EDGE_S)
 
 
 def test_duty_from_crossings():
     time = np.linspace(0, 2e-9, 181)
     value = np.sin(2 * np.pi * 3e9 * time) + 0.5
-    assert pump_null.duty(time, value, 0, 2e-9) == pytest.approx(2 / 3, abs=2e-3)
-    assert pump_null.duty(time, -value, 0, 2e-9) == pytest.approx(1 / 3, abs=2e-3)
+    assert bench.duty(time, value, 0, 2e-9) == pytest.approx(2 / 3, abs=2e-3)
+    assert bench.duty(time, -value, 0, 2e-9) == pytest.approx(1 / 3, abs=2e-3)
 
 
 def test_schedule_text_must_start_at_zero():
     with pytest.raises(BenchError):
-        pump_null.as_points([(1e-9, 4)])
-    assert pump_null.as_points(4) == [(0.0, 4)]
+        bench.as_points([(1e-9, 4)])
+    assert bench.as_points(4) == [(0.0, 4)]
 
 
 def test_classify():
     time = np.linspace(0, 1, 101)
-    assert pump_null.classify(time, 0.2 + 0.1 * np.sin(20 * time), 0.5) == "H"
-    assert pump_null.classify(time, -0.2 + 0.1 * np.sin(20 * time), 0.5) == "L"
-    assert pump_null.classify(time, 0.3 * np.sin(20 * time), 0.5) == "T"
+    assert bench.classify(time, 0.2 + 0.1 * np.sin(20 * time), 0.5) == "H"
+    assert bench.classify(time, -0.2 + 0.1 * np.sin(20 * time), 0.5) == "L"
+    assert bench.classify(time, 0.3 * np.sin(20 * time), 0.5) == "T"
     # only the window counts
     step = np.where(time < 0.5, -1.0, 1.0)
-    assert pump_null.classify(time, step, 0.6, 0.9) == "H"
-    assert pump_null.classify(time, step, 0.1, 0.4) == "L"
+    assert bench.classify(time, step, 0.6, 0.9) == "H"
+    assert bench.classify(time, step, 0.1, 0.4) == "L"
     with pytest.raises(BenchError):
-        pump_null.classify(time, step, 0.5, 0.52)
+        bench.classify(time, step, 0.5, 0.52)
 
 
 @pytest.mark.parametrize("low,high,expected", [(3.1e9, 3.5e9, 185e6), (3.0e9, 3.4e9, 115e6)])
