@@ -28,15 +28,18 @@ class Context:
 
     Under signoff the header, netlist and run folder come from the SIGNOFF_*
     variables. Outside it (design runs) the corner is named and the header is
-    made from the locked corner table.
+    made from the locked corner table. includes lists the files that a bench
+    adds to the signed-off cells: the top level and the outside coil by default.
     """
 
-    def __init__(self, corner=None, folder=None, vin=None):
+    def __init__(self, corner=None, folder=None, vin=None, includes=(TOP, COIL)):
         self.signoff = "SIGNOFF_HEADER" in os.environ
+        self.includes = [pathlib.Path(path) for path in includes]
         if self.signoff:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.header_text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist_text = f".include {os.environ['SIGNOFF_NETLIST']}\n.include {TOP}\n"
+            self.netlist_text = f".include {os.environ['SIGNOFF_NETLIST']}\n" + "".join(
+                f".include {path}\n" for path in self.includes if path != COIL)
             self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.temp = float(os.environ["SIGNOFF_TEMP"])
@@ -62,7 +65,10 @@ class Context:
         lines = [f"* {title}", self.header_text.rstrip()]
         if temp is not None:
             lines.append(f".temp {temp:g}")
-        lines += [self.netlist_text.rstrip(), f".include {COIL}", body.rstrip(), ".end", ""]
+        lines.append(self.netlist_text.rstrip())
+        if COIL in self.includes:
+            lines.append(f".include {COIL}")
+        lines += [body.rstrip(), ".end", ""]
         return "\n".join(lines)
 
     def run(self, name, body, temp=None):
