@@ -394,9 +394,16 @@ def pin_crossing_offset(data, start, stop, d_nets, ck_nets):
                                           measure.rising_crossings(time, -clock_diff)]))
     data_edges = data_edges[(data_edges >= start) & (data_edges <= stop)]
     clock_edges = clock_edges[(clock_edges >= start) & (clock_edges <= stop)]
-    if len(data_edges) < 4 or len(clock_edges) < 4:
-        raise BenchError("too few data or clock crossings at the core pins")
+    if len(data_edges) < 4:
+        raise BenchError("too few data crossings at the core pins")
     midpoints = 0.5 * (data_edges[:-1] + data_edges[1:])
+    # A clock crossing beyond the outer midpoints would be paired with a midpoint
+    # a half period away, so only those within a quarter period of them count.
+    quarter = LO_PERIOD / 4
+    clock_edges = clock_edges[(clock_edges >= midpoints[0] - quarter)
+                              & (clock_edges <= midpoints[-1] + quarter)]
+    if len(clock_edges) < 3:
+        raise BenchError("too few clock crossings at the core pins")
     offsets = [clock - midpoints[np.argmin(np.abs(midpoints - clock))] for clock in clock_edges]
     return float(np.mean(offsets))
 

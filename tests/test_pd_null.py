@@ -218,13 +218,25 @@ def test_production_trim_fails_without_a_flip():
 # -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("lag", [20e-12, -20e-12])
-def test_pin_offset_sign(lag):
+@pytest.mark.parametrize("eighths", range(8))
+def test_pin_offset_sign(lag, eighths):
+    # every placement of the window against the crossings, so that a clock
+    # crossing beyond the outer data crossings is met at either end
     time = np.linspace(0, 6 * LO_PERIOD, 3000)
     data = {"time": time,
             "v(d_p)": np.sin(2 * np.pi * LO_HZ * time), "v(d_n)": 0 * time,
             # the clock crosses a quarter period after the data, at the midpoints
             "v(ck_p)": np.sin(2 * np.pi * LO_HZ * (time - LO_PERIOD / 4 - lag)),
             "v(ck_n)": 0 * time}
-    offset = bench.pin_crossing_offset(data, LO_PERIOD, 5 * LO_PERIOD,
+    start = LO_PERIOD * (1 + eighths / 8)
+    offset = bench.pin_crossing_offset(data, start, start + 3 * LO_PERIOD,
                                        pd_null.D_NETS, pd_null.CK_NETS)
     assert offset == pytest.approx(lag, abs=0.5e-12)
+
+
+def test_pin_offset_needs_crossings():
+    time = np.linspace(0, 6 * LO_PERIOD, 3000)
+    flat = {"time": time, "v(d_p)": 0.1 + 0 * time, "v(d_n)": 0 * time,
+            "v(ck_p)": np.sin(2 * np.pi * LO_HZ * time), "v(ck_n)": 0 * time}
+    with pytest.raises(BenchError):
+        bench.pin_crossing_offset(flat, LO_PERIOD, 4 * LO_PERIOD, pd_null.D_NETS, pd_null.CK_NETS)
