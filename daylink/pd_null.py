@@ -14,12 +14,13 @@ OUTBUF = ROOT / "cells" / "outbuf.spice"
 # -----------------------------------------------------------------------------
 # Stimulus levels
 # -----------------------------------------------------------------------------
-# Common mode and single-ended amplitude at the core's D and CK pins, taken
-# from the macro on the tester (pump_null's current run at code 4) as the mean
-# and the 3.285 GHz fundamental of each side over three LO cycles, averaged
-# over the two sides. Both waveforms are sines within 1 % (third harmonic),
-# because the last limiter stage and ckbuf's driver roll off near the carrier.
-# Each source drives its pin through the load rsil of that stage.
+# Common mode and single-ended amplitude (V) at the core's D and CK pins in the
+# macro on the tester, from a pump_null current run at code 4 and zero delay
+# without mismatch: the mean and the 3.285 GHz fundamental of each side over
+# three LO cycles, averaged over the two sides. Both pins carry near sines
+# (third harmonic 1 % of the fundamental on D and 4 % on CK), so the sources
+# are sines. Each drives its pin through the load rsil of the stage that
+# drives it in the macro, with that stage's wire load.
 PIN_LEVELS = {
     #                  D cm    D amp   CK cm   CK amp
     "tt_1v20_27C":    (0.842,  0.185,  0.847,  0.149),
@@ -27,9 +28,10 @@ PIN_LEVELS = {
     "ff_1v26_105C":   (0.801,  0.125,  0.805,  0.174),
 }
 
-# The rsil and the core's inputs take 9 % to 15 % off each fundamental, so the
-# source amplitudes are the pin amplitudes times this loss, measured on this
-# bench at each corner, which brings the pins within 1 % of the macro's.
+# The load rsil and the core's input capacitance take 8 % to 13 % off each
+# fundamental, so each source amplitude is its pin amplitude times the ratio
+# below, measured on this bench at each corner. The pins then match the
+# macro's within 1 %.
 SOURCE_LOSS = {
     #                  D       CK
     "tt_1v20_27C":    (1.098,  1.137),
@@ -92,10 +94,12 @@ def core_body(delay_s, trim_code, corner, stop_s, saves, max_step_s=MAX_STEP_S):
 Vdd       vdd 0 dc {{vdd}}
 * stands for the metal from VDD to VDDR, as in the top level
 Vrefsense vdd vddr 0
+* bias block outputs, 50 uA at 100 uA on IREF
 Ib        vdd ib dc {{iref/2}}
 Ib_cp     vdd ib_cp dc {{iref/2}}
 Ib_out    vdd ib_out dc {{iref/2}}
 {trim_sources(trim_code)}
+* the tester's force, on VC itself in place of the test gate and VTUNE
 Vtune     vc 0 dc {{vdd/2}}
 
 * data from the limiter's last stage
@@ -138,6 +142,7 @@ class Tester(bench.Tester):
 
 def trim(context):
     """Production steps on the core: flip, zero phase error, trim code. Returns a dict."""
+    # fail before any run at a corner without levels
     stimulus_levels(context.corner)
     tester = Tester(context, name="core")
     outcome, (data, start, stop) = bench.production_trim(tester)
