@@ -138,7 +138,7 @@ lassign [core::ring_tap $mt right -1.5] ring_x
 core::wire metal3 0.3 $tie_x2 $y_tie $ring_x $y_tie
 lassign [core::strap $mt D 1.5] - - y_tl_low
 set y_nb [cml_latch::gate $mt -10.0]
-cml_latch::m3 -10.0 -$half $y_nb
+cml_latch::m3 -10.0 [expr {-$half + 0.15}] $y_nb
 cml_latch::label NB [expr {-$half + 0.3}] $y_nb
 
 # -----------------------------------------------------------------------------
