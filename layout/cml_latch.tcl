@@ -110,13 +110,13 @@ set y_vdd  33.8
 set y_in   0.3
 set y_out  35.0
 
-set x_ck   4.7
-set x_sd   4.0
-set x_tl   3.3
-set x_q    3.0
-set x_d    2.2
-set x_sense 3.55
-set x_hold 9.13
+set x_ck      4.7
+set x_sd      4.0
+set x_tl      3.3
+set x_q       3.0
+set x_d       2.2
+set x_sense   3.55
+set x_hold    9.13
 set x_vss_in  6.1
 set x_vss_out 10.66
 
@@ -214,16 +214,23 @@ foreach x [list -$x_hold $x_hold] {
 # -----------------------------------------------------------------------------
 # Cross-coupling
 # -----------------------------------------------------------------------------
-# Both lines are equally long. The one to the left hold gate lies higher,
-# so its gate jog is 0.7 um longer.
-set y_cross_n 17.9
-set y_cross_p 18.6
-cml_latch::m3 -$x_q $x_hold $y_cross_n
-cml_latch::m3v $x_hold $y_hold $y_cross_n
-cml_latch::v3 -$x_q $y_cross_n
-cml_latch::m3 $x_q -$x_hold $y_cross_p
-cml_latch::m3v -$x_hold $y_hold $y_cross_p
-cml_latch::v3 $x_q $y_cross_p
+# Each line leaves its trunk on a track of its own (Q_N below, Q_P above),
+# steps onto the shared track past the other trunk and ends in a jog from
+# the far hold gate. Both are 14.2 um long.
+set y_cross_n 17.5
+set y_cross   18.2
+set y_cross_p 18.9
+set x_step    3.8
+foreach sign {-1 1} y_own [list $y_cross_n $y_cross_p] {
+    set trunk [expr {$sign * $x_q}]
+    set step [expr {-$sign * $x_step}]
+    set gate [expr {-$sign * $x_hold}]
+    cml_latch::v3 $trunk $y_own
+    cml_latch::m3 $trunk $step $y_own
+    cml_latch::m3v $step $y_own $y_cross
+    cml_latch::m3 $step $gate $y_cross
+    cml_latch::m3v $gate $y_hold $y_cross
+}
 
 # -----------------------------------------------------------------------------
 # Loads

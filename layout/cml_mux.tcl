@@ -48,11 +48,6 @@ proc cml_mux::m3 {x1 x2 y} {
     core::wire metal3 0.3 [expr {$x0 + $x1}] $y [expr {$x0 + $x2}] $y
 }
 
-proc cml_mux::m3v {x y1 y2} {
-    variable x0
-    core::wire metal3 0.3 [expr {$x0 + $x}] $y1 [expr {$x0 + $x}] $y2
-}
-
 proc cml_mux::m4 {x y1 y2} {
     variable x0
     core::wire metal4 0.3 [expr {$x0 + $x}] $y1 [expr {$x0 + $x}] $y2
@@ -110,15 +105,15 @@ set y_vdd  32.3
 set y_in   0.3
 set y_out  33.5
 
-set x_sel  4.7
-set x_sa   4.0
-set x_tl   3.3
-set x_out  3.0
-set x_a_gate 2.7
-set x_a    2.2
-set x_apair 3.55
-set x_bpair 9.13
-set x_b    8.4
+set x_sel     4.7
+set x_sa      4.0
+set x_tl      3.3
+set x_out     3.0
+set x_a_gate  2.7
+set x_a       2.2
+set x_apair   3.55
+set x_bpair   9.13
+set x_b       8.4
 set x_vss_in  6.1
 set x_vss_out 10.66
 

@@ -135,41 +135,42 @@ proc cml_xor::cap_top_left {dev} {
 # -----------------------------------------------------------------------------
 # Floor plan
 # -----------------------------------------------------------------------------
-set half    21.0
-set y_in    0.3
-set y_b     1.2
-set y_vss   2.5
-set y_tail  6.4
-set y_low   11.8
-set y_s1    13.8
-set y_s2    14.5
+set half     21.0
+set y_in     0.3
+set y_b      1.2
+set y_vss    2.5
+set y_tail   6.4
+set y_low    11.8
+set y_s1     13.8
+set y_s      14.5
+set y_s2     15.2
 set y_quad_n 16.6
-set y_a_n   18.75
-set y_a_p   19.45
+set y_a_n    18.875
+set y_a_p    19.575
 set y_quad_p 21.5
-set y_load  33.7
-set y_cap   38.0
-set y_vdd   44.0
-set y_out   45.2
+set y_load   33.7
+set y_cap    38.0
+set y_vdd    44.0
+set y_out    45.2
 
-set x_a_p   2.0
-set x_a_n   1.2
-set x_b     0.4
-set x_rise  2.55
-set x_drop  3.45
-set x_quad  3.0
-set x_out   4.0
-set x_vss_quad 4.53
-set x_tl    5.1
-set x_low   4.57
-set x_gate_low 7.3
-set x_vss_tail 7.55
-set x_vss_low  8.14
-set x_shift 10.0
+set x_a_p       2.0
+set x_a_n       1.2
+set x_b         0.4
+set x_rise      2.55
+set x_drop      3.45
+set x_quad      3.0
+set x_out       4.0
+set x_vss_quad  4.53
+set x_tl        5.1
+set x_low       4.57
+set x_gate_low  7.3
+set x_vss_tail  7.55
+set x_vss_low   8.14
+set x_shift     10.0
 set x_vss_shift 11.83
-set x_bl    13.0
-set x_cap   15.0
-set x_bin   20.0
+set x_bl        13.0
+set x_cap       15.0
+set x_bin       20.0
 
 # -----------------------------------------------------------------------------
 # Rails
@@ -249,7 +250,8 @@ foreach dev [list $mq2 $mq3] side {right right} {
     cml_xor::ring $dev $side -1.0 $x_vss_quad
 }
 
-# A lines in the channel, met by short jogs from the gate bars
+# A lines in the channel, met by short jogs from the gate bars. The two
+# heights make A_P and A_N equally long from their pins (26.2 um).
 foreach sign {-1 1} {
     set x [expr {$sign * $x_quad}]
     set y_gate_n [cml_xor::gate [expr {$sign < 0 ? $mq4 : $mq2}] $x]
@@ -263,7 +265,9 @@ cml_xor::m3 -$x_quad $x_quad $y_a_p
 # -----------------------------------------------------------------------------
 # Lower pair drains to the quad
 # -----------------------------------------------------------------------------
-# S1 rises on the left to XMQ1 and crosses to XMQ2, S2 is its mirror.
+# S1 rises on the left to XMQ1 and crosses low to XMQ2, and S2 is its
+# mirror crossing high. Both step onto the middle track before their drops,
+# so that the two are equally long.
 foreach sign {-1 1} y_cross [list $y_s1 $y_s2] {
     set rise [expr {$sign * $x_rise}]
     set drop [expr {-$sign * $x_drop}]
@@ -272,9 +276,10 @@ foreach sign {-1 1} y_cross [list $y_s1 $y_s2] {
     cml_xor::v3 $rise $y_src_p
     cml_xor::m4 $rise $y_low_d $y_src_p
     cml_xor::m3 $rise $drop $y_cross
-    cml_xor::v3 $drop $y_cross
+    cml_xor::m3v $drop $y_cross $y_s
+    cml_xor::v3 $drop $y_s
     cml_xor::v3 $drop $y_src_n
-    cml_xor::m4 $drop $y_cross $y_src_n
+    cml_xor::m4 $drop $y_s $y_src_n
 }
 
 # -----------------------------------------------------------------------------
