@@ -104,21 +104,22 @@ set half   11.4
 set y_vss  1.5
 set y_tail 5.0
 set y_clk  10.4
-set y_pair 15.35
-set y_res  26.0
-set y_vdd  33.8
+set y_sense 14.6
+set y_hold 19.0
+set y_res  29.8
+set y_vdd  37.6
 set y_in   0.3
-set y_out  35.0
+set y_out  38.8
 
-set x_ck      4.7
-set x_sd      4.0
-set x_tl      3.3
-set x_q       3.0
-set x_d       2.2
-set x_sense   3.55
-set x_hold    9.13
-set x_vss_in  6.1
-set x_vss_out 10.66
+set x_ck    4.7
+set x_sd    4.0
+set x_step  3.7
+set x_tl    3.3
+set x_q     3.0
+set x_d     2.2
+set x_pair  3.55
+set x_cross 4.3
+set x_vss   6.1
 
 # -----------------------------------------------------------------------------
 # Rails
@@ -133,7 +134,7 @@ cml_latch::label VDD [expr {-$half + 0.3}] $y_vdd
 # -----------------------------------------------------------------------------
 # One 24-finger device on the centre line is symmetric by itself.
 set mt [cml_latch::mos XMT 96 0.5 24 0 $y_tail]
-lassign [core::tie $mt S -1.5] tie_x1 tie_x2 y_tie
+lassign [core::tie $mt S -1.5] - tie_x2 y_tie
 lassign [core::ring_tap $mt right -1.5] ring_x
 core::wire metal3 0.3 $tie_x2 $y_tie $ring_x $y_tie
 lassign [core::strap $mt D 1.5] - - y_tl_low
@@ -144,13 +145,13 @@ cml_latch::label NB [expr {-$half + 0.3}] $y_nb
 # -----------------------------------------------------------------------------
 # Clock pair
 # -----------------------------------------------------------------------------
-set mcs [cml_latch::mos XMCS 12 0.13 6 -$x_sense $y_clk]
-set mch [cml_latch::mos XMCH 12 0.13 6 $x_sense $y_clk]
+set mcs [cml_latch::mos XMCS 12 0.13 6 -$x_pair $y_clk]
+set mch [cml_latch::mos XMCH 12 0.13 6 $x_pair $y_clk]
 foreach dev [list $mcs $mch] sign {-1 1} {
     lassign [core::strap $dev S -0.6] - - y_tl_high
     lassign [core::strap $dev D 0.6] - - y_clk_d
     set y_ck [cml_latch::gate $dev [expr {$sign * $x_ck}]]
-    cml_latch::ring $dev [expr {$sign < 0 ? "left" : "right"}] 0 [expr {$sign * $x_vss_in}]
+    cml_latch::ring $dev [expr {$sign < 0 ? "left" : "right"}] 0 [expr {$sign * $x_vss}]
 
     # tail to the pair's sources
     cml_latch::v3 [expr {$sign * $x_tl}] $y_tl_low
@@ -161,54 +162,41 @@ foreach dev [list $mcs $mch] sign {-1 1} {
 # -----------------------------------------------------------------------------
 # Sense and hold pairs
 # -----------------------------------------------------------------------------
-set mdp [cml_latch::mos XMDP 16 0.13 8 -$x_sense $y_pair]
-set mdn [cml_latch::mos XMDN 16 0.13 8 $x_sense $y_pair]
-set mhp [cml_latch::mos XMHP 10 0.13 4 -$x_hold $y_pair]
-set mhn [cml_latch::mos XMHN 10 0.13 4 $x_hold $y_pair]
+# The sense pair sits over the clock pair and the hold pair over the sense
+# pair, so that SD and SH are alike: a riser from one clock device to a bar
+# across its pair's sources. Q_N drains are on the left, Q_P on the right.
+set mdp [cml_latch::mos XMDP 16 0.13 8 -$x_pair $y_sense]
+set mdn [cml_latch::mos XMDN 16 0.13 8 $x_pair $y_sense]
+set mhp [cml_latch::mos XMHP 10 0.13 4 -$x_pair $y_hold]
+set mhn [cml_latch::mos XMHN 10 0.13 4 $x_pair $y_hold]
 
-# SD joins the sense sources across the centre
-lassign [core::strap $mdp S -0.5] sd_x1 - y_src
-lassign [core::strap $mdn S -0.5] - sd_x2
-core::wire metal3 0.3 $sd_x1 $y_src $sd_x2 $y_src
-core::strap $mhp S -0.5
-core::strap $mhn S -0.5
-
-# Q_N on the left drains, Q_P on the right
-lassign [core::strap $mhp D 0.5] qn_x1 - y_drn
-lassign [core::strap $mdp D 0.5] - qn_x2
-core::wire metal3 0.3 $qn_x1 $y_drn $qn_x2 $y_drn
-lassign [core::strap $mdn D 0.5] qp_x1
-lassign [core::strap $mhn D 0.5] - qp_x2
-core::wire metal3 0.3 $qp_x1 $y_drn $qp_x2 $y_drn
+foreach left [list $mdp $mhp] right [list $mdn $mhn] {
+    lassign [core::strap $left S -0.5] x1 - y
+    lassign [core::strap $right S -0.5] - x2
+    core::wire metal3 0.3 $x1 $y $x2 $y
+    lappend y_src $y
+    lassign [core::strap $left D 0.5] - - y
+    core::strap $right D 0.5
+    lappend y_drn $y
+    cml_latch::ring $left left -1.0 -$x_vss
+    cml_latch::ring $right right -1.0 $x_vss
+}
+lassign $y_src y_sd y_sh
+lassign $y_drn y_drn_sense y_drn_hold
 
 set y_d [cml_latch::gate $mdp -$x_d]
 cml_latch::gate $mdn $x_d
-set y_hold [cml_latch::gate $mhp -$x_hold]
-cml_latch::gate $mhn $x_hold
-
-foreach dev [list $mhp $mdp $mdn $mhn] side {left left right right} \
-        drop [list -$x_vss_out -$x_vss_in $x_vss_in $x_vss_out] {
-    cml_latch::ring $dev $side -1.0 $drop
-}
+set y_hold_gate [cml_latch::gate $mhp -$x_cross]
+cml_latch::gate $mhn $x_cross
 
 # -----------------------------------------------------------------------------
 # Clock pair drains
 # -----------------------------------------------------------------------------
-# SD rises from the left clock device to the sense sources. SH leaves the
-# right one for a line under the pair row that reaches both hold sources.
-set y_sh 12.6
-cml_latch::v3 -$x_sd $y_clk_d
-cml_latch::v3 -$x_sd $y_src
-cml_latch::m4 -$x_sd $y_clk_d $y_src
-
-cml_latch::v3 $x_sd $y_clk_d
-cml_latch::v3 $x_sd $y_sh
-cml_latch::m4 $x_sd $y_clk_d $y_sh
-cml_latch::m3 -$x_hold $x_hold $y_sh
-foreach x [list -$x_hold $x_hold] {
-    cml_latch::v3 $x $y_sh
-    cml_latch::v3 $x $y_src
-    cml_latch::m4 $x $y_sh $y_src
+foreach sign {-1 1} y_bar [list $y_sd $y_sh] {
+    set x [expr {$sign * $x_sd}]
+    cml_latch::v3 $x $y_clk_d
+    cml_latch::v3 $x $y_bar
+    cml_latch::m4 $x $y_clk_d $y_bar
 }
 
 # -----------------------------------------------------------------------------
@@ -216,20 +204,19 @@ foreach x [list -$x_hold $x_hold] {
 # -----------------------------------------------------------------------------
 # Each line leaves its trunk on a track of its own (Q_N below, Q_P above),
 # steps onto the shared track past the other trunk and ends in a jog from
-# the far hold gate. Both are 14.2 um long.
-set y_cross_n 17.5
-set y_cross   18.2
-set y_cross_p 18.9
-set x_step    3.8
+# the far hold gate, so that both are equally long.
+set y_cross_n 21.4
+set y_cross   22.1
+set y_cross_p 22.8
 foreach sign {-1 1} y_own [list $y_cross_n $y_cross_p] {
     set trunk [expr {$sign * $x_q}]
     set step [expr {-$sign * $x_step}]
-    set gate [expr {-$sign * $x_hold}]
+    set gate [expr {-$sign * $x_cross}]
     cml_latch::v3 $trunk $y_own
     cml_latch::m3 $trunk $step $y_own
     cml_latch::m3v $step $y_own $y_cross
     cml_latch::m3 $step $gate $y_cross
-    cml_latch::m3v $gate $y_hold $y_cross
+    cml_latch::m3v $gate $y_hold_gate $y_cross
 }
 
 # -----------------------------------------------------------------------------
@@ -238,15 +225,10 @@ foreach sign {-1 1} y_own [list $y_cross_n $y_cross_p] {
 # Each 49.36 um load is folded into four 12.34 um segments in series. The
 # outer segment takes VDD, and the inner one meets the Q trunk.
 foreach sign {-1 1} tag {N P} {
-    set segments {}
-    foreach k {0 1 2 3} x {9.0 7.0 5.0 3.0} {
-        lappend segments [cml_latch::resistor XR${tag}$k 1 12.34 [expr {$sign * $x}] $y_res]
-    }
     set ends {}
-    foreach seg $segments {
-        lassign [core::res_end $seg R1] tx ty
-        lassign [core::res_end $seg R2] bx by
-        lappend ends [list $tx $ty $bx $by]
+    foreach k {0 1 2 3} x {9.0 7.0 5.0 3.0} {
+        set seg [cml_latch::resistor XR${tag}$k 1 12.34 [expr {$sign * $x}] $y_res]
+        lappend ends [concat [core::res_end $seg R1] [core::res_end $seg R2]]
     }
     lassign [lindex $ends 0] tx0 ty0 bx0 by0
     lassign [lindex $ends 1] tx1 ty1 bx1 by1
@@ -264,25 +246,28 @@ foreach sign {-1 1} tag {N P} {
 # -----------------------------------------------------------------------------
 foreach sign {-1 1} tag {P N} other {N P} {
     # inputs from the bottom edge
-    cml_latch::pin CK_$tag [expr {$sign * $x_ck}] $y_in
-    cml_latch::v3 [expr {$sign * $x_ck}] $y_ck
-    cml_latch::m4 [expr {$sign * $x_ck}] $y_in $y_ck
-    cml_latch::pin D_$tag [expr {$sign * $x_d}] $y_in
-    cml_latch::v3 [expr {$sign * $x_d}] $y_d
-    cml_latch::m4 [expr {$sign * $x_d}] $y_in $y_d
+    set x [expr {$sign * $x_ck}]
+    cml_latch::pin CK_$tag $x $y_in
+    cml_latch::v3 $x $y_ck
+    cml_latch::m4 $x $y_in $y_ck
+    set x [expr {$sign * $x_d}]
+    cml_latch::pin D_$tag $x $y_in
+    cml_latch::v3 $x $y_d
+    cml_latch::m4 $x $y_in $y_d
 
-    # output to the top edge, through the drains and the load
-    cml_latch::pin Q_$other [expr {$sign * $x_q}] $y_out
-    cml_latch::v3 [expr {$sign * $x_q}] $y_drn
-    cml_latch::v3 [expr {$sign * $x_q}] $y_q_top
-    cml_latch::m4 [expr {$sign * $x_q}] $y_drn $y_out
+    # output to the top edge, through both drains and the load
+    set x [expr {$sign * $x_q}]
+    cml_latch::pin Q_$other $x $y_out
+    cml_latch::v3 $x $y_drn_sense
+    cml_latch::v3 $x $y_drn_hold
+    cml_latch::v3 $x $y_q_top
+    cml_latch::m4 $x $y_drn_sense $y_out
 
     # ring drops to the VSS rail
-    foreach x [list $x_vss_in $x_vss_out] {
-        cml_latch::v3 [expr {$sign * $x}] $y_vss
-        cml_latch::v3 [expr {$sign * $x}] $y_tie
-        cml_latch::m4 [expr {$sign * $x}] $y_vss [expr {$y_pair - 1.0}]
-    }
+    set x [expr {$sign * $x_vss}]
+    cml_latch::v3 $x $y_vss
+    cml_latch::v3 $x $y_tie
+    cml_latch::m4 $x $y_vss [expr {$y_hold - 1.0}]
 }
 
 core::finish
