@@ -99,23 +99,23 @@ set half   11.4
 set y_vss  1.5
 set y_tail 5.0
 set y_sel  10.4
-set y_pair 15.35
-set y_res  24.5
-set y_vdd  32.3
+set y_apair 14.85
+set y_bpair 19.35
+set y_res  28.9
+set y_vdd  36.6
 set y_in   0.3
-set y_out  33.5
+set y_out  37.8
 
-set x_sel     4.7
-set x_sa      4.0
-set x_tl      3.3
-set x_out     3.0
-set x_a_gate  2.7
-set x_a       2.2
-set x_apair   3.55
-set x_bpair   9.13
-set x_b       8.4
-set x_vss_in  6.1
-set x_vss_out 10.66
+set x_b      5.5
+set x_sel    4.7
+set x_b_gate 4.3
+set x_sa     4.0
+set x_tl     3.3
+set x_out    3.0
+set x_a_gate 2.7
+set x_a      2.2
+set x_pair   3.55
+set x_vss    6.1
 
 # -----------------------------------------------------------------------------
 # Rails
@@ -140,13 +140,13 @@ cml_mux::label NB [expr {-$half + 0.3}] $y_nb
 # -----------------------------------------------------------------------------
 # Select pair
 # -----------------------------------------------------------------------------
-set msa [cml_mux::mos XMSA 12 0.13 6 -$x_apair $y_sel]
-set msb [cml_mux::mos XMSB 12 0.13 6 $x_apair $y_sel]
+set msa [cml_mux::mos XMSA 12 0.13 6 -$x_pair $y_sel]
+set msb [cml_mux::mos XMSB 12 0.13 6 $x_pair $y_sel]
 foreach dev [list $msa $msb] sign {-1 1} {
     lassign [core::strap $dev S -0.6] - - y_tl_high
     lassign [core::strap $dev D 0.6] - - y_sel_d
     set y_sel_gate [cml_mux::gate $dev [expr {$sign * $x_sel}]]
-    cml_mux::ring $dev [expr {$sign < 0 ? "left" : "right"}] 0 [expr {$sign * $x_vss_in}]
+    cml_mux::ring $dev [expr {$sign < 0 ? "left" : "right"}] 0 [expr {$sign * $x_vss}]
 
     cml_mux::v3 [expr {$sign * $x_tl}] $y_tl_low
     cml_mux::v3 [expr {$sign * $x_tl}] $y_tl_high
@@ -156,57 +156,45 @@ foreach dev [list $msa $msb] sign {-1 1} {
 # -----------------------------------------------------------------------------
 # Input pairs
 # -----------------------------------------------------------------------------
-set map [cml_mux::mos XMAP 10 0.13 4 -$x_apair $y_pair]
-set man [cml_mux::mos XMAN 10 0.13 4 $x_apair $y_pair]
-set mbp [cml_mux::mos XMBP 10 0.13 4 -$x_bpair $y_pair]
-set mbn [cml_mux::mos XMBN 10 0.13 4 $x_bpair $y_pair]
+# The A pair sits over the select pair and the B pair over the A pair, so
+# that SA and SB are alike. OUT_N drains are on the left, OUT_P on the right.
+set map [cml_mux::mos XMAP 10 0.13 4 -$x_pair $y_apair]
+set man [cml_mux::mos XMAN 10 0.13 4 $x_pair $y_apair]
+set mbp [cml_mux::mos XMBP 10 0.13 4 -$x_pair $y_bpair]
+set mbn [cml_mux::mos XMBN 10 0.13 4 $x_pair $y_bpair]
 
-# SA joins the A sources across the centre
-lassign [core::strap $map S -0.5] sa_x1 - y_src
-lassign [core::strap $man S -0.5] - sa_x2
-core::wire metal3 0.3 $sa_x1 $y_src $sa_x2 $y_src
-core::strap $mbp S -0.5
-core::strap $mbn S -0.5
-
-# OUT_N on the left drains, OUT_P on the right
-lassign [core::strap $mbp D 0.5] on_x1 - y_drn
-lassign [core::strap $map D 0.5] - on_x2
-core::wire metal3 0.3 $on_x1 $y_drn $on_x2 $y_drn
-lassign [core::strap $man D 0.5] op_x1
-lassign [core::strap $mbn D 0.5] - op_x2
-core::wire metal3 0.3 $op_x1 $y_drn $op_x2 $y_drn
+foreach left [list $map $mbp] right [list $man $mbn] {
+    lassign [core::strap $left S -0.5] x1 - y
+    lassign [core::strap $right S -0.5] - x2
+    core::wire metal3 0.3 $x1 $y $x2 $y
+    lappend y_src $y
+    lassign [core::strap $left D 0.5] - - y
+    core::strap $right D 0.5
+    lappend y_drn $y
+    cml_mux::ring $left left -1.0 -$x_vss
+    cml_mux::ring $right right -1.0 $x_vss
+}
+lassign $y_src y_sa y_sb
+lassign $y_drn y_drn_a y_drn_b
 
 # The A gate bar ends short of the A trunk, so a short line reaches it.
 set y_a [cml_mux::gate $map -$x_a_gate]
 cml_mux::gate $man $x_a_gate
-cml_mux::m3 -$x_a_gate -$x_a $y_a
-cml_mux::m3 $x_a_gate $x_a $y_a
-set y_b [cml_mux::gate $mbp -$x_b]
-cml_mux::gate $mbn $x_b
-
-foreach dev [list $mbp $map $man $mbn] side {left left right right} \
-        drop [list -$x_vss_out -$x_vss_in $x_vss_in $x_vss_out] {
-    cml_mux::ring $dev $side -1.0 $drop
+set y_b [cml_mux::gate $mbp -$x_b_gate]
+cml_mux::gate $mbn $x_b_gate
+foreach sign {-1 1} {
+    cml_mux::m3 [expr {$sign * $x_a_gate}] [expr {$sign * $x_a}] $y_a
+    cml_mux::m3 [expr {$sign * $x_b_gate}] [expr {$sign * $x_b}] $y_b
 }
 
 # -----------------------------------------------------------------------------
 # Select pair drains
 # -----------------------------------------------------------------------------
-# SA rises from the left select device to the A sources. SB leaves the
-# right one for a line under the pair row that reaches both B sources.
-set y_sb 12.6
-cml_mux::v3 -$x_sa $y_sel_d
-cml_mux::v3 -$x_sa $y_src
-cml_mux::m4 -$x_sa $y_sel_d $y_src
-
-cml_mux::v3 $x_sa $y_sel_d
-cml_mux::v3 $x_sa $y_sb
-cml_mux::m4 $x_sa $y_sel_d $y_sb
-cml_mux::m3 -$x_bpair $x_bpair $y_sb
-foreach x [list -$x_bpair $x_bpair] {
-    cml_mux::v3 $x $y_sb
-    cml_mux::v3 $x $y_src
-    cml_mux::m4 $x $y_sb $y_src
+foreach sign {-1 1} y_bar [list $y_sa $y_sb] {
+    set x [expr {$sign * $x_sa}]
+    cml_mux::v3 $x $y_sel_d
+    cml_mux::v3 $x $y_bar
+    cml_mux::m4 $x $y_sel_d $y_bar
 }
 
 # -----------------------------------------------------------------------------
@@ -249,19 +237,19 @@ foreach sign {-1 1} tag {P N} other {N P} {
     cml_mux::v3 $x $y_b
     cml_mux::m4 $x $y_in $y_b
 
-    # output to the top edge, through the drains and the load
+    # output to the top edge, through both drains and the load
     set x [expr {$sign * $x_out}]
     cml_mux::pin OUT_$other $x $y_out
-    cml_mux::v3 $x $y_drn
+    cml_mux::v3 $x $y_drn_a
+    cml_mux::v3 $x $y_drn_b
     cml_mux::v3 $x $y_out_top
-    cml_mux::m4 $x $y_drn $y_out
+    cml_mux::m4 $x $y_drn_a $y_out
 
     # ring drops to the VSS rail
-    foreach x [list $x_vss_in $x_vss_out] {
-        cml_mux::v3 [expr {$sign * $x}] $y_vss
-        cml_mux::v3 [expr {$sign * $x}] $y_tie
-        cml_mux::m4 [expr {$sign * $x}] $y_vss [expr {$y_pair - 1.0}]
-    }
+    set x [expr {$sign * $x_vss}]
+    cml_mux::v3 $x $y_vss
+    cml_mux::v3 $x $y_tie
+    cml_mux::m4 $x $y_vss [expr {$y_bpair - 1.0}]
 }
 
 core::finish
