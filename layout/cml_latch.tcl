@@ -24,7 +24,7 @@ proc cml_latch::mos {name w l nf cx cy} {
         set dev [core::mos $name nmos $w $l $nf $x $y]
     } else {
         # At l = 0.5 um and 4 um fingers the full via column brings the
-        # finger's metal2 within 0.11 um of the gate bar (M2.b), so the
+        # finger's metal2 within 0.15 um of the gate bar (M2.b), so the
         # drain and source vias cover 90% of the finger.
         box ${x}um ${y}um ${x}um ${y}um
         magic::gencell sg13g2::sg13_lv_nmos $name w $finger l $l nf $nf \
@@ -100,16 +100,16 @@ proc cml_latch::pin {name x y} {
 # -----------------------------------------------------------------------------
 # Floor plan
 # -----------------------------------------------------------------------------
-set half   11.4
-set y_vss  1.5
-set y_tail 5.0
-set y_clk  10.4
+set half    11.4
+set y_vss   1.5
+set y_tail  5.0
+set y_clk   10.4
 set y_sense 14.6
-set y_hold 19.0
-set y_res  29.8
-set y_vdd  37.6
-set y_in   0.3
-set y_out  38.8
+set y_hold  19.0
+set y_res   29.8
+set y_vdd   37.6
+set y_in    0.3
+set y_out   38.8
 
 set x_ck    4.7
 set x_sd    4.0

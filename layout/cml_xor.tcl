@@ -24,7 +24,7 @@ proc cml_xor::mos {name w l nf cx cy} {
         set dev [core::mos $name nmos $w $l $nf $x $y]
     } else {
         # At l = 0.5 um and 4 um fingers the full via column brings the
-        # finger's metal2 within 0.11 um of the gate bar (M2.b), so the
+        # finger's metal2 within 0.15 um of the gate bar (M2.b), so the
         # drain and source vias cover 90% of the finger.
         box ${x}um ${y}um ${x}um ${y}um
         magic::gencell sg13g2::sg13_lv_nmos $name w $finger l $l nf $nf \
@@ -148,6 +148,7 @@ set y_quad_n 16.6
 set y_a_n    18.875
 set y_a_p    19.575
 set y_quad_p 21.5
+set y_shift  18.68
 set y_load   33.7
 set y_cap    38.0
 set y_vdd    44.0
@@ -290,11 +291,11 @@ foreach sign {-1 1} y_cross [list $y_s1 $y_s2] {
 foreach sign {-1 1} tag {P N} {
     set ends {}
     foreach k {0 1 2 3} x {17.5 16.0 14.5 13.0} {
-        set seg [cml_xor::resistor XRS${tag}$k 0.5 29.66 [expr {$sign * $x}] 18.68]
+        set seg [cml_xor::resistor XRS${tag}$k 0.5 29.66 [expr {$sign * $x}] $y_shift]
         set pair [concat [core::res_end $seg R1] [core::res_end $seg R2]]
         lappend ends $pair
 
-        # the 0.5 um ends alone are under the metal2 area
+        # a 0.5 um end alone is short of the metal2 minimum area
         foreach {ex ey} $pair {
             core::rect metal2 [expr {$ex - 0.3}] [expr {$ey - 0.15}] [expr {$ex + 0.3}] [expr {$ey + 0.15}]
         }
@@ -308,7 +309,7 @@ foreach sign {-1 1} tag {P N} {
     core::wire metal3 0.3 $tx2 $ty2 $tx3 $ty3
     set y_shift_end $by0
 
-    cml_xor::m3 [expr {$sign * $x_bin}] [expr {$sign * 17.5}] $y_shift_end
+    cml_xor::m3 [expr {$sign * $x_bin}] [expr {$bx0 - $cml_xor::x0}] $y_shift_end
     cml_xor::v3 [expr {$sign * $x_bin}] $y_shift_end
 
     # coupling cap, B on the top plate
