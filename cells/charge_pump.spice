@@ -117,7 +117,12 @@ XMpbo   UP    PBD   VSS  VSS  sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8
 
 * Miller compensation across the replica sink. The series rsil (1.5 kohm)
 * moves the zero of the feed-forward path into the left half-plane.
-XCc     G     CZ    cap_cmim w=36u l=36u
+* The 36u x 36u plate is drawn as four 18u x 18u plates in parallel, because
+* the kit's generator stops at 30u a side.
+XCc0    G     CZ    cap_cmim w=18u l=18u
+XCc1    G     CZ    cap_cmim w=18u l=18u
+XCc2    G     CZ    cap_cmim w=18u l=18u
+XCc3    G     CZ    cap_cmim w=18u l=18u
 XRz     CZ    R     VSS   rsil w=0.5u l=105u b=0
 
 .ends charge_pump
