@@ -1,8 +1,8 @@
 # =============================================================================
 # charge_pump.tcl    Charge pump layout with a common-centroid sink array
 # =============================================================================
-# The sinks sit in a grid at the bottom left, the MIM capacitors and the
-# series resistor at the bottom right. Above them run two routing channels
+# The sinks sit in a grid on the left, just under the switches, and the MIM
+# capacitors and the series resistor on the right. Above them run two channels
 # with one metal3 track a net, and between and above those the NMOS and PMOS
 # rows. Every terminal reaches its track by a metal4 drop. The script keeps a
 # list of the metal3 and metal4 it routes and stops on a short or a spacing
@@ -319,7 +319,7 @@ set right_edge  121.0
 set unit_pitch  2.45
 set row_pitch   3.75
 set array_x     3.0
-set array_y     3.0
+set array_y     19.0
 set nmos_y      54.0
 set pmos_y      75.5
 set gap         1.5
