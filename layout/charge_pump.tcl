@@ -330,7 +330,7 @@ set gap         1.5
 pump::track rail_low VSS 0.5 0.5 [expr {$right_edge - 0.5}]
 
 set y 44.0
-foreach net {VSS CZ R G IB NREF T1 NERR T0 T2 NRP} {
+foreach net {VSS CZ R G IB NREF T1 NERR T0 T2 NRP TA} {
     if {$net eq "IB"} {
         pump::track low $net $y 0.15
     } else {
@@ -575,9 +575,9 @@ foreach {name d d_ch g g_ch s} {
     reps0 RIN   high VDD    high NRP
     reps1 RIN   high VDD    high NRP
     ab    PB    high IB     low  VSS
-    t1a   T1    low  IB     low  VSS
-    n1a   UP    high R      high T1
-    n1b   NBD   high VC     high T1
+    t1a   TA    low  IB     low  VSS
+    n1a   UP    high R      high TA
+    n1b   NBD   high VC     high TA
     da    DN    high DN     high VSS
     db    G     high DN     high VSS
     pbd   PBD   high PBD    high VSS
