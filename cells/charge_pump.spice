@@ -100,7 +100,7 @@ XMapd   PB    PB    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8
 * input pairs, wide for a low gate-source voltage
 XMn1a   UP    R     TA   VSS  sg13_lv_nmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 XMn1b   NBD   VC    TA   VSS  sg13_lv_nmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
-XMt1a   TA    IB    VSS  VSS  sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1a   TA    IB    VSS  VSS  sg13_lv_nmos w=10u l=0.5u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u    $ 5 units, 94 uA
 XMp1a   DN    R     PT   VDD  sg13_lv_pmos w=32u l=1u ng=4 as=5.44p ad=5.44p ps=36u pd=36u
 XMp1b   PBD   VC    PT   VDD  sg13_lv_pmos w=32u l=1u ng=4 as=5.44p ad=5.44p ps=36u pd=36u
 XMpt    PT    PB    VDD  VDD  sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -28,7 +28,7 @@ Xcp    ERR_P ERR_N REF_P REF_N TR2 TR1 TR0 VC IB VDD VDD 0 charge_pump
 * inductor closes the loop at DC, so the operating point is the closed-loop
 * one, and the capacitor injects the test signal above a few hertz. Breaking
 * here keeps the Miller capacitor around the replica sink inside the loop.
-XMn1x   xcp.up RX   xcp.t1 0    sg13_lv_nmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XMn1x   xcp.up RX   xcp.ta 0    sg13_lv_nmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 XMp1x   xcp.dn RX   xcp.pt VDD  sg13_lv_pmos w=32u l=1u ng=4 as=5.44p ad=5.44p ps=36u pd=36u
 Lbreak  xcp.r  RX   1e3
 Cinject RX     INJ  1

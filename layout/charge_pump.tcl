@@ -523,7 +523,7 @@ foreach {name w l nf} {
     reps0 3    0.13 1
     reps1 3    0.13 1
     ab    2    0.5  1
-    t1a   2    0.5  1
+    t1a   10   0.5  5
     n1a   8    1    2
     n1b   8    1    2
     da    4    1    1
