@@ -3,22 +3,25 @@
 # =============================================================================
 PYTHON  ?= python3
 CONFIG  := signoff/daylink.toml
+CONFIGS := signoff/daylink.toml signoff/pd_core.toml
 CORNER  ?= tt_1v20_27C
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN  := $(PYTHON) -m daylink.spice
 
-.PHONY: test unit signoff sim lock design closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune
+.PHONY: test unit layout signoff sim lock design closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune
 .PHONY: null-drift acquisition crossed crossed-blocks crossed-macro clean
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Every configuration runs, and the first failure is reported at the end.
+signoff: layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 lock:
 	signoff lock
@@ -31,6 +34,21 @@ sim:
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+# The drawn core, built from its script. Nothing under build/ is committed.
+LAYOUT_SOURCES := layout/pd_core.tcl layout/devices.tcl layout/cml_latch.tcl layout/cml_xor.tcl \
+                  layout/cml_mux.tcl layout/charge_pump.tcl
+
+layout: build/layout/pd_core.gds
+
+build/layout/pd_core.gds: $(LAYOUT_SOURCES)
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/pd_core.tcl
+	test -s $@
 
 # -----------------------------------------------------------------------------
 # Design runs

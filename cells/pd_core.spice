@@ -39,17 +39,4 @@ XMUX X_P X_N Y_N Y_P CK_N CK_P Q_P Q_N IB VDD VSS cml_mux
 * -----------------------------------------------------------------------------
 XCP ERR_P ERR_N REF_P REF_N TRIM2 TRIM1 TRIM0 VC IB_CP VDDR VDD VSS charge_pump
 
-* -----------------------------------------------------------------------------
-* Wire estimates
-* -----------------------------------------------------------------------------
-Cwire_x_p   X_P   VSS 10f    $ sampler to XOR, retimer and MUX
-Cwire_x_n   X_N   VSS 10f
-Cwire_y_p   Y_P   VSS 10f
-Cwire_y_n   Y_N   VSS 10f
-Cwire_ck_p  CK_P  VSS 20f    $ clock spine to five pairs
-Cwire_ck_n  CK_N  VSS 20f
-Cwire_err_p ERR_P VSS 8f     $ into the pump array
-Cwire_err_n ERR_N VSS 8f
-Cwire_ref_p REF_P VSS 8f
-Cwire_ref_n REF_N VSS 8f
 .ends pd_core

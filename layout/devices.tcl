@@ -86,12 +86,15 @@ proc core::pin {cell name x y} {
 # Devices
 # -----------------------------------------------------------------------------
 # Gates are contacted at both ends. With one end bare the generator draws the
-# guard ring closer than the 0.30 um that pSD needs from an NMOS gate.
+# guard ring closer than the 0.30 um that pSD needs from an NMOS gate. From
+# 0.5 um gates up, full via columns bring the finger's metal2 within 0.21 um
+# of the gate bar, so they cover 90 % of the finger.
 proc core::mos {name type w l nf x y} {
     set finger [expr {double($w) / $nf}]
+    set cover [expr {$l >= 0.5 ? 90 : 100}]
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::sg13_lv_$type $name w $finger l $l nf $nf \
-        conn_gates 1 guard 1
+        conn_gates 1 guard 1 viasrc $cover viadrn $cover
     return [core::origin $name [dict create type $type w $finger l $l nf $nf \
         pitch [expr {$l + 0.38}]]]
 }
