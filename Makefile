@@ -5,10 +5,11 @@ PYTHON  ?= python3
 CONFIG  := signoff/daylink.toml
 CONFIGS := signoff/daylink.toml signoff/pd_core.toml
 CORNER  ?= tt_1v20_27C
+PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN  := $(PYTHON) -m daylink.spice
 
-.PHONY: test unit layout signoff sim lock design closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune
+.PHONY: test unit layout layout-png signoff sim lock design closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune
 .PHONY: null-drift acquisition crossed crossed-blocks crossed-macro clean
 
 # -----------------------------------------------------------------------------
@@ -43,6 +44,10 @@ LAYOUT_SOURCES := layout/pd_core.tcl layout/devices.tcl layout/cml_latch.tcl lay
                   layout/cml_mux.tcl layout/charge_pump.tcl
 
 layout: build/layout/pd_core.gds
+
+# the committed picture of the layout, made anew after a layout change
+layout-png: build/layout/pd_core.gds
+	$(PYTHON_EXE) layout/render.py $< doc/figures/pd_core_layout.png
 
 build/layout/pd_core.gds: $(LAYOUT_SOURCES)
 	mkdir -p build/layout
