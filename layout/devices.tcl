@@ -223,17 +223,127 @@ proc core::cap_bottom {dev dx} {
     return [list $x $y]
 }
 
-# MIM top plate: TopMetal1 run past the plate's right edge, where TopVia1
-# lands on a metal5 pad of its own, taken down to metal3
-proc core::cap_top {dev} {
+# MIM top plate: TopMetal1 run past the plate's right (or left) edge, where
+# TopVia1 lands on a metal5 pad of its own, taken down to metal3
+proc core::cap_top {dev {side right}} {
     set x0 [dict get $dev x]
     set y0 [dict get $dev y]
-    set x [expr {$x0 + [dict get $dev half_w] + 1.4}]
-    core::rect metal6 [expr {$x0 - 0.82}] [expr {$y0 - 0.82}] [expr {$x + 0.82}] [expr {$y0 + 0.82}]
+    set offset [expr {[dict get $dev half_w] + 1.4}]
+    set x [expr {$side eq "left" ? $x0 - $offset : $x0 + $offset}]
+    core::rect metal6 [expr {min($x0, $x) - 0.82}] [expr {$y0 - 0.82}] \
+        [expr {max($x0, $x) + 0.82}] [expr {$y0 + 0.82}]
     core::rect metal5 [expr {$x - 0.6}] [expr {$y0 - 0.6}] [expr {$x + 0.6}] [expr {$y0 + 0.6}]
     core::rect via5 [expr {$x - 0.31}] [expr {$y0 - 0.31}] [expr {$x + 0.31}] [expr {$y0 + 0.31}]
     core::via via4 $x $y0
     core::via via3 $x $y0
     core::rect metal4 [expr {$x - 0.15}] [expr {$y0 - 0.25}] [expr {$x + 0.15}] [expr {$y0 + 0.25}]
     return [list $x $y0]
+}
+
+# -----------------------------------------------------------------------------
+# Mirrored blocks
+# -----------------------------------------------------------------------------
+# The CML blocks are drawn from their vertical centre line, at x0 from the
+# block's left edge, so that every P device and net has its N twin at -x.
+namespace eval mirror {
+    variable x0 0.0
+}
+
+proc mirror::axis {x} {
+    variable x0
+    set x0 $x
+}
+
+proc mirror::mos {name w l nf cx cy} {
+    variable x0
+    set finger [expr {double($w) / $nf}]
+    set half_w [expr {$nf / 2.0 * ($l + 0.38) + 0.51}]
+    set half_h [expr {$finger / 2.0 + 0.59}]
+    set x [expr {$x0 + $cx - $half_w}]
+    set y [expr {$cy - $half_h}]
+    set dev [core::mos $name nmos $w $l $nf $x $y]
+    if {abs([dict get $dev x] - $x0 - $cx) > 0.004 || abs([dict get $dev y] - $cy) > 0.004} {
+        error "$name placed off its centre"
+    }
+    return $dev
+}
+
+proc mirror::resistor {name w l cx cy} {
+    variable x0
+    return [core::resistor $name $w $l [expr {$x0 + $cx - $w / 2.0}] [expr {$cy - $l / 2.0 - 0.35}]]
+}
+
+proc mirror::m3 {x1 x2 y} {
+    variable x0
+    core::wire metal3 0.3 [expr {$x0 + $x1}] $y [expr {$x0 + $x2}] $y
+}
+
+proc mirror::m3v {x y1 y2} {
+    variable x0
+    core::wire metal3 0.3 [expr {$x0 + $x}] $y1 [expr {$x0 + $x}] $y2
+}
+
+proc mirror::m4 {x y1 y2} {
+    variable x0
+    core::wire metal4 0.3 [expr {$x0 + $x}] $y1 [expr {$x0 + $x}] $y2
+}
+
+# via3 with a metal3 pad of the minimum area
+proc mirror::v3 {x y} {
+    variable x0
+    set ax [expr {$x0 + $x}]
+    core::via via3 $ax $y
+    core::rect metal3 [expr {$ax - 0.3}] [expr {$y - 0.15}] [expr {$ax + 0.3}] [expr {$y + 0.15}]
+}
+
+# gate via at centred x, returns its y
+proc mirror::gate {dev x} {
+    variable x0
+    lassign [core::gate_via $dev [expr {$x0 + $x}]] gx gy
+    return $gy
+}
+
+# guard ring to metal3, the pad run outward to a metal4 drop at x_drop
+proc mirror::ring {dev side dy x_drop} {
+    variable x0
+    lassign [core::ring_tap $dev $side $dy] rx ry
+    set out [expr {$side eq "left" ? -0.3 : 0.3}]
+    core::wire metal3 0.3 [expr {$rx + $out}] $ry [expr {$x0 + $x_drop}] $ry
+    core::via via3 [expr {$x0 + $x_drop}] $ry
+    return $ry
+}
+
+proc mirror::label {name x y} {
+    variable x0
+    core::label $name metal3 [expr {$x0 + $x}] $y
+}
+
+# input or output pin: a metal3 pad at the edge, via3 to its metal4 trunk
+proc mirror::pin {name x y} {
+    variable x0
+    set ax [expr {$x0 + $x}]
+    core::rect metal3 [expr {$ax - 0.25}] [expr {$y - 0.3}] [expr {$ax + 0.25}] [expr {$y + 0.3}]
+    core::via via3 $ax $y
+    mirror::label $name $x $y
+}
+
+# gate via on the bottom bar, for a gate line below the device
+proc mirror::gate_low {dev x} {
+    variable x0
+    set y [expr {[dict get $dev y] - [dict get $dev w] / 2.0 - 0.22}]
+    core::via via2 [expr {$x0 + $x}] $y 0.3 0.2
+    return $y
+}
+
+# sources tied to the guard ring's right side, the mirror of core::tie
+proc mirror::tie_right {dev dy} {
+    lassign [core::strap $dev S $dy] x1 x2 y
+    lassign [core::ring_tap $dev right $dy] ring
+    core::wire metal3 0.3 $x2 $y $ring $y
+    return [list $x1 $ring $y]
+}
+
+proc mirror::capacitor {name w l cx cy} {
+    variable x0
+    return [core::capacitor $name $w $l [expr {$x0 + $cx - $w / 2.0 - 0.6}] [expr {$cy - $l / 2.0 - 0.6}]]
 }
