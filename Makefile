@@ -9,19 +9,19 @@ PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN  := $(PYTHON) -m daylink.spice
 
-.PHONY: test unit layout layout-png signoff sim lock design closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune
+.PHONY: test unit layout layout-png extract signoff sim lock design closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune
 .PHONY: null-drift acquisition crossed crossed-blocks crossed-macro clean
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test: unit layout signoff
+test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, and the first failure is reported at the end.
-signoff: layout
+signoff: extract
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 lock:
@@ -44,6 +44,13 @@ LAYOUT_SOURCES := layout/pd_core.tcl layout/devices.tcl layout/cml_latch.tcl lay
                   layout/cml_mux.tcl layout/charge_pump.tcl
 
 layout: build/layout/pd_core.gds
+
+# Magic's extraction through signoff, then the fingers merged into devices
+extract: build/extracted/pd_core.merged.spice
+
+build/extracted/pd_core.merged.spice: build/layout/pd_core.gds layout/merge_fingers.py
+	signoff extract layout/extract.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/pd_core.spice $@
 
 # the committed picture of the layout, made anew after a layout change
 layout-png: build/layout/pd_core.gds
