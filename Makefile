@@ -45,12 +45,12 @@ LAYOUT_SOURCES := layout/pd_core.tcl layout/devices.tcl layout/cml_latch.tcl lay
 
 layout: build/layout/pd_core.gds
 
-# Magic's extraction through signoff, then the fingers merged into devices
-extract: build/extracted/pd_core.merged.spice
+# Magic's extraction through signoff, reduced for simulation
+extract: build/extracted/pd_core.reduced.spice
 
-build/extracted/pd_core.merged.spice: build/layout/pd_core.gds layout/merge_fingers.py
+build/extracted/pd_core.reduced.spice: build/layout/pd_core.gds layout/reduce.py
 	signoff extract layout/extract.toml
-	$(PYTHON) layout/merge_fingers.py build/extracted/pd_core.spice $@
+	$(PYTHON) layout/reduce.py build/extracted/pd_core.spice $@
 
 # the committed picture of the layout, made anew after a layout change
 layout-png: build/layout/pd_core.gds
