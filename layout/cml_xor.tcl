@@ -50,21 +50,10 @@ set x_cap       15.0
 set x_bin       20.0
 
 # -----------------------------------------------------------------------------
-# Rails
+# Rails, tail and level-shift sinks
 # -----------------------------------------------------------------------------
-core::rect metal3 0 [expr {$y_vss - 0.5}] [expr {2 * $half}] [expr {$y_vss + 0.5}]
-core::rect metal3 0 [expr {$y_vdd - 0.5}] [expr {2 * $half}] [expr {$y_vdd + 0.5}]
-mirror::label VSS [expr {-$half + 0.3}] $y_vss
-mirror::label VDD [expr {-$half + 0.3}] $y_vdd
-
-# -----------------------------------------------------------------------------
-# Tail and level-shift sinks
-# -----------------------------------------------------------------------------
-set mt [mirror::mos XMT 64 0.5 16 0 $y_tail]
-lassign [core::tie $mt S -1.5] - tie_x2 y_tie
-lassign [core::ring_tap $mt right -1.5] ring_x
-core::wire metal3 0.3 $tie_x2 $y_tie $ring_x $y_tie
-lassign [core::strap $mt D 1.5] - - y_tl_low
+mirror::rails $half $y_vss $y_vdd
+lassign [mirror::tail XMT 64 16 $y_tail] mt y_tie y_tl_low
 
 set msp [mirror::mos XMSP 12 0.5 3 -$x_shift $y_tail]
 set msn [mirror::mos XMSN 12 0.5 3 $x_shift $y_tail]

@@ -347,3 +347,127 @@ proc mirror::capacitor {name w l cx cy} {
     variable x0
     return [core::capacitor $name $w $l [expr {$x0 + $cx - $w / 2.0 - 0.6}] [expr {$cy - $l / 2.0 - 0.6}]]
 }
+
+# -----------------------------------------------------------------------------
+# Parts of the CML blocks
+# -----------------------------------------------------------------------------
+# metal3 rails over the whole width, labelled at the left edge
+proc mirror::rails {half y_vss y_vdd} {
+    foreach name {VSS VDD} y [list $y_vss $y_vdd] {
+        core::rect metal3 0 [expr {$y - 0.5}] [expr {2 * $half}] [expr {$y + 0.5}]
+        mirror::label $name [expr {-$half + 0.3}] $y
+    }
+}
+
+# The tail on the centre line, its sources on the bulk from both sides.
+# Returns the device and the heights of its source tie and drain strap.
+proc mirror::tail {name w nf y} {
+    set dev [mirror::mos $name $w 0.5 $nf 0 $y]
+    lassign [core::tie $dev S -1.5] - tie_x2 y_tie
+    lassign [core::ring_tap $dev right -1.5] ring_x
+    core::wire metal3 0.3 $tie_x2 $y_tie $ring_x $y_tie
+    lassign [core::strap $dev D 1.5] - - y_drain
+    return [list $dev $y_tie $y_drain]
+}
+
+# The tail's gate line out to the NB pin at the left edge
+proc mirror::bias {dev half} {
+    set y [mirror::gate $dev -10.0]
+    mirror::m3 -10.0 [expr {-$half + 0.15}] $y
+    mirror::label NB [expr {-$half + 0.3}] $y
+}
+
+# The clock or select pair over the tail: sources joined to the tail's drain
+# strap at x_tail, gates contacted at x_gate, rings dropped at x_vss.
+# Returns the heights of the drain straps and the gate bar.
+proc mirror::switch_pair {names w nf x_pair y x_gate x_vss x_tail y_tail} {
+    foreach name $names sign {-1 1} {
+        set dev [mirror::mos $name $w 0.13 $nf [expr {$sign * $x_pair}] $y]
+        lassign [core::strap $dev S -0.6] - - y_source
+        lassign [core::strap $dev D 0.6] - - y_drain
+        set y_gate [mirror::gate $dev [expr {$sign * $x_gate}]]
+        mirror::ring $dev [expr {$sign < 0 ? "left" : "right"}] 0 [expr {$sign * $x_vss}]
+        mirror::v3 [expr {$sign * $x_tail}] $y_tail
+        mirror::v3 [expr {$sign * $x_tail}] $y_source
+        mirror::m4 [expr {$sign * $x_tail}] $y_tail $y_source
+    }
+    return [list $y_drain $y_gate]
+}
+
+# Two mirrored pairs, the second stacked over the first, each with its
+# sources joined across the centre. Returns the devices, the source bars'
+# heights and the drain straps' heights, lower pair first.
+proc mirror::stacked_pairs {pairs w_lower nf_lower w_upper nf_upper x_pair y_lower y_upper x_vss} {
+    set devices {}
+    set sources {}
+    set drains {}
+    foreach names $pairs w [list $w_lower $w_upper] nf [list $nf_lower $nf_upper] \
+            y [list $y_lower $y_upper] {
+        lassign $names left_name right_name
+        set left [mirror::mos $left_name $w 0.13 $nf -$x_pair $y]
+        set right [mirror::mos $right_name $w 0.13 $nf $x_pair $y]
+        lassign [core::strap $left S -0.5] x1 - y_source
+        lassign [core::strap $right S -0.5] - x2
+        core::wire metal3 0.3 $x1 $y_source $x2 $y_source
+        lassign [core::strap $left D 0.5] - - y_drain
+        core::strap $right D 0.5
+        mirror::ring $left left -1.0 -$x_vss
+        mirror::ring $right right -1.0 $x_vss
+        lappend devices $left $right
+        lappend sources $y_source
+        lappend drains $y_drain
+    }
+    return [list $devices $sources $drains]
+}
+
+# The switch pair's drains up to the stacked pairs' source bars
+proc mirror::drain_risers {x y_drain y_bars} {
+    foreach sign {-1 1} y_bar $y_bars {
+        mirror::v3 [expr {$sign * $x}] $y_drain
+        mirror::v3 [expr {$sign * $x}] $y_bar
+        mirror::m4 [expr {$sign * $x}] $y_drain $y_bar
+    }
+}
+
+# Each 49.36 um load folded into four 12.34 um segments in series, tag N on
+# the left. The outer segment takes VDD, and the inner one meets the output
+# trunk. Returns the height of the inner end.
+proc mirror::loads {y y_vdd} {
+    foreach sign {-1 1} tag {N P} {
+        set ends {}
+        foreach k {0 1 2 3} x {9.0 7.0 5.0 3.0} {
+            set seg [mirror::resistor XR${tag}$k 1 12.34 [expr {$sign * $x}] $y]
+            lappend ends [concat [core::res_end $seg R1] [core::res_end $seg R2]]
+        }
+        lassign [lindex $ends 0] tx0 ty0 bx0 by0
+        lassign [lindex $ends 1] tx1 ty1 bx1 by1
+        lassign [lindex $ends 2] tx2 ty2 bx2 by2
+        lassign [lindex $ends 3] tx3 ty3 bx3 by3
+        core::wire metal3 0.3 $tx0 $ty0 $tx0 $y_vdd
+        core::wire metal3 0.3 $bx0 $by0 $bx1 $by1
+        core::wire metal3 0.3 $tx1 $ty1 $tx2 $ty2
+        core::wire metal3 0.3 $bx2 $by2 $bx3 $by3
+    }
+    return $ty3
+}
+
+# an input pin at the bottom edge and its trunk up to a gate line
+proc mirror::input {name x y_pin y_gate} {
+    mirror::pin $name $x $y_pin
+    mirror::v3 $x $y_gate
+    mirror::m4 $x $y_pin $y_gate
+}
+
+# an output pin at the top edge and its trunk down through the given heights
+proc mirror::output {name x y_pin heights} {
+    mirror::pin $name $x $y_pin
+    foreach y $heights {mirror::v3 $x $y}
+    mirror::m4 $x [tcl::mathfunc::min {*}$heights] $y_pin
+}
+
+# the rings' drop to the VSS rail
+proc mirror::ring_drop {x y_vss y_tie y_top} {
+    mirror::v3 $x $y_vss
+    mirror::v3 $x $y_tie
+    mirror::m4 $x $y_vss $y_top
+}
