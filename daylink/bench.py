@@ -506,3 +506,15 @@ def cpu_seconds():
         usage = resource.getrusage(who)
         total += usage.ru_utime + usage.ru_stime
     return total
+
+
+
+def report_trim(outcome, extra=()):
+    """Prints the production trim's figures, then the named extra ones."""
+    report("trimmed_pct", outcome["trimmed_pct"])
+    report("untrimmed_pct", outcome["untrimmed_pct"])
+    report("code", outcome["code"], "{:d}")
+    for name in ("delta_ps", "pin_offset_ps", "flip_window_ps", *extra):
+        report(name, outcome[name])
+    report("runs", outcome["runs"], "{:d}")
+    report("cpu_s", cpu_seconds())

@@ -7,7 +7,7 @@ import numpy as np
 
 from daylink import bench, measure
 from daylink.bench import (LO_HZ, MAX_STEP_S, ROOT, BenchError, Context, arguments,
-                           cpu_seconds, delay_source, report, transient, trim_sources)
+                           delay_source, transient, trim_sources)
 
 OUTBUF = ROOT / "cells" / "outbuf.spice"
 
@@ -159,16 +159,7 @@ def main(argv=None):
     args = arguments("pump null of pd_core alone after trim at zero phase error").parse_args(argv)
     context = Context(args.corner, args.out, includes=(OUTBUF,))
     outcome = trim(context)
-    report("trimmed_pct", outcome["trimmed_pct"])
-    report("untrimmed_pct", outcome["untrimmed_pct"])
-    report("code", outcome["code"], "{:d}")
-    report("delta_ps", outcome["delta_ps"])
-    report("pin_offset_ps", outcome["pin_offset_ps"])
-    report("flip_window_ps", outcome["flip_window_ps"])
-    report("d_pin_mv", outcome["d_pin_mv"])
-    report("ck_pin_mv", outcome["ck_pin_mv"])
-    report("runs", outcome["runs"], "{:d}")
-    report("cpu_s", cpu_seconds())
+    bench.report_trim(outcome, extra=("d_pin_mv", "ck_pin_mv"))
     return 0
 
 

@@ -7,8 +7,8 @@ from daylink import bench, measure
 # find_flip and PHASES_PER_RUN stay reachable here for the benches that run the
 # macro's flip search
 from daylink.bench import (LO_HZ, MAX_STEP_S, PHASES_PER_RUN, SOURCE_CM_V, BenchError,  # noqa: F401
-                           Context, arguments, as_points, cpu_seconds, delay_source, find_flip,
-                           macro, report, transient, trim_sources)
+                           Context, arguments, as_points, delay_source, find_flip,
+                           macro, transient, trim_sources)
 
 TCLK_AMPLITUDE_V = 0.30
 
@@ -105,14 +105,7 @@ def main(argv=None):
     args = arguments("pump null after trim at zero phase error").parse_args(argv)
     context = Context(args.corner, args.out, vin=args.vin)
     outcome = trim(context, context.vin)
-    report("trimmed_pct", outcome["trimmed_pct"])
-    report("untrimmed_pct", outcome["untrimmed_pct"])
-    report("code", outcome["code"], "{:d}")
-    report("delta_ps", outcome["delta_ps"])
-    report("pin_offset_ps", outcome["pin_offset_ps"])
-    report("flip_window_ps", outcome["flip_window_ps"])
-    report("runs", outcome["runs"], "{:d}")
-    report("cpu_s", cpu_seconds())
+    bench.report_trim(outcome)
     return 0
 
 

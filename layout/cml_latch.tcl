@@ -89,7 +89,8 @@ foreach sign {-1 1} y_own [list $y_cross_n $y_cross_p] {
 # -----------------------------------------------------------------------------
 # Inputs enter at the bottom edge, and each output leaves at the top through
 # both drains and the load.
-set y_q_top [mirror::loads $y_res $y_vdd]
+# each 49.36 um load as four 12.34 um segments
+set y_q_top [mirror::loads $y_res $y_vdd {9.0 7.0 5.0 3.0} {12.34 12.34 12.34 12.34} {N P}]
 foreach sign {-1 1} tag {P N} other {N P} {
     mirror::input CK_$tag [expr {$sign * $x_ck}] $y_in $y_ck
     mirror::input D_$tag [expr {$sign * $x_d}] $y_in $y_d

@@ -73,7 +73,8 @@ mirror::drain_risers $x_sa $y_sel_d [list $y_sa $y_sb]
 # -----------------------------------------------------------------------------
 # Inputs enter at the bottom edge, and each output leaves at the top through
 # both drains and the load.
-set y_out_top [mirror::loads $y_res $y_vdd]
+# each 49.36 um load as four 12.34 um segments
+set y_out_top [mirror::loads $y_res $y_vdd {9.0 7.0 5.0 3.0} {12.34 12.34 12.34 12.34} {N P}]
 foreach sign {-1 1} tag {P N} other {N P} {
     mirror::input SEL_$tag [expr {$sign * $x_sel}] $y_in $y_sel_gate
     mirror::input A_$tag [expr {$sign * $x_a}] $y_in $y_a

@@ -196,22 +196,7 @@ foreach sign {-1 1} tag {P N} {
 # -----------------------------------------------------------------------------
 # Each 70.79 um load is four segments in series (three of 17.70 um and one
 # of 17.69 um). The outer segment takes VDD, and the inner one meets OUT.
-foreach sign {-1 1} tag {P N} {
-    set ends {}
-    foreach k {0 1 2 3} x {10.0 8.0 6.0 4.0} l {17.7 17.7 17.7 17.69} {
-        set seg [mirror::resistor XR${tag}$k 1 $l [expr {$sign * $x}] $y_load]
-        lappend ends [concat [core::res_end $seg R1] [core::res_end $seg R2]]
-    }
-    lassign [lindex $ends 0] tx0 ty0 bx0 by0
-    lassign [lindex $ends 1] tx1 ty1 bx1 by1
-    lassign [lindex $ends 2] tx2 ty2 bx2 by2
-    lassign [lindex $ends 3] tx3 ty3 bx3 by3
-    core::wire metal3 0.3 $tx0 $ty0 $tx0 $y_vdd
-    core::wire metal3 0.3 $bx0 $by0 $bx1 $by1
-    core::wire metal3 0.3 $tx1 $ty1 $tx2 $ty2
-    core::wire metal3 0.3 $bx2 $by2 $bx3 $by3
-    set y_out_top $ty3
-}
+set y_out_top [mirror::loads $y_load $y_vdd {10.0 8.0 6.0 4.0} {17.7 17.7 17.7 17.69} {P N}]
 
 # -----------------------------------------------------------------------------
 # Trunks and pins

@@ -429,14 +429,14 @@ proc mirror::drain_risers {x y_drain y_bars} {
     }
 }
 
-# Each 49.36 um load folded into four 12.34 um segments in series, tag N on
-# the left. The outer segment takes VDD, and the inner one meets the output
-# trunk. Returns the height of the inner end.
-proc mirror::loads {y y_vdd} {
-    foreach sign {-1 1} tag {N P} {
+# Each load folded into four segments in series at the given distances from
+# the centre line, the first tag on the left. The outer segment takes VDD,
+# and the inner one meets the output trunk. Returns the inner end's height.
+proc mirror::loads {y y_vdd xs lengths tags} {
+    foreach sign {-1 1} tag $tags {
         set ends {}
-        foreach k {0 1 2 3} x {9.0 7.0 5.0 3.0} {
-            set seg [mirror::resistor XR${tag}$k 1 12.34 [expr {$sign * $x}] $y]
+        foreach k {0 1 2 3} x $xs l $lengths {
+            set seg [mirror::resistor XR${tag}$k 1 $l [expr {$sign * $x}] $y]
             lappend ends [concat [core::res_end $seg R1] [core::res_end $seg R2]]
         }
         lassign [lindex $ends 0] tx0 ty0 bx0 by0
