@@ -339,9 +339,11 @@ foreach net {VSS CZ R G IB NREF T1 NERR T0 T2 NRP TA} {
     set y [expr {round(($y + 0.55) * 100) / 100.0}]
 }
 
+# The static TRIM lines run between the switched ones, so that no two of
+# REF_P, REF_N, ERR_P and ERR_N are neighbours.
 set y 58.5
 foreach net {RDMP PIN EDMP VC RIN R G PB UP NBD DN PBD PT VDD
-             REF_P REF_N ERR_P ERR_N TRIM0 TRIM1 TRIM2} {
+             REF_P TRIM0 REF_N TRIM1 ERR_P TRIM2 ERR_N} {
     if {[string match {*_[PN]} $net] || [string match TRIM* $net]} {
         pump::track high $net $y 0.15
     } elseif {$net eq "VC"} {

@@ -92,54 +92,61 @@ proc top::bias {inst x} {
 # -----------------------------------------------------------------------------
 # Floor plan
 # -----------------------------------------------------------------------------
-# Latch row from left to right: XL3, XL1, XL2, XL4 and the MUX, so that the
-# clock tree feeds the four latches from the gap between XL1 and XL2 with
-# equal lengths. Inputs enter the row from the lower channel and outputs
-# leave into the upper channel, under the XOR row.
+# Latch row from left to right: XL3, XL1, the MUX, XL2 and XL4. The clock
+# enters under the MUX and feeds the four latches with equal lengths, and X
+# and Y reach the MUX through the gaps beside it. Inputs enter the row from
+# the lower channel and outputs leave into the upper channel, under the XOR
+# row, where ERR's XOR sits over the MUX.
+#
+# P and N tracks of one pair never run side by side: each channel holds the
+# P tracks first and the N tracks above them. Side by side at 0.8 um, the
+# clock pair had 40 fF from P to N and X and Y 20 fF each, which a
+# differential signal sees twice.
 set gap     4.0
 set pitch   [expr {22.8 + $gap}]
-set y_row   17.0
+set y_row   22.0
 set y_top   [expr {$y_row + 39.1}]
-set y_xor   [expr {$y_top + 9.0}]
-set x_mux   [expr {4 * $pitch + 2.0}]
+set y_xor   [expr {$y_top + 12.0}]
 
-foreach inst {XL3 XL1 XL2 XL4} k {0 1 2 3} {
-    top::place cml_latch $inst [expr {$k * $pitch}] $y_row
+foreach inst {XL3 XL1 XMUX XL2 XL4} k {0 1 2 3 4} {
+    set cell [expr {$inst eq "XMUX" ? "cml_mux" : "cml_latch"}]
+    top::place $cell $inst [expr {$k * $pitch}] $y_row
 }
-top::place cml_mux XMUX $x_mux $y_row
+set x_mux  [expr {2 * $pitch}]
+set x_feed [expr {$x_mux + 11.4}]
 top::place cml_xor XREF 0.0 $y_xor
-top::place cml_xor XERR 52.0 $y_xor
-set y_pump [expr {$y_xor + 45.5 + 4.5}]
+top::place cml_xor XERR [expr {$x_feed - 21.0}] $y_xor
+set y_pump [expr {$y_xor + 45.5 + 7.0}]
 top::place charge_pump XCP 0.0 $y_pump
 
-# gaps: XL3|XL1, XL1|XL2 (the clock feed), XL2|XL4 and XL4|MUX
+# gaps: XL3|XL1, XL1|MUX, MUX|XL2 and XL2|XL4
 set g31 [expr {1 * $pitch - $gap / 2.0}]
-set g12 [expr {2 * $pitch - $gap / 2.0}]
-set g24 [expr {3 * $pitch - $gap / 2.0}]
-set g4m [expr {4 * $pitch - $gap / 2.0 + 1.0}]
+set g1m [expr {2 * $pitch - $gap / 2.0}]
+set gm2 [expr {3 * $pitch - $gap / 2.0}]
+set g24 [expr {4 * $pitch - $gap / 2.0}]
 set x_ib  -1.4
 set x_vss -3.0
 set x_vdd -4.6
-set x_vdd_right [expr {$x_mux + 22.93 + 1.2}]
+set x_right [expr {5 * $pitch - $gap + 1.2}]
 
 # lower channel tracks, from the core's edge up
 set k 0
-foreach name {ck1p ck1n ck2p ck2n ckp ckn mckp mckn dp dn l3p l3n l4p l4n mxp mxn myp myn ib} {
-    top::track $name [expr {1.2 + 0.8 * $k}]
+foreach name {ck1p ck2p ckp mckp dp l3p l4p mxp myp ck1n ck2n ckn mckn dn l3n l4n mxn myn ib} {
+    top::track $name [expr {1.2 + 1.0 * $k}]
     incr k
 }
 
 # tracks above the XOR row, to the pump
 set k 1
-foreach name {refp refn errp errn} {
-    top::track $name [expr {$y_xor + 45.5 + 0.8 * $k}]
+foreach name {errp refp refn errn} {
+    top::track $name [expr {$y_xor + 45.5 + 1.4 * $k}]
     incr k
 }
 
 # upper channel tracks, from the latch tops up
 set k 1
-foreach name {xp xn yp yn x3p x3n y4p y4n ibu} {
-    top::track $name [expr {$y_top + 0.8 * $k}]
+foreach name {xp yp x3p y4p ibu xn yn x3n y4n} {
+    top::track $name [expr {$y_top + 1.2 * $k}]
     incr k
 }
 
@@ -152,7 +159,7 @@ foreach name {xp xn yp yn x3p x3n y4p y4n ibu} {
 # and N 0.4 um right.
 set y_pin 0.5
 foreach side {p n} offset {-0.4 0.4} pin {CK_P CK_N} {
-    set x [expr {$g12 + $offset}]
+    set x [expr {$x_feed + $offset}]
     top::drop $x $y_pin [top::join mck$side $x]
     top::join ck1$side $x
     core::label $pin metal4 $x $y_pin
@@ -181,7 +188,7 @@ top::pin_to XMUX SEL_P mckn
 # Data
 # -----------------------------------------------------------------------------
 foreach side {p n} pin {D_P D_N} offset {-1.0 1.0} {
-    set x [expr {$g12 + $offset}]
+    set x [expr {$x_feed + $offset}]
     top::drop $x $y_pin [top::join d$side $x]
     core::label $pin metal4 $x $y_pin
     top::pin_to XL1 $pin d$side
@@ -200,14 +207,12 @@ foreach inst {XERR XERR XERR XERR XREF XREF XREF XREF} pin {A_P A_N B_P B_N A_P 
     top::pin_to $inst $pin $name
 }
 
-# X down to the retimer XL3 and Y to XL4 in the gaps beside them, and both
-# down to the MUX beside it; Y enters the MUX crossed
-foreach name {xp xn yp yn} x [list [expr {$g31 - 1.6}] [expr {$g31 - 0.8}] \
-        [expr {$g24 - 1.6}] [expr {$g24 - 0.8}]] bottom {l3p l3n l4p l4n} {
-    top::riser $x $name $bottom
-}
-foreach name {xp xn yp yn} x [list [expr {$g4m - 2.0}] [expr {$g4m - 1.2}] \
-        [expr {$g4m - 0.4}] [expr {$g4m + 0.4}]] bottom {mxp mxn myp myn} {
+# X down to the retimer XL3 and Y to XL4 in the gaps beside them, and X and
+# Y down to the MUX in the gaps on either side of it; Y enters the MUX crossed
+foreach name {xp xn yp yn xp xn yp yn} \
+        x [list [expr {$g31 - 1.6}] [expr {$g31 - 0.8}] [expr {$g24 - 1.6}] [expr {$g24 - 0.8}] \
+                [expr {$g1m - 1.6}] [expr {$g1m - 0.8}] [expr {$gm2 - 1.6}] [expr {$gm2 - 0.8}]] \
+        bottom {l3p l3n l4p l4n mxp mxn myp myn} {
     top::riser $x $name $bottom
 }
 top::pin_to XL3 D_P l3p
@@ -219,20 +224,22 @@ top::pin_to XMUX A_N mxn
 top::pin_to XMUX B_N myp
 top::pin_to XMUX B_P myn
 
-# MUX outputs up to the core's pins
+# The MUX outputs end in the upper channel, under its first track, where
+# the core's Q pins are labelled.
 foreach pin {OUT_P OUT_N} core_pin {Q_P Q_N} {
     lassign [top::pin XMUX $pin] x y
-    top::drop $x $y [expr {$y_top + 1.0}]
-    core::label $core_pin metal4 $x [expr {$y_top + 0.8}]
+    top::drop $x $y [expr {$y_top + 0.5}]
+    core::label $core_pin metal4 $x [expr {$y_top + 0.4}]
 }
 
 # -----------------------------------------------------------------------------
 # Pump
 # -----------------------------------------------------------------------------
 # ERR and REF leave the XOR row upwards and enter the pump from its left
-# edge. Each pair runs side by side the whole way.
+# edge. REF runs between ERR_P and ERR_N, so that each side of REF couples
+# to the ERR side of its own sign and the coupling cancels.
 foreach inst {XREF XREF XERR XERR} pin {OUT_P OUT_N OUT_P OUT_N} \
-        name {refp refn errp errn} x_riser {-6.2 -7.0 -7.8 -8.6} \
+        name {refp refn errp errn} x_riser {-7.4 -8.6 -6.2 -9.8} \
         pump_pin {REF_P REF_N ERR_P ERR_N} {
     top::pin_to $inst $pin $name
     lassign [top::pin XCP $pump_pin] xp yp
@@ -242,7 +249,7 @@ foreach inst {XREF XREF XERR XERR} pin {OUT_P OUT_N OUT_P OUT_N} \
 }
 
 # static pins out to the core's left edge
-set x_edge -10.5
+set x_edge -11.5
 foreach pump_pin {TRIM0 TRIM1 TRIM2 IB VDDR} core_pin {TRIM0 TRIM1 TRIM2 IB_CP VDDR} {
     lassign [top::pin XCP $pump_pin] xp yp
     core::wire metal3 0.3 $x_edge $yp $xp $yp
@@ -277,19 +284,18 @@ top::drop $x_ib $y_drain [top::join ib $x_ib]
 top::drop $x_ib [top::join ib $x_ib] [top::bias XREF $x_ib]
 top::join ibu $x_ib
 top::bias XL3 $x_ib
-foreach inst {XL1 XL2 XL4 XMUX} x [list [expr {$g31 + 1.4}] [expr {$g12 + 1.4}] \
-        [expr {$g24 + 1.4}] [expr {$g4m + 1.6}]] {
+foreach inst {XL1 XMUX XL2 XL4} gap_x [list $g31 $g1m $gm2 $g24] {
+    set x [expr {$gap_x + 1.4}]
     top::drop $x [top::join ib $x] [top::bias $inst $x]
 }
-set x [expr {52.0 - 1.5}]
+set x [expr {$x_feed - 21.0 - 1.0}]
 top::drop $x [top::join ibu $x] [top::bias XERR $x]
 core::label IB metal4 $x_ib [expr {$y_row - 0.4}]
 
 # -----------------------------------------------------------------------------
 # Supplies
 # -----------------------------------------------------------------------------
-# Metal4 trunks left of the rows, and a VDD trunk right of the MUX, joined to
-# the blocks' metal3 rails. The latch row's VDD rail runs on over the MUX.
+# Metal4 trunks left of the rows, joined to the blocks' metal3 rails.
 proc top::rail {y x1 x2} {
     core::rect metal3 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
 }
@@ -301,11 +307,11 @@ proc top::rail_y {inst pin} {
     return [lindex [top::pin $inst $pin] 1]
 }
 set y_bottom [expr {$y_row + 0.5}]
-set y_end    [top::rail_y XREF VDD]
 set y_pump_vss [top::rail_y XCP VSS]
 set y_pump_vdd [top::rail_y XCP VDD]
 set y_latch_vdd [top::rail_y XL1 VDD]
 set y_mux_vdd   [top::rail_y XMUX VDD]
+set x_xor_end   [expr {$x_feed + 21.0}]
 top::trunk $x_vss $y_source [expr {$y_pump_vdd + 0.5}]
 top::trunk $x_vdd $y_bottom [expr {$y_pump_vdd + 0.5}]
 foreach y [list $y_pump_vss $y_pump_vdd] x [list $x_vss $x_vdd] {
@@ -313,22 +319,23 @@ foreach y [list $y_pump_vss $y_pump_vdd] x [list $x_vss $x_vdd] {
     core::via via3 $x $y
 }
 
-# The latch row's VSS rails line up, and so do the XOR row's.
-foreach y [list [top::rail_y XL1 VSS] [top::rail_y XREF VSS]] x2 [list [expr {$x_mux + 22.8}] 94.0] {
+# The latch row's VSS rails line up, and so do the XOR row's rails.
+foreach y [list [top::rail_y XL1 VSS] [top::rail_y XREF VSS]] x2 [list $x_right $x_xor_end] {
     top::rail $y $x_vss $x2
     core::via via3 $x_vss $y
 }
-foreach y [list $y_latch_vdd $y_end] x2 [list [expr {$x_mux - 0.5}] $x_vdd_right] {
-    top::rail $y $x_vdd $x2
-    core::via via3 $x_vdd $y
-}
+top::rail [top::rail_y XREF VDD] $x_vdd $x_xor_end
+core::via via3 $x_vdd [top::rail_y XREF VDD]
 
-# The MUX's VDD rail is lower than the latches' and its outputs sit where
-# theirs runs, so it reaches the XOR row's rail by a trunk on the right.
-top::trunk $x_vdd_right [expr {$y_mux_vdd - 0.5}] [expr {$y_end + 0.5}]
-top::rail $y_mux_vdd [expr {$x_mux + 22.8}] $x_vdd_right
-core::via via3 $x_vdd_right $y_mux_vdd
-core::via via3 $x_vdd_right $y_end
+# The MUX's VDD rail is 1 um lower than the latches', whose height its
+# outputs take, so the latch rails stop at the gaps beside the MUX and step
+# down onto its rail there.
+set x_left_step  [expr {$g1m + 0.4}]
+set x_right_step [expr {$gm2 + 0.4}]
+top::rail $y_latch_vdd $x_vdd [expr {$x_left_step + 0.5}]
+core::via via3 $x_vdd $y_latch_vdd
+top::rail $y_latch_vdd [expr {$x_right_step - 0.5}] $x_right
+top::rail $y_mux_vdd [expr {$x_left_step - 0.5}] [expr {$x_right_step + 0.5}]
 core::label VSS metal4 $x_vss $y_bottom
 core::label VDD metal4 $x_vdd $y_bottom
 
