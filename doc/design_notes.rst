@@ -548,3 +548,88 @@ and 10 bits there. At ss 105 C the oscillator also
 settles in 10.4 ns against 10 ns and its largest coarse step is 52.0 MHz
 against 50 MHz, and at ff, 1.14 V, 105 C the lower fine half is 146.8 MHz
 against 150 MHz. These are mended with the core, and stay listed until then.
+
+8. Layout of the core
+=====================
+
+8.1 Floor plan
+--------------
+
+The core is drawn by ``layout/pd_core.tcl`` from the kit's Magic device
+generators, in four block scripts and a top level that places the blocks and
+wires them by explicit paths. The latch row holds XL3, XL1, the MUX, XL2 and
+XL4 from left to right, the XOR row above it holds REF's XOR on the left and
+ERR's XOR over the MUX, and the pump sits on top. Inputs enter the rows from
+the channel below them and outputs leave into the channel above. The clock
+enters under the MUX and reaches every latch through three levels of equal
+length (to the gaps XL3|XL1 and XL2|XL4, to the latch centres, and 4.7 um out
+to the two clock pins). Each differential block is mirrored about its
+centre line. The pump's REF sink, both ERR dischargers, the trim units and
+the replica sink are unit fingers in one array of 7 rows of 21 with dummy
+rows and columns all round, and every group is point-symmetric about the
+array's centre unit. The core measures 142.8 um by 208.8 um.
+
+8.2 Extraction for simulation
+-----------------------------
+
+Magic extracts every finger, and every unit of the pump's array, as a
+device of its own: 711 transistors against the schematic's 93. A pump-null
+sample of the macro then took about eight times the schematic's CPU time,
+and one run of a ``pd_null`` sample 7.6 s against 2.8 s once reduced.
+``make extract`` runs Magic's extraction through ``signoff extract`` and
+``layout/reduce.py``, which merges parallel fingers into one device with
+their widths and junction areas summed, drops shorted dummies, and drops
+capacitors under 0.1 fF. Those are half of the extracted capacitors but
+about 1 % of the capacitance. The reduced netlist gave the same VTUNE
+current as Magic's own within 0.3 % of REF in one ``pd_null`` run, and
+``signoff``'s pex check passes it, which requires that it match the
+schematic and hold at least half of Magic's capacitance. Both
+configurations simulate it.
+
+8.3 Wiring loads
+----------------
+
+The first floor plan put the MUX at the right end of the latch row and ran
+each P track beside its N track at 0.8 um. Extracted, the clock pair carried
+80 fF a side, 40 fF of it from CK_P to CK_N, and X and Y 64 fF to 72 fF, with
+20 fF from P to N, against the schematic's estimates of 20 fF and 10 fF. A
+differential signal sees P-to-N capacitance twice. At ``prbs`` tt_1v20_27C
+the trim then chose code 1, 7 error-free bits came out at 15 mV, and the
+fine-control net drifted to 0.38 V. Single loads added to the schematic in
+one ``pd_null`` run at a fixed phase showed where the null had moved: from
+8.1 % of REF with the old estimates, X and Y at 65 fF took it to 10.3 %, the
+clock at 80 fF to 10.5 %, ERR and REF at 52 fF and 40 fF to 8.4 %, and the
+drawn core read 13.8 %. The MUX now sits in the middle of the row, so X and
+Y reach it through the gaps beside it, and every channel holds its P tracks
+below its N tracks. The clock came down to 47 fF a side with 1.3 fF from P to
+N, and the same run read 9.9 %. REF now runs between ERR_P and ERR_N on its
+way to the pump, and the pump's static TRIM lines run between its switched
+inputs, because ERR_P had 12 fF to REF_N and none to REF_P.
+
+8.4 Failures met while drawing
+------------------------------
+
+- At 0.5 um gates with 4 um fingers the generator's full via columns bring
+  the finger's metal2 within 0.15 um of the gate bar (M2.b). Devices from
+  0.5 um up are drawn with 90 % via cover.
+- With a gate contact at one end only, the generator draws the guard ring's
+  pSD 0.3 um short of the NMOS gate (pSD.j). Gates are contacted at both
+  ends, and the rings are tied to their supply from their sides, because a
+  wide rail over the ring's far side came within 0.22 um of the gate bar
+  (M1.e).
+- The generator gave the pump's XMrefp and XMreps the same cell name, so
+  XMreps took XMrefp's cell. XMreps is drawn as two 3 um fingers, and the
+  pump script checks that every generated cell has its requested sizes.
+- The block scripts built lists at their top level, which the next script
+  extended: the MUX drawn after the latch and XOR had its pair sources open.
+  The top level now runs each block script in a procedure's scope.
+- The MUX's outputs sit at the height of the latches' VDD rail, which first
+  ran on over the MUX and shorted them to VDD. The latch rails now step down
+  onto the MUX's rail in the gaps beside it.
+- Drawing the pump showed that the replica amplifier's tail node and trim
+  unit 1 shared the name T1 in the schematic, so the amplifier's tail was
+  five units with TRIM1 low and tied to the ERR node with TRIM1 high. The
+  tail now has its own node TA, at the five units with which the amplifier
+  had been characterised (``make pump-dc`` reads the same loop gain and
+  offset as before at TRIM1 low). At ss_1v14_m40C on the schematic the trim
+  codes moved from 1 to 3 down to 0 to 3.

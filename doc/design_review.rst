@@ -276,15 +276,26 @@ each finding with its status.
    * - R21
      - A block-level null does not stand for the macro.
      - major
-     - Taken with the drawn core and its pd_null bench.
-     - Not built yet; pending rows ``layout`` and ``extracted``
+     - The drawn core has its own configuration, whose one row is
+       ``pd_null``: pd_core alone from sources at the CML levels of the
+       limiter's last stage and of ckbuf, through their output resistances,
+       with Q loaded by the output driver. The binding figure stays the
+       macro's ``pump_null``, which now simulates the extracted core (design
+       notes, section 8.2). The core takes its bias from IB and IB_CP and
+       needs no clock replica.
+     - ``signoff run signoff/pd_core.toml`` (``pd_null`` at every corner and
+       seed) and ``pump_null`` of ``signoff run signoff/daylink.toml`` on the
+       extracted core
    * - R22
      - Sixty trim samples at the first bench's cost overrun CI.
      - major
      - One netlist a sample, three flip runs and one run a code (design notes,
-       section 6.4): 48 s to 75 s of CPU at ss_1v14_m40C.
-     - ``pump_null`` prints ``cpu_s``; the wall time of ``.ci/run`` is
-       recorded in the README
+       section 6.4), and the extracted core reduced to the schematic's device
+       count (section 8.2). A sample of the macro on the extracted core took
+       88 s to 97 s of CPU at ss_1v14_m40C, and a ``pd_null`` sample 51 s to
+       60 s.
+     - ``pump_null`` and ``pd_null`` print ``cpu_s``; the wall time of
+       ``.ci/run`` is recorded in the README
    * - R23
      - The loop does not acquire from 85 MHz above or below the carrier
        within 20 ns.
