@@ -24,8 +24,18 @@ LC_P/N <--> vco --> ckbuf (VCO or TCLK) --> CK --> pd_core: 4 latches, MUX, 2 XO
 
 The circuits are hand-written SPICE on sg13_lv MOS with the kit's cap_cmim and
 rsil, one block a file in `cells/`. The coil is outside the macro and is a
-bench element (`benches/coil.spice`). Nothing is drawn yet, so every figure
-below is from the schematic with estimated wire loads.
+bench element (`benches/coil.spice`). The phase-detector core (pd_core: the
+four latches, the MUX, both XORs and the charge pump) is drawn by a Magic
+Tcl script in `layout/`, and every row that simulates it runs on its
+extracted netlist. The other blocks are schematics with estimated wire
+loads.
+
+![Layout of pd_core](doc/figures/pd_core_layout.png)
+
+The picture is made by `make layout-png` (`layout/render.py`) from the
+layout that `make layout` builds. The core measures 142.8 um by 208.8 um,
+and `signoff run signoff/pd_core.toml` prints its area as
+`pd_core.area_um2`.
 
 ## 1. Results
 
@@ -108,8 +118,13 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` runs the unit tests of the measurement code and then
-`signoff run signoff/daylink.toml`, which takes about half an hour on 8 cores.
+`make test` runs the unit tests of the measurement code, builds the core's
+layout into `build/layout/` (`make layout`), extracts it and reduces the
+extracted netlist for simulation (`make extract`, design notes, section 8.2),
+and runs `signoff run` on both configurations: `signoff/daylink.toml` for the
+macro and `signoff/pd_core.toml` for the drawn core, whose own run checks
+DRC, LVS and extraction, its `pd_null` row and the planted missing-contact
+fault. Magic, netgen and KLayout are needed besides ngspice.
 While designing, one bench at one corner runs with
 `make sim BENCH=prbs CORNER=tt_1v20_27C`. The design runs below are make
 targets outside CI. Each records its figures, failures included, in
@@ -140,6 +155,7 @@ The table below lists the folders.
 | `benches/`  | Sign-off decks and the outside coil |
 | `daylink/`  | Stimulus, error checker, measurements, trim searches and command benches |
 | `design/`   | Design decks and their recorded results |
-| `signoff/`  | Sign-off configuration, locked limits and the pending list |
+| `layout/`   | Magic Tcl scripts of the drawn core, its extraction reducer and picture renderer |
+| `signoff/`  | Sign-off configurations, locked limits and the pending list |
 | `tests/`    | Unit tests, cases and planted faults |
 | `doc/`      | Design review table and design notes |
