@@ -463,6 +463,15 @@ which ``prbs`` now prints as ``vc_step_mv``, reads about -110 mV, close to the
 tt_1v20_27C still has 64 error-free bits from 3.1 ns, so the step costs no
 measurable lock time at typical.
 
+6.7 Run time with the drawn core
+--------------------------------
+
+With the reduced extracted core of section 8.2 in every macro bench, a
+pump_null sample took 63 s to 112 s of CPU over the three corners, and the
+clean-clone ``.ci/run`` of commit 6c2f7a8, which builds and extracts the
+layout and runs both configurations, took 17 min 52 s on 8 cores and 110 min
+of CPU.
+
 7. Corners
 ==========
 
@@ -584,7 +593,9 @@ about 1 % of the capacitance. The reduced netlist gave the same VTUNE
 current as Magic's own within 0.3 % of REF in one ``pd_null`` run, and
 ``signoff``'s pex check passes it, which requires that it match the
 schematic and hold at least half of Magic's capacitance. Both
-configurations simulate it.
+configurations simulate it. The design runs of ``make design`` still
+simulate the schematic, which no longer carries estimated wire loads; their
+recorded results date from before the core was drawn.
 
 8.3 Wiring loads
 ----------------
@@ -605,6 +616,21 @@ below its N tracks. The clock came down to 47 fF a side with 1.3 fF from P to
 N, and the same run read 9.9 %. REF now runs between ERR_P and ERR_N on its
 way to the pump, and the pump's static TRIM lines run between its switched
 inputs, because ERR_P had 12 fF to REF_N and none to REF_P.
+
+The change did not bring the macro back at typical. On the extracted core
+``prbs`` gives 8 error-free bits at tt_1v20_27C, 90 at ss_1v14_m40C and 6 at
+ff_1v26_105C, where the schematic gave 90, 10 and 90. ``pd_curve`` reads a
+slope of 0.40, 0.33 and 0.19 %/ps, +3.1 %, -1.6 % and 0.0 % at +pi/4 and
+-29.6 %, -22.4 % and -16.3 % at -pi/4, with a mean of -8.9 % at tt: the
+characteristic lost what it had of its positive half. ``pump_null`` reads
+ERR asserted throughout at zero phase error at tt and ff for every seed, so
+a late clock cannot widen it. The untrimmed null moved to +7 % to +22 % of
+REF at tt and ff and -12 % to +20 % at ss, the trim picks codes 0 to 2 at tt
+and 0 to 1 at ff, and one ff seed ends at code 0 with +3.7 %. Most of the
+X and Y load is inside the blocks (the latch's output 17 fF, each XOR input
+7 fF to 11 fF, the MUX input about 7 fF), so no routing change can bring it
+near the 10 fF that the schematic carried. The core has to pass full-swing
+pulses with its real loads, which is the open work of section 7.1.
 
 8.4 Failures met while drawing
 ------------------------------
