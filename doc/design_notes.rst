@@ -463,7 +463,19 @@ which ``prbs`` now prints as ``vc_step_mv``, reads about -110 mV, close to the
 tt_1v20_27C still has 64 error-free bits from 3.1 ns, so the step costs no
 measurable lock time at typical.
 
-6.7 Run time with the drawn core
+6.7 Pin crossing offset
+-----------------------
+
+The offset between the clock's crossings at the core pins and the midpoints
+of the data crossings paired every clock crossing with its nearest midpoint.
+A clock crossing beyond the outermost midpoints was paired with one half a
+period away, which added about 25 ps to the mean: ``pump_null`` printed 40.9
+ps and 38.8 ps at tt_1v20_27C where the offsets were 15.7 ps and 13.5 ps.
+Only clock crossings within a quarter period of the outer midpoints now
+count. ``make closed-loop`` prints its phase error with the same function,
+and its recorded results date from before the fix.
+
+6.8 Run time with the drawn core
 --------------------------------
 
 With the reduced extracted core of section 8.2 in every macro bench, a
@@ -497,7 +509,9 @@ the three-level latches (section 5.9) gave 32 bits, 61 bits with wider ERR
 switches, and 90 bits with ERR switches of 80 um, which then lost lock at
 tt_1v20_27C. The slow-corner row stays open until the latches and XORs pass
 the steady carrier's short pulses at full swing at ss, so that the
-characteristic keeps its positive half.
+characteristic keeps its positive half. On the drawn core's extracted netlist the
+slow corner recovers all 90 bits, but typical and fast lose lock (section
+8.3).
 
 7.2 Spread of the untrimmed null
 --------------------------------
