@@ -614,35 +614,45 @@ recorded results date from before the core was drawn.
 8.3 Wiring loads
 ----------------
 
-The first floor plan put the MUX at the right end of the latch row and ran
-each P track beside its N track at 0.8 um. Extracted, the clock pair carried
-80 fF a side, 40 fF of it from CK_P to CK_N, and X and Y 64 fF to 72 fF, with
-20 fF from P to N, against the schematic's estimates of 20 fF and 10 fF. A
-differential signal sees P-to-N capacitance twice. At ``prbs`` tt_1v20_27C
-the trim then chose code 1, 7 error-free bits came out at 15 mV, and the
-fine-control net drifted to 0.38 V. Single loads added to the schematic in
-one ``pd_null`` run at a fixed phase showed where the null had moved: from
-8.1 % of REF with the old estimates, X and Y at 65 fF took it to 10.3 %, the
-clock at 80 fF to 10.5 %, ERR and REF at 52 fF and 40 fF to 8.4 %, and the
-drawn core read 13.8 %. The MUX now sits in the middle of the row, so X and
-Y reach it through the gaps beside it, and every channel holds its P tracks
-below its N tracks. The clock came down to 47 fF a side with 1.3 fF from P to
-N, and the same run read 9.9 %. REF now runs between ERR_P and ERR_N on its
-way to the pump, and the pump's static TRIM lines run between its switched
-inputs, because ERR_P had 12 fF to REF_N and none to REF_P.
+The first floor plan (commit 9cd8b2c) put the MUX at the right end of the
+latch row and ran each P track beside its N track at 0.8 um. Extracted by
+``make extract``, the clock pair carried 80 fF a side, 40 fF of it from CK_P
+to CK_N, and X and Y 64 fF to 72 fF, with 20 fF from P to N, against the
+schematic's estimates of 20 fF and 10 fF. A differential signal sees P-to-N
+capacitance twice. In ``signoff sim`` of ``prbs`` at tt_1v20_27C on commit
+148868b the trim chose code 1, 7 error-free bits came out at 15 mV, and the
+fine-control net drifted to 0.38 V.
 
-The change did not bring the macro back at typical. On the extracted core
-``prbs`` gives 8 error-free bits at tt_1v20_27C, 90 at ss_1v14_m40C and 6 at
-ff_1v26_105C, where the schematic gave 90, 10 and 90. ``pd_curve`` reads a
-slope of 0.40, 0.33 and 0.19 %/ps, +3.1 %, -1.6 % and 0.0 % at +pi/4 and
--29.6 %, -22.4 % and -16.3 % at -pi/4, with a mean of -8.9 % at tt: the
-characteristic lost what it had of its positive half. ``pump_null`` reads
-ERR asserted throughout at zero phase error at tt and ff for every seed, so
-a late clock cannot widen it. The untrimmed null moved to +7 % to +22 % of
-REF at tt and ff and -12 % to +20 % at ss, the trim picks codes 0 to 2 at tt
-and 0 to 1 at ff, and one ff seed ends at code 0 with +3.7 %. Most of the
-X and Y load is inside the blocks (the latch's output 17 fF, each XOR input
-7 fF to 11 fF, the MUX input about 7 fF), so no routing change can bring it
+Single loads added to the schematic showed where the null had moved. The runs
+were ngspice runs of one ``pd_null`` deck of tt_1v20_27C at code 4 and a fixed
+phase (the current window of the first extracted sample), with the core's
+netlist exchanged. From 8.1 % of REF with the old estimates, X and Y at 65 fF
+took it to 10.3 %, the clock at 80 fF to 10.5 %, ERR and REF at 52 fF and 40
+fF to 8.4 %, and the drawn core read 13.8 %.
+
+The MUX now sits in the middle of the row, so X and Y reach it through the
+gaps beside it, and every channel holds its P tracks below its N tracks. The
+clock came down to 47 fF a side with 1.3 fF from P to N, and the same run read
+9.9 % (commit 59a0f5f). REF now runs between ERR_P and ERR_N on its way to the
+pump, and the pump's static TRIM lines run between its switched inputs,
+because ERR_P had 12 fF to REF_N and none to REF_P.
+
+The change did not bring the macro back at typical. On the extracted core, in
+the clean-clone ``.ci/run`` of commit 6c2f7a8, ``prbs`` gives 8 error-free
+bits at tt_1v20_27C, 90 at ss_1v14_m40C and 6 at ff_1v26_105C, where the
+schematic gave 90, 10 and 90 before the pump's amplifier tail was mended
+(section 8.4). ``pd_curve`` reads a slope of 0.40, 0.33 and
+0.19 %/ps, +3.1 %, -1.6 % and 0.0 % at +pi/4 and -29.6 %, -22.4 % and -16.3 %
+at -pi/4, with a mean of -8.9 % at tt: the characteristic lost what it had of
+its positive half. ``pump_null`` reads ERR asserted throughout at zero phase
+error at tt and ff for every seed, so a late clock cannot widen it. The
+untrimmed null moved to +7 % to +22 % of REF at tt and ff and -12 % to +20 %
+at ss, the trim picks codes 0 to 2 at tt and 0 to 1 at ff, and one ff seed
+ends at code 0 with +3.7 %.
+
+Most of the X and Y load is inside the blocks. Each block extracted alone
+gives 17 fF on the latch's output, 7 fF to 11 fF on each XOR input and about 7
+fF on the latch's and the MUX's inputs, so no routing change can bring X and Y
 near the 10 fF that the schematic carried. The core has to pass full-swing
 pulses with its real loads, which is the open work of section 7.1.
 
