@@ -80,8 +80,8 @@ proc top::draw_tracks {} {
     }
 }
 
-# A block's NB pin, on its left edge, by a metal3 stub to a drop at x. The
-# stub's via3 is returned as a track of its own.
+# A block's NB pin, on its left edge, by a metal3 stub to a via3 at x.
+# Returns the stub's height.
 proc top::bias {inst x} {
     lassign [top::pin $inst NB] px py
     core::wire metal3 0.3 $x $py $px $py
