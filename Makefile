@@ -3,7 +3,7 @@
 # =============================================================================
 PYTHON  ?= python3
 CONFIG  := signoff/daylink.toml
-CONFIGS := signoff/daylink.toml signoff/pd_core.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt_1v20_27C
 PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
