@@ -74,19 +74,11 @@ mirror::label NB [expr {-$half + 0.3}] $y_nb
 # -----------------------------------------------------------------------------
 # Lower pair
 # -----------------------------------------------------------------------------
-set ml1 [mirror::mos XML1 24 0.13 12 -$x_low $y_low]
-set ml2 [mirror::mos XML2 24 0.13 12 $x_low $y_low]
-foreach dev [list $ml1 $ml2] sign {-1 1} {
-    lassign [core::strap $dev S -0.6] - - y_tl_high
-    lassign [core::strap $dev D 0.6] - - y_low_d
-    set y_bl [mirror::gate $dev [expr {$sign * $x_gate_low}]]
-    mirror::ring $dev [expr {$sign < 0 ? "left" : "right"}] 0 [expr {$sign * $x_vss_low}]
+lassign [mirror::switch_pair {XML1 XML2} 24 12 $x_low $y_low $x_gate_low $x_vss_low $x_tl $y_tl_low] \
+    y_low_d y_bl
 
-    mirror::v3 [expr {$sign * $x_tl}] $y_tl_low
-    mirror::v3 [expr {$sign * $x_tl}] $y_tl_high
-    mirror::m4 [expr {$sign * $x_tl}] $y_tl_low $y_tl_high
-
-    # shifted B to the gate
+# shifted B to the gates
+foreach sign {-1 1} {
     mirror::m3 [expr {$sign * $x_bl}] [expr {$sign * $x_gate_low}] $y_bl
     mirror::v3 [expr {$sign * $x_bl}] $y_bl
 }
