@@ -97,8 +97,20 @@ def header(name, temp=None, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
-def cell_includes():
-    return "".join(f".include {path}\n" for path in sorted(CELLS.glob("*.spice")))
+# the drawn core's own cells, which its extraction replaces
+CORE_CELLS = {"pd_core.spice", "cml_latch.spice", "cml_xor.spice", "cml_mux.spice",
+              "charge_pump.spice"}
+EXTRACTED_CORE = ROOT / "build" / "extracted" / "pd_core.reduced.spice"
+WIRE_ESTIMATES = re.compile(r"^\s*\.include\s+\S*core_wires\.sp\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def cell_includes(extracted=False):
+    paths = sorted(CELLS.glob("*.spice"))
+    if extracted:
+        if not EXTRACTED_CORE.is_file():
+            raise SimulationError(f"no extracted core at {EXTRACTED_CORE}; run make extract")
+        paths = [path for path in paths if path.name not in CORE_CELLS] + [EXTRACTED_CORE]
+    return "".join(f".include {path}\n" for path in paths)
 
 
 def spiceinit():
@@ -133,9 +145,15 @@ def run(deck_text, folder, name="run", timeout_s=None):
     return text
 
 
-def design_deck(body, corner_name, temp=None, title="DAYLINK design run"):
-    """A whole deck for a design run: title, corner header, every cell, body."""
-    return f"* {title}\n{header(corner_name, temp)}{cell_includes()}{body}\n.end\n"
+def design_deck(body, corner_name, temp=None, title="DAYLINK design run", extracted=False):
+    """A whole deck for a design run: title, corner header, every cell, body.
+
+    On the extracted core the schematic's wire estimates are dropped, because
+    the extraction carries the drawn wiring.
+    """
+    if extracted:
+        body = WIRE_ESTIMATES.sub("* wire estimates dropped: extracted core", body)
+    return f"* {title}\n{header(corner_name, temp)}{cell_includes(extracted)}{body}\n.end\n"
 
 
 def main(argv=None):
@@ -145,12 +163,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt_1v20_27C")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--out", default=None)
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the drawn core's reduced extraction (make extract)")
     args = parser.parse_args(argv)
     body = pathlib.Path(args.deck).read_text()
     stem = pathlib.Path(args.deck).stem
     suffix = "" if args.temp is None else f".{args.temp:g}C"
     out = args.out or ROOT / "build" / "design" / f"{stem}.{args.corner}{suffix}"
-    text = run(design_deck(body, args.corner, args.temp), out, stem)
+    text = run(design_deck(body, args.corner, args.temp, extracted=args.extracted), out, stem)
     for line in text.splitlines():
         if FIGURE.match(line):
             print(line.strip())

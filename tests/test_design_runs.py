@@ -66,3 +66,28 @@ def test_extra_corners_leave_the_locked_ones():
     assert "bcs" in record.describe(spice.corner("tt_1v20_27C_rc_bcs"))
     with pytest.raises(spice.SimulationError):
         spice.corner("ss_1v20_200C")
+
+
+def test_extracted_deck_takes_the_drawn_core(tmp_path, monkeypatch):
+    reduced = tmp_path / "pd_core.reduced.spice"
+    reduced.write_text(".subckt pd_core\n.ends pd_core\n")
+    monkeypatch.setattr(spice, "EXTRACTED_CORE", reduced)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(spice, "header", lambda *args, **kwargs: "* corner\n")
+    body = "XCORE a b pd_core\n.include design/core_wires.sp\n"
+
+    drawn = spice.design_deck(body, "tt_1v20_27C", extracted=True)
+    assert f".include {reduced}" in drawn
+    assert "cml_latch.spice" not in drawn and "pd_core.spice\n" not in drawn
+    assert "core_wires" not in drawn
+    assert "outbuf.spice" in drawn
+
+    schematic = spice.design_deck(body, "tt_1v20_27C")
+    assert "core_wires.sp" in schematic and "cml_latch.spice" in schematic
+    assert str(reduced) not in schematic
+
+
+def test_extracted_deck_needs_the_extraction(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "EXTRACTED_CORE", tmp_path / "missing.spice")
+    with pytest.raises(spice.SimulationError):
+        spice.cell_includes(extracted=True)
