@@ -31,6 +31,7 @@ XCKB  0 0 tclk_p tclk_n lo_sel ck_p ck_n ib_ck vdd 0 ckbuf
 XCORE d_p d_n ck_p ck_n trim2 trim1 trim0 vc q_p q_n ib_pd ib_cp vdd vdd 0 pd_core
 CLQP q_p 0 20f
 CLQN q_n 0 20f
+.include $ROOT/design/core_wires.sp
 
 .option method=gear reltol=1e-4
 .control
