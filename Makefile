@@ -10,6 +10,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 DESIGN  := $(PYTHON) -m daylink.spice
 
 .PHONY: test unit layout layout-png extract signoff sim lock design closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune
+.PHONY: xor-compare loop-plan
 .PHONY: null-drift acquisition crossed crossed-blocks crossed-macro clean
 
 # -----------------------------------------------------------------------------
@@ -107,6 +108,15 @@ null-drift:
 
 acquisition:
 	$(RECORD) $@ -- $(PYTHON) -m daylink.acquisition --corner {corner} --out build/design/$@.{corner}
+
+# the XOR forms side by side, with the slow crossing added
+xor-compare:
+	$(RECORD) $@ --corners ss_1v14_m40C ss_1v14_105C tt_1v20_27C ff_1v26_105C -- \
+	  $(DESIGN) design/xor_compare.sp --corner {corner} --out build/design/$@.{corner}
+
+# margin from the recorded K_VCO and REF current, slopes of 1.0 and 1.31 %/ps
+loop-plan:
+	$(RECORD) $@ --temps -- $(PYTHON) design/loop_plan.py --corner {corner} {temp}
 
 # -----------------------------------------------------------------------------
 # Crossed corners

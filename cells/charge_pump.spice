@@ -8,8 +8,8 @@
 * -----------------------------------------------------------------------------
 * Unit counts
 * -----------------------------------------------------------------------------
-* Every switched sink is built of one unit finger (2u x 0.5u, 18.75 uA at
-* 50 uA on IB). REF is 32 units (I_R = 0.6 mA), the replica 8 units and the
+* Every switched sink is built of one unit finger (2u x 0.5u, 25 uA at
+* 50 uA on IB). REF is 32 units (I_R = 0.8 mA), the replica 8 units and the
 * trim LSB 2 units. err_units alone sets the discharger ratio and centres
 * code 4 on the ERR widening of the core.
 *
@@ -21,8 +21,8 @@
 * -----------------------------------------------------------------------------
 * Sink bias
 * -----------------------------------------------------------------------------
-* 50 uA into 2.67 units
-XMbias  IB    IB    VSS  VSS  sg13_lv_nmos w=5.33u l=0.5u ng=3 as=1.21p ad=1.21p ps=8.2u pd=8.2u
+* 50 uA into 2 units
+XMbias  IB    IB    VSS  VSS  sg13_lv_nmos w=4u l=0.5u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
 
 * -----------------------------------------------------------------------------
 * REF sink
@@ -30,8 +30,8 @@ XMbias  IB    IB    VSS  VSS  sg13_lv_nmos w=5.33u l=0.5u ng=3 as=1.21p ad=1.21p
 * XMrefp carries the REF current while REF is asserted, so its drain current
 * is the switched REF current that the benches read.
 XMref   NREF  IB    VSS  VSS  sg13_lv_nmos w=64u l=0.5u ng=32 as=11.22p ad=11.22p ps=77.22u pd=77.22u
-XMrefp  RDMP  REF_P NREF VSS  sg13_lv_nmos w=24u l=0.13u ng=6 as=4.42p ad=4.42p ps=31.04u pd=31.04u
-XMrefn  PIN   REF_N NREF VSS  sg13_lv_nmos w=24u l=0.13u ng=6 as=4.42p ad=4.42p ps=31.04u pd=31.04u
+XMrefp  RDMP  REF_P NREF VSS  sg13_lv_nmos w=9u l=0.13u ng=3 as=2.04p ad=2.04p ps=13.36u pd=13.36u    $ 0.09 mA/um, like ERR
+XMrefn  PIN   REF_N NREF VSS  sg13_lv_nmos w=9u l=0.13u ng=3 as=2.04p ad=2.04p ps=13.36u pd=13.36u
 
 * -----------------------------------------------------------------------------
 * ERR dischargers
@@ -50,8 +50,9 @@ XMe0    NERR  TRIM0 T0   VSS  sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p 
 XMe1    NERR  TRIM1 T1   VSS  sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 XMe2    NERR  TRIM2 T2   VSS  sg13_lv_nmos w=8u  l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-XMerrp  PIN   ERR_P NERR VSS  sg13_lv_nmos w=40u l=0.13u ng=10 as=7.48p ad=7.48p ps=51.48u pd=51.48u
-XMerrn  EDMP  ERR_N NERR VSS  sg13_lv_nmos w=40u l=0.13u ng=10 as=7.48p ad=7.48p ps=51.48u pd=51.48u
+* one gate input of the XOR, about 30 fF a side
+XMerrp  PIN   ERR_P NERR VSS  sg13_lv_nmos w=18u l=0.13u ng=6 as=3.57p ad=3.57p ps=23.38u pd=23.38u
+XMerrn  EDMP  ERR_N NERR VSS  sg13_lv_nmos w=18u l=0.13u ng=6 as=3.57p ad=3.57p ps=23.38u pd=23.38u
 
 * -----------------------------------------------------------------------------
 * Mirror to VC
@@ -83,7 +84,7 @@ XMrno   VC    G     VSS  VSS  sg13_lv_nmos w=96u l=1u ng=16 as=15.3p ad=15.3p ps
 * The replica sink sits behind an always-on switch like those of REF, so its
 * unit sees the same drain voltage as the REF and ERR sinks.
 XMrep   NRP   IB    VSS  VSS  sg13_lv_nmos w=16u l=0.5u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
-XMreps  RIN   VDD   NRP  VSS  sg13_lv_nmos w=6u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMreps  RIN   VDD   NRP  VSS  sg13_lv_nmos w=2.25u l=0.13u ng=1 as=0.77p ad=0.77p ps=5.18u pd=5.18u
 XMrpd   RIN   RIN   VDD  VDD  sg13_lv_pmos w=27u l=0.4u ng=3 as=5.44p ad=5.44p ps=33.1u pd=33.1u
 XMrpo   R     RIN   VDD  VDD  sg13_lv_pmos w=27u l=0.4u ng=3 as=5.44p ad=5.44p ps=33.1u pd=33.1u
 XMrnd   R     G     VSS  VSS  sg13_lv_nmos w=24u l=1u ng=4 as=4.08p ad=4.08p ps=28.08u pd=28.08u

@@ -7,12 +7,16 @@
 * -----------------------------------------------------------------------------
 * Zero resistor and integrating capacitor
 * -----------------------------------------------------------------------------
-XR1     VC    MID   VSS  rsil w=2u l=84u b=0
-* C1 of 30 pF as four 7.5 pF plates
-XC1a    MID   VSS   cap_cmim w=70.66u l=70.66u
-XC1b    MID   VSS   cap_cmim w=70.66u l=70.66u
-XC1c    MID   VSS   cap_cmim w=70.66u l=70.66u
-XC1d    MID   VSS   cap_cmim w=70.66u l=70.66u
+XR1     VC    MID   VSS  rsil w=2u l=56.14u b=0    $ 200 ohm
+* C1 of 56 pF as eight 7 pF plates
+XC1a    MID   VSS   cap_cmim w=68.27u l=68.27u
+XC1b    MID   VSS   cap_cmim w=68.27u l=68.27u
+XC1c    MID   VSS   cap_cmim w=68.27u l=68.27u
+XC1d    MID   VSS   cap_cmim w=68.27u l=68.27u
+XC1e    MID   VSS   cap_cmim w=68.27u l=68.27u
+XC1f    MID   VSS   cap_cmim w=68.27u l=68.27u
+XC1g    MID   VSS   cap_cmim w=68.27u l=68.27u
+XC1h    MID   VSS   cap_cmim w=68.27u l=68.27u
 
 * -----------------------------------------------------------------------------
 * Ripple capacitor
