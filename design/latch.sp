@@ -5,7 +5,7 @@
 * -----------------------------------------------------------------------------
 * Supplies and bias
 * -----------------------------------------------------------------------------
-.param per=304.414p lag=45p carrier=0 shift=0
+.param per=304.414p lag=55p carrier=0 shift=0
 VDD  vdd 0 dc {vdd}
 ICK  vdd ib_ck dc {0.5*iref}
 IPD  vdd ib_pd dc {0.5*iref}
