@@ -75,11 +75,12 @@ design: closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-
 closed-loop:
 	$(RECORD) $@ -- $(PYTHON) -m daylink.closed_loop --corner {corner} --out build/design/$@.{corner}
 
-latch:
-	$(RECORD) $@ --temps -- $(DESIGN) design/latch.sp --corner {corner} {temp} --out build/design/$@.{corner}{temp_tag}
+# on the drawn core's extraction, at both temperature ends of ss and ff
+latch: extract
+	$(RECORD) $@ --temps -- $(DESIGN) design/latch.sp --extracted --corner {corner} {temp} --out build/design/$@.{corner}{temp_tag}
 
-pd-phase:
-	$(RECORD) $@ -- $(DESIGN) design/pd_phase.sp --corner {corner} --out build/design/$@.{corner}
+pd-phase: extract
+	$(RECORD) $@ -- $(DESIGN) design/pd_phase.sp --extracted --corner {corner} --out build/design/$@.{corner}
 
 headroom:
 	$(RECORD) $@ --temps -- $(DESIGN) design/headroom_front.sp --corner {corner} {temp} --out build/design/$@.front.{corner}{temp_tag}

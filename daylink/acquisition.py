@@ -5,17 +5,18 @@ import sys
 
 import numpy as np
 
-from daylink import checker, measure, oscillator, prbs, stimulus
+from daylink import checker, measure, oscillator, prbs
 from daylink.bench import LO_HZ, BenchError, Context, arguments, report
 
 OFFSET_HZ = 85e6
-BUDGET_S = 20e-9
+BUDGET_S = 16e-9
 REQUIRED_BITS = 64
 TUNING_POINTS = 5
 COMPLIANCE_V = 0.30
 
-# long enough for 64 bits that begin at the end of the budget
-STOP_S = prbs.RELEASE_S + BUDGET_S + (REQUIRED_BITS + 4) / stimulus.BIT_RATE
+# The run ends where prbs ends, so that 64 bits fit after the budget only
+# with 40 ns to spare, as in the data run.
+STOP_S = prbs.STOP_S
 
 
 def preset(voltages, frequencies, target):
