@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DESIGN  := $(PYTHON) -m daylink.spice
 
-.PHONY: test unit layout layout-png extract signoff sim lock design closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune
+.PHONY: test unit layout layout-png extract cell-caps signoff sim lock design closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune
 .PHONY: null-drift acquisition crossed crossed-blocks crossed-macro clean
 
 # -----------------------------------------------------------------------------
@@ -45,8 +45,16 @@ LAYOUT_SOURCES := layout/pd_core.tcl layout/devices.tcl layout/cml_latch.tcl lay
 
 layout: build/layout/pd_core.gds
 
-# Magic's extraction through signoff, reduced for simulation
+# Magic's extraction through signoff, reduced for simulation, and the fast
+# nodes' wiring against their budgets
 extract: build/extracted/pd_core.reduced.spice
+	$(PYTHON) layout/node_caps.py core $<
+
+# each block extracted alone, its pins' wiring against the in-cell budgets
+CELLS := cml_latch cml_xor cml_mux charge_pump
+cell-caps: build/layout/pd_core.gds
+	signoff extract layout/cells.toml
+	$(PYTHON) layout/node_caps.py cell $(CELLS:%=build/extracted/%.spice)
 
 build/extracted/pd_core.reduced.spice: build/layout/pd_core.gds layout/reduce.py
 	signoff extract layout/extract.toml
