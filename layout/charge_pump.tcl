@@ -398,6 +398,11 @@ set unit_net {REF {NREF 0.0} ERRA {NERR 0.0} ERRB {NERR 0.0} T2 {T2 0.0}
 set trunk_x  {NREF 54.5 T1 55.05 NERR 55.6 T0 56.15 T2 56.7 NRP 57.25 IB 57.8}
 set vss_xs   [list $array_x [expr {$array_x + 20 * $unit_pitch}]]
 
+# The trim units in the REF and ERR rows rise on metal4 straight to the
+# channel. Run along their rows, T1 and T0 put 19 fF and 31 fF on the
+# common sources NREF and NERR.
+set risen {T0 T1}
+
 set units [dict create]
 for {set r 0} {$r < 7} {incr r} {
     set yc [expr {$array_y + $r * $row_pitch}]
@@ -416,7 +421,13 @@ for {set r 0} {$r < 7} {incr r} {
         }
         lassign [dict get $unit_net $group] net dy
         lassign [core::strap $dev D $dy] xd
-        dict lappend row_tracks $net [list $xd $dy]
+        if {$group in $risen} {
+            set yd [expr {$yc + $dy}]
+            pump::pad $net $xd $yd
+            pump::drop low $net $xd $yd
+        } else {
+            dict lappend row_tracks $net [list $xd $dy]
+        }
         core::gate_via $dev $xc
         dict lappend row_tracks IB [list $xc 1.22]
     }

@@ -89,12 +89,19 @@ proc core::pin {cell name x y} {
 # guard ring closer than the 0.30 um that pSD needs from an NMOS gate. From
 # 0.5 um gates up, full via columns bring the finger's metal2 within 0.21 um
 # of the gate bar, so they cover 90 % of the finger.
-proc core::mos {name type w l nf x y} {
+#
+# A fast device may take its drain vias on the upper half of each finger and
+# its source vias on the lower half (drain -50, source +50), so that drain
+# and source metal2 never run side by side and each strap crosses only the
+# metal1 of the other side.
+proc core::mos {name type w l nf x y {drain_cover ""} {source_cover ""}} {
     set finger [expr {double($w) / $nf}]
     set cover [expr {$l >= 0.5 ? 90 : 100}]
+    if {$drain_cover eq ""} {set drain_cover $cover}
+    if {$source_cover eq ""} {set source_cover $cover}
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::sg13_lv_$type $name w $finger l $l nf $nf \
-        conn_gates 1 guard 1 viasrc $cover viadrn $cover
+        conn_gates 1 guard 1 viasrc $source_cover viadrn $drain_cover
     return [core::origin $name [dict create type $type w $finger l $l nf $nf \
         pitch [expr {$l + 0.38}]]]
 }
@@ -261,7 +268,11 @@ proc mirror::mos {name w l nf cx cy} {
     set half_h [expr {$finger / 2.0 + 0.59}]
     set x [expr {$x0 + $cx - $half_w}]
     set y [expr {$cy - $half_h}]
-    set dev [core::mos $name nmos $w $l $nf $x $y]
+    if {$l < 0.5} {
+        set dev [core::mos $name nmos $w $l $nf $x $y -50 +50]
+    } else {
+        set dev [core::mos $name nmos $w $l $nf $x $y]
+    }
     if {abs([dict get $dev x] - $x0 - $cx) > 0.004 || abs([dict get $dev y] - $cy) > 0.004} {
         error "$name placed off its centre"
     }

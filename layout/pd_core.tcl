@@ -341,12 +341,6 @@ core::label VDD metal4 $x_vdd $y_bottom
 
 top::draw_tracks
 gds write build/layout/pd_core.gds
-
-# each block alone, for its own extraction
-foreach block {cml_latch cml_xor cml_mux charge_pump} {
-    load $block
-    gds write build/layout/$block.gds
-}
 } message]} {
     puts stderr "pd_core.tcl: $message"
     puts stderr $::errorInfo
