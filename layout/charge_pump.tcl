@@ -276,9 +276,15 @@ proc pump::gate_any {name net dev y place} {
 proc pump::mos {name type w l nf x y} {
     variable made
     set finger [expr {double($w) / $nf}]
+    set drain_cover 90
+    set source_cover 90
+    if {$name in {refp errp errn refn}} {
+        set drain_cover -45
+        set source_cover +45
+    }
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::sg13_lv_$type $name w $finger l $l nf $nf \
-        conn_gates 1 guard 1 viasrc 90 viadrn 90
+        conn_gates 1 guard 1 viasrc $source_cover viadrn $drain_cover
     set dev [core::origin $name [dict create type $type w $finger l $l nf $nf \
         pitch [expr {$l + 0.38}]]]
     set cell [instance list celldef $name]

@@ -208,10 +208,12 @@ foreach inst {XERR XERR XERR XERR XREF XREF XREF XREF} pin {A_P A_N B_P B_N A_P 
 }
 
 # X down to the retimer XL3 and Y to XL4 in the gaps beside them, and X and
-# Y down to the MUX in the gaps on either side of it; Y enters the MUX crossed
+# Y down to the MUX in the gaps on either side of it; Y enters the MUX crossed.
+# The P and N risers of a pair keep 2 um or more apart, with the clock or
+# bias risers between them. At 0.8 um the two risers of X coupled 12.6 fF.
 foreach name {xp xn yp yn xp xn yp yn} \
-        x [list [expr {$g31 - 1.6}] [expr {$g31 - 0.8}] [expr {$g24 - 1.6}] [expr {$g24 - 0.8}] \
-                [expr {$g1m - 1.6}] [expr {$g1m - 0.8}] [expr {$gm2 - 1.6}] [expr {$gm2 - 0.8}]] \
+        x [list [expr {$g31 - 1.6}] [expr {$g31 + 2.0}] [expr {$g24 - 1.6}] [expr {$g24 + 2.0}] \
+                [expr {$g1m - 1.6}] [expr {$g1m + 0.4}] [expr {$gm2 - 1.6}] [expr {$gm2 + 0.4}]] \
         bottom {l3p l3n l4p l4n mxp mxn myp myn} {
     top::riser $x $name $bottom
 }
