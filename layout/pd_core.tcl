@@ -132,7 +132,12 @@ set x_right [expr {5 * $pitch - $gap + 1.2}]
 # lower channel tracks, from the core's edge up
 set k 0
 foreach name {ck1p ck2p ckp mckp dp l3p l4p mxp myp ck1n ck2n ckn mckn dn l3n l4n mxn myn ib} {
-    top::track $name [expr {1.2 + 1.0 * $k}]
+    set y [expr {1.2 + 1.0 * $k}]
+    switch -glob $name {
+        ck2? {foreach half {left right} {top::track ${name}_$half $y}}
+        ck?  {foreach inst {XL3 XL1 XL2 XL4} {top::track ${name}_$inst $y}}
+        default {top::track $name $y}
+    }
     incr k
 }
 
@@ -156,26 +161,28 @@ foreach name {xp yp x3p y4p ibu xn yn x3n y4n} {
 # Three levels, each the same for every latch: from the feed to the gaps
 # XL3|XL1 and XL2|XL4, from there to the latch centres, and from each centre
 # 4.7 um out to the two clock pins. P runs 0.4 um left of each branch point
-# and N 0.4 um right.
+# and N 0.4 um right. The second and third levels are cut into one track a
+# branch, because whole tracks across the row added about 130 um of metal3
+# to each phase.
 set y_pin 0.5
 foreach side {p n} offset {-0.4 0.4} pin {CK_P CK_N} {
     set x [expr {$x_feed + $offset}]
     top::drop $x $y_pin [top::join mck$side $x]
     top::join ck1$side $x
     core::label $pin metal4 $x $y_pin
-    foreach gap_x [list $g31 $g24] {
-        top::riser [expr {$gap_x + $offset}] ck1$side ck2$side
+    foreach gap_x [list $g31 $g24] half {left right} {
+        top::riser [expr {$gap_x + $offset}] ck1$side ck2${side}_$half
     }
 }
 
 # XL2 and XL3 take the clock crossed, as they open while CK is low.
-foreach inst {XL3 XL1 XL2 XL4} crossed {1 0 1 0} {
+foreach inst {XL3 XL1 XL2 XL4} crossed {1 0 1 0} half {left left right right} {
     lassign [top::pin $inst CK_P] x_left
     set x_centre [expr {$x_left + 4.7}]
     foreach side {p n} offset {-0.4 0.4} {
-        top::riser [expr {$x_centre + $offset}] ck2$side ck$side
+        top::riser [expr {$x_centre + $offset}] ck2${side}_$half ck${side}_$inst
         set pin [expr {($side eq "p") != $crossed ? "CK_P" : "CK_N"}]
-        top::pin_to $inst $pin ck$side
+        top::pin_to $inst $pin ck${side}_$inst
     }
 }
 
