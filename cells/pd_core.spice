@@ -32,7 +32,7 @@ XREF Y4_P Y4_N X3_P X3_N REF_P REF_N IB VDD VSS cml_xor
 * -----------------------------------------------------------------------------
 * X passes while CK is low. Y enters crossed and passes while CK is high, so the
 * bits taken on the falling edge come out inverted.
-XMUX X_P X_N Y_N Y_P CK_N CK_P Q_P Q_N IB VDD VSS cml_mux
+XMUX X3_P X3_N Y4_N Y4_P CK_P CK_N Q_P Q_N IB VDD VSS cml_mux
 
 * -----------------------------------------------------------------------------
 * Charge pump

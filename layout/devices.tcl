@@ -261,14 +261,18 @@ proc mirror::axis {x} {
     set x0 $x
 }
 
-proc mirror::mos {name w l nf cx cy} {
+# A fast device takes its drain vias high and its source vias low, or the
+# reverse with flip set.
+proc mirror::mos {name w l nf cx cy {flip 0}} {
     variable x0
     set finger [expr {double($w) / $nf}]
     set half_w [expr {$nf / 2.0 * ($l + 0.38) + 0.51}]
     set half_h [expr {$finger / 2.0 + 0.59}]
     set x [expr {$x0 + $cx - $half_w}]
     set y [expr {$cy - $half_h}]
-    if {$l < 0.5} {
+    if {$l < 0.5 && $flip} {
+        set dev [core::mos $name nmos $w $l $nf $x $y +50 -50]
+    } elseif {$l < 0.5} {
         set dev [core::mos $name nmos $w $l $nf $x $y -50 +50]
     } else {
         set dev [core::mos $name nmos $w $l $nf $x $y]
@@ -481,4 +485,177 @@ proc mirror::ring_drop {x y_vss y_tie y_top} {
     mirror::v3 $x $y_vss
     mirror::v3 $x $y_tie
     mirror::m4 $x $y_vss $y_top
+}
+
+# -----------------------------------------------------------------------------
+# Compact two-pair gate
+# -----------------------------------------------------------------------------
+# The latch and the MUX share one floor plan. Its bottom edge faces the
+# routing channel and carries every pin. The two input pairs form one row
+# just above the pins (the outer pair, then the inner pair at the centre
+# line), the switch pair sits over the gaps between them, and the tail
+# spans the cell above. Each load is a bank of segments beside the row,
+# its output end level with the row's output strap.
+#
+# The generator's source fingers are the inner ones, so the outputs take
+# them and the drain fingers carry the common sources up.
+proc mirror::dims {w nf {l 0.13}} {
+    set finger [expr {double($w) / $nf}]
+    return [list $finger [expr {$finger / 2.0 + 0.59}] [expr {$nf / 2.0 * ($l + 0.38) + 0.51}]]
+}
+
+# A load of n segments from the VDD end (segment 0, outermost) to the
+# output end (segment n - 1), linked low after an even segment and high
+# after an odd one. Returns the VDD end and the output end.
+proc mirror::bank {tag sign w lengths x_inner y_out pitch} {
+    set n [llength $lengths]
+    set cy [expr {$y_out + [lindex $lengths end] / 2.0 + 0.2}]
+    set ends {}
+    for {set k 0} {$k < $n} {incr k} {
+        set x [expr {$sign * ($x_inner + $pitch * ($n - 1 - $k))}]
+        set seg [mirror::resistor XR${tag}$k $w [lindex $lengths $k] $x $cy]
+        lappend ends [concat [core::res_end $seg R1] [core::res_end $seg R2]]
+    }
+    for {set k 0} {$k < $n - 1} {incr k} {
+        lassign [lindex $ends $k] tx0 ty0 bx0 by0
+        lassign [lindex $ends [expr {$k + 1}]] tx1 ty1 bx1 by1
+        if {$k % 2 == 0} {
+            core::wire metal3 0.3 $bx0 $by0 $bx1 $by1
+        } else {
+            core::wire metal3 0.3 $tx0 $ty0 $tx1 $ty1
+        }
+    }
+    return [list [lrange [lindex $ends 0] 0 1] [lrange [lindex $ends end] 2 3]]
+}
+
+# Draws the gate from its device names and sizes ({w nf} each, the load as
+# {w lengths}), with the outer pair's gate vias, and returns its geometry.
+proc mirror::compact {outer outer_size inner inner_size switch switch_size tail tail_size load tags} {
+    lassign $outer_size w_out nf_out
+    lassign $inner_size w_in nf_in
+    lassign $switch_size w_sw nf_sw
+    lassign $tail_size w_tail nf_tail
+    lassign $load w_load lengths
+    lassign [mirror::dims $w_out $nf_out] f_out hh_out hw_out
+    lassign [mirror::dims $w_in $nf_in] f_in hh_in hw_in
+    lassign [mirror::dims $w_sw $nf_sw] f_sw hh_sw hw_sw
+    lassign [mirror::dims $w_tail $nf_tail 0.5] f_tail hh_tail hw_tail
+
+    # columns and rows
+    set x_q    0.9
+    set x_in   [expr {$hw_in + 0.32}]
+    set x_sw   [expr {$x_in + $hw_in + 0.32}]
+    set x_out  [expr {$x_in + $hw_in + 0.64 + $hw_out}]
+    set x_bank [expr {$x_out + $hw_out + 1.5}]
+    set n_seg  [llength $lengths]
+    set pitch  2.0
+    set half   [expr {max($x_bank + $pitch * ($n_seg - 1) + 0.8, $hw_tail + 0.3)}]
+    set hh_row [expr {max($hh_out, $hh_in)}]
+    # every gate puts its rows at the latch's heights, so that a row of cells
+    # has its rails in line
+    set y_row  [expr {2.4 + max($hh_row, 2.59)}]
+    set y_q    [expr {$y_row - 0.6}]
+    set y_sw   [expr {$y_row + $hh_row + 0.62 + $hh_sw}]
+    set bank_top [expr {$y_q + 2 * ([tcl::mathfunc::max {*}$lengths] / 2.0 + 0.2) + 0.65}]
+    set y_tail [expr {max($y_sw + $hh_sw, $bank_top) + 0.62 + $hh_tail}]
+    set y_vss  [expr {$y_tail + $hh_tail + 0.8}]
+    set y_vdd  [expr {$y_vss + 1.3}]
+    mirror::axis $half
+
+    mirror::rails $half $y_vss $y_vdd
+
+    # input row
+    lassign $outer out_left out_right
+    lassign $inner in_left in_right
+    set devices [dict create]
+    foreach sign {-1 1} names [list [list $out_left $in_left] [list $out_right $in_right]] {
+        lassign $names name_out name_in
+        dict set devices $name_out [mirror::mos $name_out $w_out 0.13 $nf_out [expr {$sign * $x_out}] $y_row]
+        dict set devices $name_in [mirror::mos $name_in $w_in 0.13 $nf_in [expr {$sign * $x_in}] $y_row]
+    }
+    foreach name [list $out_left $out_right $in_left $in_right] {
+        core::strap [dict get $devices $name] S -0.6
+    }
+
+    # common sources: the outer pair's bar passes over the inner pair
+    set y_src_out [expr {$y_row + 0.95}]
+    set y_src_in  [expr {$y_row + 0.4}]
+    lassign [core::strap [dict get $devices $out_left] D 0.95] x_src_out
+    core::strap [dict get $devices $out_right] D 0.95
+    lassign [core::strap [dict get $devices $in_left] D 0.4] x_src_in
+    core::strap [dict get $devices $in_right] D 0.4
+    set x_riser [expr {$x_sw - $nf_sw / 2.0 * 0.51}]
+    set x_src_in [expr {max($mirror::x0 - $x_src_in, $x_riser)}]
+    mirror::m3 [expr {$x_src_out - $mirror::x0}] [expr {-($x_src_out - $mirror::x0)}] $y_src_out
+    mirror::m3 [expr {-abs($x_src_in)}] [expr {abs($x_src_in)}] $y_src_in
+
+    # outer pair's gates
+    set y_gate_out [mirror::gate_low [dict get $devices $out_left] -$x_out]
+    mirror::gate_low [dict get $devices $out_right] $x_out
+    set y_gate_in [expr {$y_row - $f_in / 2.0 - 0.22}]
+
+    # switch pair: drains low, down to the common sources
+    lassign $switch sw_left sw_right
+    set tail_dev [mirror::mos $tail $w_tail 0.5 $nf_tail 0 $y_tail]
+    lassign [core::strap $tail_dev D -1.5] - - y_tail_drain
+    foreach sign {-1 1} name [list $sw_left $sw_right] y_src [list $y_src_out $y_src_in] {
+        set dev [mirror::mos $name $w_sw 0.13 $nf_sw [expr {$sign * $x_sw}] $y_sw 1]
+        dict set devices $name $dev
+        lassign [core::strap $dev D -0.6] - - y_drain
+        lassign [core::strap $dev S 0.6] - - y_source
+        set y_gate_sw [mirror::gate_low $dev [expr {$sign * $x_sw}]]
+        set x [expr {$sign * $x_riser}]
+        mirror::v3 $x $y_drain
+        mirror::v3 $x $y_src
+        mirror::m4 $x $y_src $y_drain
+        set x [expr {$sign * $x_sw}]
+        mirror::v3 $x $y_source
+        mirror::v3 $x $y_tail_drain
+        mirror::m4 $x $y_source $y_tail_drain
+    }
+
+    # tail: sources tied to the ring on both sides, rings up to VSS
+    lassign [core::tie $tail_dev S 1.5] ring_left x_tie y_tie
+    lassign [core::ring_tap $tail_dev right 1.5] ring_right
+    core::wire metal3 0.3 $x_tie $y_tie $ring_right $y_tie
+    foreach x [list $ring_left $ring_right] {
+        core::wire metal3 0.3 $x $y_tie $x $y_vss
+    }
+    set y_nb [mirror::gate_low $tail_dev -6.0]
+    mirror::m3 -6.0 [expr {-$half + 0.15}] $y_nb
+    mirror::label NB [expr {-$half + 0.3}] $y_nb
+
+    # Rings joined in metal1 across the gaps (inner to inner, inner to outer,
+    # outer to switch, switch to tail). A joint goes 0.05 um past the ring's
+    # centre line, as further in it would come within 0.18 um of the gate bar.
+    set x_ring [expr {$x_in - $hw_in - 0.05}]
+    core::rect metal1 [expr {$mirror::x0 - $x_ring}] [expr {$y_row - 0.3}] \
+        [expr {$mirror::x0 + $x_ring}] [expr {$y_row + 0.3}]
+    set y_out_top  [expr {$y_row + $hh_out - 0.05}]
+    set y_sw_low   [expr {$y_sw - $hh_sw + 0.05}]
+    set y_sw_top   [expr {$y_sw + $hh_sw - 0.05}]
+    set y_tail_low [expr {$y_tail - $hh_tail + 0.05}]
+    set x_bridge   [expr {($x_out - $hw_out + $x_sw + $hw_sw) / 2.0}]
+    foreach sign {-1 1} {
+        core::rect metal1 [expr {$mirror::x0 + $sign * ($x_in + $hw_in - 0.05)}] [expr {$y_row - 0.3}] \
+            [expr {$mirror::x0 + $sign * ($x_out - $hw_out + 0.05)}] [expr {$y_row + 0.3}]
+        set x [expr {$mirror::x0 + $sign * $x_bridge}]
+        core::rect metal1 [expr {$x - 0.2}] $y_out_top [expr {$x + 0.2}] $y_sw_low
+        core::rect metal1 [expr {$x - 0.2}] $y_sw_top [expr {$x + 0.2}] $y_tail_low
+    }
+
+    # loads, output end at the output strap, VDD end up to the rail
+    foreach sign {-1 1} tag $tags {
+        lassign [mirror::bank $tag $sign $w_load $lengths $x_bank $y_q $pitch] top out
+        lassign $top xt yt
+        set x [expr {$xt - $mirror::x0}]
+        mirror::v3 $x $yt
+        mirror::v3 $x $y_vdd
+        mirror::m4 $x $yt $y_vdd
+        mirror::m3 [expr {$sign * $x_bank}] [expr {$sign * $x_q}] $y_q
+    }
+
+    return [dict create devices $devices half $half y_pin 0.3 y_row $y_row y_q $y_q \
+        x_q $x_q x_in $x_in x_out $x_out x_sw $x_sw y_gate_out $y_gate_out y_gate_in $y_gate_in \
+        y_gate_sw $y_gate_sw]
 }

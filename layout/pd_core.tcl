@@ -93,19 +93,21 @@ proc top::bias {inst x} {
 # Floor plan
 # -----------------------------------------------------------------------------
 # Latch row from left to right: XL3, XL1, the MUX, XL2 and XL4. The clock
-# enters under the MUX and feeds the four latches with equal lengths, and X
-# and Y reach the MUX through the gaps beside it. Inputs enter the row from
-# the lower channel and outputs leave into the upper channel, under the XOR
-# row, where ERR's XOR sits over the MUX.
+# enters under the MUX and feeds the four latches with equal lengths. Every
+# pin of the row faces the lower channel, and X, Y, X3 and Y4 rise through
+# the gaps to the upper channel, under the XOR row, where ERR's XOR sits
+# over the MUX.
 #
 # P and N tracks of one pair never run side by side: each channel holds the
 # P tracks first and the N tracks above them. Side by side at 0.8 um, the
 # clock pair had 40 fF from P to N and X and Y 20 fF each, which a
 # differential signal sees twice.
+lassign [dict get $core::boxes cml_latch] box_x1 box_y1 box_x2 box_y2
+set width   [expr {$box_x2 - $box_x1}]
 set gap     4.0
-set pitch   [expr {22.8 + $gap}]
+set pitch   [expr {$width + $gap}]
 set y_row   22.0
-set y_top   [expr {$y_row + 39.1}]
+set y_top   [expr {$y_row + $box_y2 - $box_y1}]
 set y_xor   [expr {$y_top + 12.0}]
 
 foreach inst {XL3 XL1 XMUX XL2 XL4} k {0 1 2 3 4} {
@@ -113,7 +115,7 @@ foreach inst {XL3 XL1 XMUX XL2 XL4} k {0 1 2 3 4} {
     top::place $cell $inst [expr {$k * $pitch}] $y_row
 }
 set x_mux  [expr {2 * $pitch}]
-set x_feed [expr {$x_mux + 11.4}]
+set x_feed [expr {$x_mux + $width / 2.0}]
 top::place cml_xor XREF 0.0 $y_xor
 top::place cml_xor XERR [expr {$x_feed - 21.0}] $y_xor
 set y_pump [expr {$y_xor + 45.5 + 7.0}]
@@ -131,7 +133,7 @@ set x_right [expr {5 * $pitch - $gap + 1.2}]
 
 # lower channel tracks, from the core's edge up
 set k 0
-foreach name {ck1p ck2p ckp mckp dp l3p l4p mxp myp ck1n ck2n ckn mckn dn l3n l4n mxn myn ib} {
+foreach name {ck1p ck2p ckp mckp dp xp yp x3p y4p ck1n ck2n ckn mckn dn xn yn x3n y4n ib} {
     set y [expr {1.2 + 1.0 * $k}]
     switch -glob $name {
         ck2? {foreach half {left right} {top::track ${name}_$half $y}}
@@ -150,7 +152,7 @@ foreach name {errp refp refn errn} {
 
 # upper channel tracks, from the latch tops up
 set k 1
-foreach name {xp yp x3p y4p ibu xn yn x3n y4n} {
+foreach name {xpu ypu x3pu y4pu ibu xnu ynu x3nu y4nu} {
     top::track $name [expr {$y_top + 1.2 * $k}]
     incr k
 }
@@ -160,8 +162,8 @@ foreach name {xp yp x3p y4p ibu xn yn x3n y4n} {
 # -----------------------------------------------------------------------------
 # Three levels, each the same for every latch: from the feed to the gaps
 # XL3|XL1 and XL2|XL4, from there to the latch centres, and from each centre
-# 4.7 um out to the two clock pins. P runs 0.4 um left of each branch point
-# and N 0.4 um right. The second and third levels are cut into one track a
+# out to the two clock pins. P runs left of each branch point and N right.
+# The last level's risers stand 2.6 um out, clear of the output drops. The second and third levels are cut into one track a
 # branch, because whole tracks across the row added about 130 um of metal3
 # to each phase.
 set y_pin 0.5
@@ -178,18 +180,18 @@ foreach side {p n} offset {-0.4 0.4} pin {CK_P CK_N} {
 # XL2 and XL3 take the clock crossed, as they open while CK is low.
 foreach inst {XL3 XL1 XL2 XL4} crossed {1 0 1 0} half {left left right right} {
     lassign [top::pin $inst CK_P] x_left
-    set x_centre [expr {$x_left + 4.7}]
-    foreach side {p n} offset {-0.4 0.4} {
+    lassign [top::pin $inst CK_N] x_right
+    set x_centre [expr {($x_left + $x_right) / 2.0}]
+    foreach side {p n} offset {-2.6 2.6} {
         top::riser [expr {$x_centre + $offset}] ck2${side}_$half ck${side}_$inst
         set pin [expr {($side eq "p") != $crossed ? "CK_P" : "CK_N"}]
         top::pin_to $inst $pin ck${side}_$inst
     }
 }
 
-# The MUX's SEL_P takes CK_N, so that the bits of the falling edge pass
-# while CK is low.
-top::pin_to XMUX SEL_N mckp
-top::pin_to XMUX SEL_P mckn
+# The MUX passes X3 while CK is high.
+top::pin_to XMUX SEL_P mckp
+top::pin_to XMUX SEL_N mckn
 
 # -----------------------------------------------------------------------------
 # Data
@@ -202,43 +204,37 @@ foreach side {p n} pin {D_P D_N} offset {-1.0 1.0} {
     top::pin_to XL2 $pin d$side
 }
 
-# latch outputs up to the upper channel
+# latch outputs along the lower channel to the next latch and the MUX
 foreach inst {XL1 XL1 XL2 XL2 XL3 XL3 XL4 XL4} pin {Q_P Q_N Q_P Q_N Q_P Q_N Q_P Q_N} \
         name {xp xn yp yn x3p x3n y4p y4n} {
     top::pin_to $inst $pin $name
 }
-
-# ERR compares Y with X, REF the retimed pair
-foreach inst {XERR XERR XERR XERR XREF XREF XREF XREF} pin {A_P A_N B_P B_N A_P A_N B_P B_N} \
-        name {yp yn xp xn y4p y4n x3p x3n} {
+foreach inst {XL3 XL3 XL4 XL4 XMUX XMUX XMUX XMUX} pin {D_P D_N D_P D_N A_P A_N B_N B_P} \
+        name {xp xn yp yn x3p x3n y4p y4n} {
     top::pin_to $inst $pin $name
 }
 
-# X down to the retimer XL3 and Y to XL4 in the gaps beside them, and X and
-# Y down to the MUX in the gaps on either side of it; Y enters the MUX crossed.
-# The P and N risers of a pair keep 2 um or more apart, with the clock or
-# bias risers between them. At 0.8 um the two risers of X coupled 12.6 fF.
-foreach name {xp xn yp yn xp xn yp yn} \
+# X and Y rise beside the MUX, X3 and Y4 beside the outer latches. The P
+# and N risers of a pair keep 2 um or more apart, with the clock or bias
+# risers between them. At 0.8 um the two risers of X coupled 12.6 fF.
+foreach name {x3p x3n y4p y4n xp xn yp yn} \
         x [list [expr {$g31 - 1.6}] [expr {$g31 + 2.0}] [expr {$g24 - 1.6}] [expr {$g24 + 2.0}] \
-                [expr {$g1m - 1.6}] [expr {$g1m + 0.4}] [expr {$gm2 - 1.6}] [expr {$gm2 + 0.4}]] \
-        bottom {l3p l3n l4p l4n mxp mxn myp myn} {
-    top::riser $x $name $bottom
+                [expr {$g1m - 1.6}] [expr {$g1m + 0.4}] [expr {$gm2 - 1.6}] [expr {$gm2 + 0.4}]] {
+    top::riser $x $name ${name}u
 }
-top::pin_to XL3 D_P l3p
-top::pin_to XL3 D_N l3n
-top::pin_to XL4 D_P l4p
-top::pin_to XL4 D_N l4n
-top::pin_to XMUX A_P mxp
-top::pin_to XMUX A_N mxn
-top::pin_to XMUX B_N myp
-top::pin_to XMUX B_P myn
 
-# The MUX outputs end in the upper channel, under its first track, where
-# the core's Q pins are labelled.
+# ERR compares Y with X, REF the retimed pair
+foreach inst {XERR XERR XERR XERR XREF XREF XREF XREF} pin {A_P A_N B_P B_N A_P A_N B_P B_N} \
+        name {ypu ynu xpu xnu y4pu y4nu x3pu x3nu} {
+    top::pin_to $inst $pin $name
+}
+
+# The MUX outputs end just under the row, where the core's Q pins are
+# labelled.
 foreach pin {OUT_P OUT_N} core_pin {Q_P Q_N} {
     lassign [top::pin XMUX $pin] x y
-    top::drop $x $y [expr {$y_top + 0.5}]
-    core::label $core_pin metal4 $x [expr {$y_top + 0.4}]
+    top::drop $x $y [expr {$y_row - 1.2}]
+    core::label $core_pin metal4 $x [expr {$y_row - 1.1}]
 }
 
 # -----------------------------------------------------------------------------
@@ -319,7 +315,6 @@ set y_bottom [expr {$y_row + 0.5}]
 set y_pump_vss [top::rail_y XCP VSS]
 set y_pump_vdd [top::rail_y XCP VDD]
 set y_latch_vdd [top::rail_y XL1 VDD]
-set y_mux_vdd   [top::rail_y XMUX VDD]
 set x_xor_end   [expr {$x_feed + 21.0}]
 top::trunk $x_vss $y_source [expr {$y_pump_vdd + 0.5}]
 top::trunk $x_vdd $y_bottom [expr {$y_pump_vdd + 0.5}]
@@ -336,15 +331,9 @@ foreach y [list [top::rail_y XL1 VSS] [top::rail_y XREF VSS]] x2 [list $x_right 
 top::rail [top::rail_y XREF VDD] $x_vdd $x_xor_end
 core::via via3 $x_vdd [top::rail_y XREF VDD]
 
-# The MUX's VDD rail is 1 um lower than the latches', whose height its
-# outputs take, so the latch rails stop at the gaps beside the MUX and step
-# down onto its rail there.
-set x_left_step  [expr {$g1m + 0.4}]
-set x_right_step [expr {$gm2 + 0.4}]
-top::rail $y_latch_vdd $x_vdd [expr {$x_left_step + 0.5}]
+# The MUX and the latches share their outline, so one VDD rail serves the row.
+top::rail $y_latch_vdd $x_vdd $x_right
 core::via via3 $x_vdd $y_latch_vdd
-top::rail $y_latch_vdd [expr {$x_right_step - 0.5}] $x_right
-top::rail $y_mux_vdd [expr {$x_left_step - 0.5}] [expr {$x_right_step + 0.5}]
 core::label VSS metal4 $x_vss $y_bottom
 core::label VDD metal4 $x_vdd $y_bottom
 
