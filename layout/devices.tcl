@@ -385,13 +385,6 @@ proc mirror::tail {name w nf y} {
     return [list $dev $y_tie $y_drain]
 }
 
-# The tail's gate line out to the NB pin at the left edge
-proc mirror::bias {dev half} {
-    set y [mirror::gate $dev -10.0]
-    mirror::m3 -10.0 [expr {-$half + 0.15}] $y
-    mirror::label NB [expr {-$half + 0.3}] $y
-}
-
 # The clock or select pair over the tail: sources joined to the tail's drain
 # strap at x_tail, gates contacted at x_gate, rings dropped at x_vss.
 # Returns the heights of the drain straps and the gate bar.
@@ -407,41 +400,6 @@ proc mirror::switch_pair {names w nf x_pair y x_gate x_vss x_tail y_tail} {
         mirror::m4 [expr {$sign * $x_tail}] $y_tail $y_source
     }
     return [list $y_drain $y_gate]
-}
-
-# Two mirrored pairs, the second stacked over the first, each with its
-# sources joined across the centre. Returns the devices, the source bars'
-# heights and the drain straps' heights, lower pair first.
-proc mirror::stacked_pairs {pairs w_lower nf_lower w_upper nf_upper x_pair y_lower y_upper x_vss} {
-    set devices {}
-    set sources {}
-    set drains {}
-    foreach names $pairs w [list $w_lower $w_upper] nf [list $nf_lower $nf_upper] \
-            y [list $y_lower $y_upper] {
-        lassign $names left_name right_name
-        set left [mirror::mos $left_name $w 0.13 $nf -$x_pair $y]
-        set right [mirror::mos $right_name $w 0.13 $nf $x_pair $y]
-        lassign [core::strap $left S -0.5] x1 - y_source
-        lassign [core::strap $right S -0.5] - x2
-        core::wire metal3 0.3 $x1 $y_source $x2 $y_source
-        lassign [core::strap $left D 0.5] - - y_drain
-        core::strap $right D 0.5
-        mirror::ring $left left -1.0 -$x_vss
-        mirror::ring $right right -1.0 $x_vss
-        lappend devices $left $right
-        lappend sources $y_source
-        lappend drains $y_drain
-    }
-    return [list $devices $sources $drains]
-}
-
-# The switch pair's drains up to the stacked pairs' source bars
-proc mirror::drain_risers {x y_drain y_bars} {
-    foreach sign {-1 1} y_bar $y_bars {
-        mirror::v3 [expr {$sign * $x}] $y_drain
-        mirror::v3 [expr {$sign * $x}] $y_bar
-        mirror::m4 [expr {$sign * $x}] $y_drain $y_bar
-    }
 }
 
 # Each load folded into four segments in series at the given distances from
@@ -480,12 +438,6 @@ proc mirror::output {name x y_pin heights} {
     mirror::m4 $x [tcl::mathfunc::min {*}$heights] $y_pin
 }
 
-# the rings' drop to the VSS rail
-proc mirror::ring_drop {x y_vss y_tie y_top} {
-    mirror::v3 $x $y_vss
-    mirror::v3 $x $y_tie
-    mirror::m4 $x $y_vss $y_top
-}
 
 # -----------------------------------------------------------------------------
 # Compact two-pair gate
