@@ -1,154 +1,94 @@
 # =============================================================================
 # cml_xor.tcl    CML exclusive-or layout, mirrored about its centre
 # =============================================================================
-# Coordinates below are taken from the block's vertical centre line, and
-# shifted by x0 when drawn. Mirroring swaps OUT_P with OUT_N, B_P with B_N
-# and S1 with S2, and maps each A net onto itself.
+# The quad is drawn as the two pairs of the compact gate. The outer pair
+# (XMQ1, XMQ2) shares S1 and the inner pair (XMQ4, XMQ3) shares S2, so each
+# A net takes one outer and one inner gate on opposite sides. The lower pair
+# stands in for the switch pair and takes the shifted B (BL) from the side,
+# where each level shift is a resistor bank with its bypass cap above it.
+# Coordinates are taken from the block's vertical centre line.
+
+# -----------------------------------------------------------------------------
+# Sizes
+# -----------------------------------------------------------------------------
+# {w nf} of each pair, the loads and shifters as {w segment lengths}, the
+# bypass cap as {w l}
+set quad_size   {10 4}
+set lower_size  {24 8}
+set tail_size   {64 16}
+set sink_size   {12 3}
+set load_size   {1 {14.16 14.16 14.16 14.16 14.15}}
+set shift_size  {0.5 {14.83 14.83 14.83 14.83 14.83 14.83 14.83 14.83}}
+set cap_size    {6 6}
+
+# -----------------------------------------------------------------------------
+# Side columns
+# -----------------------------------------------------------------------------
+set shift_gap   2.0
+set shift_pitch 1.5
+set x_a_pin     3.0
+set x_b_pin     4.5
+set y_a_n       1.6
+set y_a_p       2.15
+
 load cml_xor
 
-mirror::axis 21.0
+lassign $shift_size w_shift shift_lengths
+lassign $cap_size w_cap l_cap
+set n_shift [llength $shift_lengths]
+set shift_span [expr {$shift_pitch * ($n_shift - 1)}]
+set margin [expr {$shift_gap + $shift_span + 1.0 - 0.8}]
 
 # -----------------------------------------------------------------------------
-# Floor plan
+# Quad, lower pair, tail and loads
 # -----------------------------------------------------------------------------
-set half     21.0
-set y_in     0.3
-set y_b      1.2
-set y_vss    2.5
-set y_tail   6.4
-set y_low    11.8
-set y_s1     13.8
-set y_s      14.5
-set y_s2     15.2
-set y_quad_n 16.6
-set y_a_n    18.875
-set y_a_p    19.575
-set y_quad_p 21.5
-set y_shift  18.68
-set y_load   33.7
-set y_cap    38.0
-set y_vdd    44.0
-set y_out    45.2
+set cell [mirror::compact {XMQ1 XMQ2} $quad_size {XMQ4 XMQ3} $quad_size {XML1 XML2} $lower_size \
+    XMT $tail_size $load_size {P N} $margin]
+dict with cell {}
 
-set x_a_p       2.0
-set x_a_n       1.2
-set x_b         0.4
-set x_rise      2.55
-set x_drop      3.45
-set x_quad      3.0
-set x_out       4.0
-set x_vss_quad  4.53
-set x_tl        5.1
-set x_low       4.57
-set x_gate_low  7.3
-set x_vss_tail  7.55
-set x_vss_low   8.14
-set x_shift     10.0
-set x_vss_shift 11.83
-set x_bl        13.0
-set x_cap       15.0
-set x_bin       20.0
+set x_bl  [expr {$x_bank_end + $shift_gap}]
+set x_bin [expr {$x_bl + $shift_span}]
+set x_cap [expr {$x_bin - $w_cap / 2.0 - 2.0}]
+set y_cap $y_gate_sw
+set y_shift [expr {$y_q - 0.6}]
 
 # -----------------------------------------------------------------------------
-# Rails, tail and level-shift sinks
+# A to the quad
 # -----------------------------------------------------------------------------
-mirror::rails $half $y_vss $y_vdd
-lassign [mirror::tail XMT 64 16 $y_tail] mt y_tie y_tl_low
-
-set msp [mirror::mos XMSP 12 0.5 3 -$x_shift $y_tail]
-set msn [mirror::mos XMSN 12 0.5 3 $x_shift $y_tail]
-core::tie $msp S -1.5
-mirror::tie_right $msn -1.5
-lassign [core::strap $msp D 1.5] - bl_x2 y_sink
-lassign [core::strap $msn D 1.5] bl_x1
-mirror::m3 -$x_bl [expr {$bl_x2 - $mirror::x0}] $y_sink
-mirror::m3 [expr {$bl_x1 - $mirror::x0}] $x_bl $y_sink
-
-# one NB line across the three gate bars, out to the left edge
-set y_nb [mirror::gate $mt 0]
-mirror::gate $msp -$x_shift
-mirror::gate $msn $x_shift
-mirror::m3 [expr {-$half + 0.15}] $x_shift $y_nb
-mirror::label NB [expr {-$half + 0.3}] $y_nb
-
-# -----------------------------------------------------------------------------
-# Lower pair
-# -----------------------------------------------------------------------------
-lassign [mirror::switch_pair {XML1 XML2} 24 12 $x_low $y_low $x_gate_low $x_vss_low $x_tl $y_tl_low] \
-    y_low_d y_bl
-
-# shifted B to the gates
-foreach sign {-1 1} {
-    mirror::m3 [expr {$sign * $x_bl}] [expr {$sign * $x_gate_low}] $y_bl
-    mirror::v3 [expr {$sign * $x_bl}] $y_bl
+# A_P takes the outer left and inner right gates, A_N the mirror. Each runs
+# on its own track under the row and rises on metal4, so that both cross
+# the other's track only on another layer.
+foreach dev {XMQ4 XMQ3} sign {-1 1} {
+    mirror::gate_low [dict get $devices $dev] [expr {$sign * $x_in}]
 }
-
-# -----------------------------------------------------------------------------
-# Switching quad
-# -----------------------------------------------------------------------------
-# A_N gates form the lower row and A_P gates the upper one, so that both A
-# lines share the channel between them. Each side's drains are one output.
-set mq4 [mirror::mos XMQ4 10 0.13 4 -$x_quad $y_quad_n]
-set mq2 [mirror::mos XMQ2 10 0.13 4 $x_quad $y_quad_n]
-set mq1 [mirror::mos XMQ1 10 0.13 4 -$x_quad $y_quad_p]
-set mq3 [mirror::mos XMQ3 10 0.13 4 $x_quad $y_quad_p]
-
-foreach dev [list $mq4 $mq2 $mq1 $mq3] {
-    lassign [core::strap $dev S -0.5] - - y_src
-    lassign [core::strap $dev D 0.5] - - y_drn
-    dict set rows [dict get $dev y] [list $y_src $y_drn]
-}
-lassign [dict get $rows $y_quad_n] y_src_n y_drn_n
-lassign [dict get $rows $y_quad_p] y_src_p y_drn_p
-
-foreach dev [list $mq4 $mq1] side {left left} {
-    mirror::ring $dev $side -1.0 -$x_vss_quad
-}
-foreach dev [list $mq2 $mq3] side {right right} {
-    mirror::ring $dev $side -1.0 $x_vss_quad
-}
-
-# A lines in the channel, met by short jogs from the gate bars. The two
-# heights make A_P and A_N equally long from their pins (26.2 um).
-foreach sign {-1 1} {
-    set x [expr {$sign * $x_quad}]
-    set y_gate_n [mirror::gate [expr {$sign < 0 ? $mq4 : $mq2}] $x]
-    mirror::m3v $x $y_gate_n $y_a_n
-    set y_gate_p [mirror::gate_low [expr {$sign < 0 ? $mq1 : $mq3}] $x]
-    mirror::m3v $x $y_a_p $y_gate_p
-}
-mirror::m3 -$x_quad $x_quad $y_a_n
-mirror::m3 -$x_quad $x_quad $y_a_p
-
-# -----------------------------------------------------------------------------
-# Lower pair drains to the quad
-# -----------------------------------------------------------------------------
-# S1 rises on the left to XMQ1 and crosses low to XMQ2, and S2 is its
-# mirror crossing high. Both step onto the middle track before their drops,
-# so that the two are equally long.
-foreach sign {-1 1} y_cross [list $y_s1 $y_s2] {
-    set rise [expr {$sign * $x_rise}]
-    set drop [expr {-$sign * $x_drop}]
-    mirror::v3 $rise $y_low_d
-    mirror::v3 $rise $y_cross
-    mirror::v3 $rise $y_src_p
-    mirror::m4 $rise $y_low_d $y_src_p
-    mirror::m3 $rise $drop $y_cross
-    mirror::m3v $drop $y_cross $y_s
-    mirror::v3 $drop $y_s
-    mirror::v3 $drop $y_src_n
-    mirror::m4 $drop $y_s $y_src_n
+foreach tag {P N} sign {-1 1} y_track [list $y_a_p $y_a_n] {
+    set x_pin [expr {$sign * $x_a_pin}]
+    set outer [expr {$sign * $x_out}]
+    set inner [expr {-$sign * $x_in}]
+    mirror::pin A_$tag $x_pin $y_pin
+    mirror::v3 $x_pin $y_track
+    mirror::m4 $x_pin $y_pin $y_track
+    mirror::m3 $outer $inner $y_track
+    foreach x [list $outer $inner] y_gate [list $y_gate_out $y_gate_in] {
+        mirror::v3 $x $y_track
+        mirror::v3 $x $y_gate
+        mirror::m4 $x $y_track $y_gate
+    }
 }
 
 # -----------------------------------------------------------------------------
 # Level shift of B
 # -----------------------------------------------------------------------------
-# Each 118.64 um shifter is four 29.66 um segments in series, with both
-# ends at the bottom: B at the outer one, BL at the inner one.
+# Each shifter is a bank of segments beside the load, linked high after an
+# even segment and low after an odd one, so that both ends are at the
+# bottom: B at the outer segment, BL at the inner one. The sinks stand in
+# the tail row above the banks.
 foreach sign {-1 1} tag {P N} {
     set ends {}
-    foreach k {0 1 2 3} x {17.5 16.0 14.5 13.0} {
-        set seg [mirror::resistor XRS${tag}$k 0.5 29.66 [expr {$sign * $x}] $y_shift]
+    for {set k 0} {$k < $n_shift} {incr k} {
+        set x [expr {$sign * ($x_bin - $shift_pitch * $k)}]
+        set length [lindex $shift_lengths $k]
+        set seg [mirror::resistor XRS${tag}$k $w_shift $length $x [expr {$y_shift + $length / 2.0 + 0.2}]]
         set pair [concat [core::res_end $seg R1] [core::res_end $seg R2]]
         lappend ends $pair
 
@@ -157,75 +97,62 @@ foreach sign {-1 1} tag {P N} {
             core::rect metal2 [expr {$ex - 0.3}] [expr {$ey - 0.15}] [expr {$ex + 0.3}] [expr {$ey + 0.15}]
         }
     }
-    lassign [lindex $ends 0] tx0 ty0 bx0 by0
-    lassign [lindex $ends 1] tx1 ty1 bx1 by1
-    lassign [lindex $ends 2] tx2 ty2 bx2 by2
-    lassign [lindex $ends 3] tx3 ty3 bx3 by3
-    core::wire metal3 0.3 $tx0 $ty0 $tx1 $ty1
-    core::wire metal3 0.3 $bx1 $by1 $bx2 $by2
-    core::wire metal3 0.3 $tx2 $ty2 $tx3 $ty3
-    set y_shift_end $by0
-
-    mirror::m3 [expr {$sign * $x_bin}] [expr {$bx0 - $mirror::x0}] $y_shift_end
-    mirror::v3 [expr {$sign * $x_bin}] $y_shift_end
-
-    # coupling cap, B on the top plate
-    set cap [mirror::capacitor XCS$tag 6 6 [expr {$sign * $x_cap}] $y_cap]
-    core::cap_bottom $cap [expr {-$sign * 2.0}]
-    if {$sign < 0} {core::cap_top $cap left} else {core::cap_top $cap}
-    mirror::v3 [expr {$sign * $x_bl}] $y_cap
-    mirror::v3 [expr {$sign * $x_bin}] $y_cap
-
-    # BL trunk: shifter end, sink drain, gate line, cap bottom
-    set x [expr {$sign * $x_bl}]
-    mirror::v3 $x $y_shift_end
-    mirror::v3 $x $y_sink
-    mirror::m4 $x $y_shift_end $y_cap
-}
-
-# -----------------------------------------------------------------------------
-# Loads
-# -----------------------------------------------------------------------------
-# Each 70.79 um load is four segments in series (three of 17.70 um and one
-# of 17.69 um). The outer segment takes VDD, and the inner one meets OUT.
-set y_out_top [mirror::loads $y_load $y_vdd {10.0 8.0 6.0 4.0} {17.7 17.7 17.7 17.69} {P N}]
-
-# -----------------------------------------------------------------------------
-# Trunks and pins
-# -----------------------------------------------------------------------------
-mirror::pin A_P -$x_a_p $y_in
-mirror::v3 -$x_a_p $y_a_p
-mirror::m4 -$x_a_p $y_in $y_a_p
-mirror::pin A_N -$x_a_n $y_in
-mirror::v3 -$x_a_n $y_a_n
-mirror::m4 -$x_a_n $y_in $y_a_n
-
-foreach sign {-1 1} tag {P N} {
-    # B along the bottom to the shifter and the cap
-    set x [expr {$sign * $x_b}]
-    mirror::pin B_$tag $x $y_in
-    core::via via3 [expr {$mirror::x0 + $x}] $y_b
-    mirror::m4 $x $y_in $y_b
-    mirror::m3 $x [expr {$sign * $x_bin}] $y_b
-    mirror::v3 [expr {$sign * $x_bin}] $y_b
-    mirror::m4 [expr {$sign * $x_bin}] $y_b $y_cap
-
-    # output through the drains and the load
-    set x [expr {$sign * $x_out}]
-    mirror::pin OUT_$tag $x $y_out
-    mirror::v3 $x $y_drn_n
-    mirror::v3 $x $y_drn_p
-    mirror::v3 $x $y_out_top
-    mirror::m4 $x $y_drn_n $y_out
-
-    # ring drops to the VSS rail
-    foreach x [list $x_vss_quad $x_vss_low $x_vss_tail $x_vss_shift] \
-            top [list [expr {$y_quad_p - 1.0}] $y_low $y_tie $y_tie] {
-        mirror::v3 [expr {$sign * $x}] $y_vss
-        mirror::m4 [expr {$sign * $x}] $y_vss $top
+    for {set k 0} {$k < $n_shift - 1} {incr k} {
+        lassign [lindex $ends $k] tx0 ty0 bx0 by0
+        lassign [lindex $ends [expr {$k + 1}]] tx1 ty1 bx1 by1
+        if {$k % 2 == 0} {
+            core::wire metal3 0.3 $tx0 $ty0 $tx1 $ty1
+        } else {
+            core::wire metal3 0.3 $bx0 $by0 $bx1 $by1
+        }
     }
-    mirror::v3 [expr {$sign * $x_vss_tail}] $y_tie
-    mirror::v3 [expr {$sign * $x_vss_shift}] $y_tie
+    set y_end [lindex $ends 0 3]
+
+    # bypass cap over the bank, B on the top plate
+    set cap [mirror::capacitor XCS$tag $w_cap $l_cap [expr {$sign * $x_cap}] $y_cap]
+    lassign [core::cap_bottom $cap [expr {-$sign * ($w_cap / 2.0 - 0.5)}]] x_plate
+    if {$sign < 0} {core::cap_top $cap left} else {core::cap_top $cap}
+    foreach x [list [expr {$x_plate - $mirror::x0}] [expr {$sign * $x_bin}]] {
+        mirror::m3 [expr {$x - 0.15}] [expr {$x + 0.15}] $y_cap
+    }
+
+    # B along the pin edge, up the outer side to the bank and the cap
+    set x [expr {$sign * $x_bin}]
+    mirror::pin B_$tag [expr {$sign * $x_b_pin}] $y_pin
+    mirror::m3 [expr {$sign * $x_b_pin}] $x $y_pin
+    mirror::v3 $x $y_pin
+    mirror::v3 $x $y_end
+    mirror::m4 $x $y_pin $y_cap
+
+    # BL from the lower pair's gate across to the cap, and up the inner
+    # side from the bank's end to the sink
+    set x [expr {$sign * $x_bl}]
+    set sink [mirror::mos XMS$tag [lindex $sink_size 0] 0.5 [lindex $sink_size 1] $x $y_tail]
+    lassign [core::strap $sink D -1.5] x_d1 x_d2 y_sink
+    core::wire metal3 0.3 $x_d1 $y_sink $x_d2 $y_sink
+    core::wire metal3 0.3 [expr {$mirror::x0 + $x}] $y_sink $x_d1 $y_sink
+    mirror::gate_low $sink $x
+    mirror::v3 $x $y_end
+    mirror::v3 $x $y_sink
+    mirror::m4 $x $y_end $y_sink
+    mirror::v3 [expr {$sign * $x_sw}] $y_gate_sw
+    core::wire metal4 0.3 [expr {$mirror::x0 + $sign * $x_sw}] $y_cap $x_plate $y_cap
+
+    # sink sources and ring to VSS
+    lassign [core::tie $sink S 1.5] ring_left x_tie y_tie
+    lassign [core::ring_tap $sink right 1.5] ring_right
+    core::wire metal3 0.3 $x_tie $y_tie $ring_right $y_tie
+    foreach ring_x [list $ring_left $ring_right] {
+        core::wire metal3 0.3 $ring_x $y_tie $ring_x $y_vss
+    }
+}
+mirror::m3 -$x_bl $x_bl $y_nb
+
+# -----------------------------------------------------------------------------
+# Outputs
+# -----------------------------------------------------------------------------
+foreach sign {-1 1} tag {P N} {
+    mirror::output OUT_$tag [expr {$sign * $x_q}] $y_pin [list $y_q]
 }
 
 core::finish

@@ -482,7 +482,9 @@ proc mirror::bank {tag sign w lengths x_inner y_out pitch} {
 
 # Draws the gate from its device names and sizes ({w nf} each, the load as
 # {w lengths}), with the outer pair's gate vias, and returns its geometry.
-proc mirror::compact {outer outer_size inner inner_size switch switch_size tail tail_size load tags} {
+# A margin widens the cell on both sides beyond the loads.
+proc mirror::compact {outer outer_size inner inner_size switch switch_size tail tail_size load tags
+                      {margin 0.0}} {
     lassign $outer_size w_out nf_out
     lassign $inner_size w_in nf_in
     lassign $switch_size w_sw nf_sw
@@ -501,7 +503,7 @@ proc mirror::compact {outer outer_size inner inner_size switch switch_size tail 
     set x_bank [expr {$x_out + $hw_out + 1.5}]
     set n_seg  [llength $lengths]
     set pitch  2.0
-    set half   [expr {max($x_bank + $pitch * ($n_seg - 1) + 0.8, $hw_tail + 0.3)}]
+    set half   [expr {max($x_bank + $pitch * ($n_seg - 1) + 0.8, $hw_tail + 0.3) + $margin}]
     set hh_row [expr {max($hh_out, $hh_in)}]
     # every gate puts its rows at the latch's heights, so that a row of cells
     # has its rails in line
@@ -609,5 +611,6 @@ proc mirror::compact {outer outer_size inner inner_size switch switch_size tail 
 
     return [dict create devices $devices half $half y_pin 0.3 y_row $y_row y_q $y_q \
         x_q $x_q x_in $x_in x_out $x_out x_sw $x_sw y_gate_out $y_gate_out y_gate_in $y_gate_in \
-        y_gate_sw $y_gate_sw]
+        y_gate_sw $y_gate_sw x_bank $x_bank x_bank_end [expr {$x_bank + $pitch * ($n_seg - 1)}] \
+        y_tail $y_tail y_nb $y_nb y_vss $y_vss y_vdd $y_vdd y_sw $y_sw]
 }
