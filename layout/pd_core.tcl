@@ -142,7 +142,7 @@ foreach cell {cml_latch cml_mux cml_xor charge_pump} {
     set height($cell) [expr {$y2 - $y1}]
 }
 set gap      3.0
-set pitch    0.7
+set pitch    1.2
 set y_low    32.0
 set names    {errp dp errn dn xp yp ckp xn yn ckn x3p y4p refp x3n y4n refn}
 set y_high   [expr {$y_low + 1.5 + $pitch * [llength $names]}]
