@@ -177,6 +177,21 @@ proc pump::link {net x name1 name2} {
     pump::note $name2 $net $x
 }
 
+# a link at the first gap whose metal4 and cuts clear what is drawn
+proc pump::link_any {net gaps name1 name2} {
+    set y1 [pump::track_y $name1 $net]
+    set y2 [pump::track_y $name2 $net]
+    foreach x $gaps {
+        set box [list [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] \
+            [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]]
+        if {[pump::clash metal4 $net {*}$box] ne ""} continue
+        if {[pump::via_clash $x $y1] ne "" || [pump::via_clash $x $y2] ne ""} continue
+        pump::link $net $x $name1 $name2
+        return $x
+    }
+    error "no gap for a $net link at $gaps"
+}
+
 proc pump::draw_tracks {} {
     variable tracks
     variable drops
@@ -523,24 +538,21 @@ foreach {x y} [array get lower] {pump::via3 CZ $x $y}
 # NMOS row
 # =============================================================================
 # The REF and ERR switch pairs mirror each other about the trim switches,
-# above the array. XMreps is drawn as two 3u fingers in parallel, because
-# its own sizes give the generator's cell name for XMrefp. XMbias has three
-# 1.78u fingers, 5.34u against 5.33u, to stay on the grid.
+# above the array.
 set x 2.0
 set edges {}
 set trunk_left  53.9
 set trunk_right 58.7
 foreach {name w l nf} {
-    bias  5.34 0.5  3
-    refp  24   0.13 6
-    errp  40   0.13 10
+    bias  4    0.5  2
+    refp  9    0.13 3
+    errp  18   0.13 6
     e0    2    0.13 1
     e1    4    0.13 1
     e2    8    0.13 2
-    errn  40   0.13 10
-    refn  24   0.13 6
-    reps0 3    0.13 1
-    reps1 3    0.13 1
+    errn  18   0.13 6
+    refn  9    0.13 3
+    reps  2.25 0.13 1
     ab    2    0.5  1
     t1a   10   0.5  5
     n1a   8    1    2
@@ -591,8 +603,7 @@ foreach {name d d_ch g g_ch s} {
     e2    NERR  low  TRIM2  high T2
     errn  EDMP  high ERR_N  high NERR
     refn  PIN   high REF_N  high NREF
-    reps0 RIN   high VDD    high NRP
-    reps1 RIN   high VDD    high NRP
+    reps  RIN   high VDD    high NRP
     ab    PB    high IB     low  VSS
     t1a   TA    low  IB     low  VSS
     n1a   UP    high R      high TA
@@ -678,8 +689,12 @@ foreach {name d g s} {
 # Links between channels
 # =============================================================================
 # through the gaps of the device rows
-pump::link G [expr {[dict get $edges rnd] + $gap / 2}] low high
-pump::link R [expr {[dict get $edges pbo] + $gap / 2}] low high
+set gaps {}
+foreach name {rnd pbo pbd db da n1b n1a} {
+    lappend gaps [expr {[dict get $edges $name] + $gap / 2}]
+}
+pump::link_any G $gaps low high
+pump::link_any R [lrange $gaps 1 end] low high
 pump::link VDD [expr {[dict get $edges edd] + $gap / 2}] high rail_high
 
 pump::draw_tracks

@@ -8,11 +8,11 @@
 # Sizes
 # -----------------------------------------------------------------------------
 # {w nf} of each pair, the load as {w segment lengths}
-set sense_size {16 4}
-set hold_size  {10 4}
-set clock_size {12 4}
+set sense_size {12 6}
+set hold_size  {12 6}
+set clock_size {10 5}
 set tail_size  {96 24}
-set load_size  {1 {9.88 9.87 9.87 9.87 9.87}}
+set load_size  {1 {11.88 11.88 11.88 11.88 11.88}}
 
 load cml_latch
 

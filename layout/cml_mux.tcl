@@ -9,11 +9,11 @@
 # Sizes
 # -----------------------------------------------------------------------------
 # {w nf} of each pair, the load as {w segment lengths}
-set a_size      {10 4}
-set b_size      {10 4}
-set select_size {12 4}
+set a_size      {16 8}
+set b_size      {16 8}
+set select_size {10 5}
 set tail_size   {96 24}
-set load_size   {1 {9.88 9.87 9.87 9.87 9.87}}
+set load_size   {1 {11.88 11.88 11.88 11.88 11.88}}
 
 load cml_mux
 

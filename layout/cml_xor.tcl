@@ -13,13 +13,13 @@
 # -----------------------------------------------------------------------------
 # {w nf} of each pair, the loads and shifters as {w segment lengths}, the
 # bypass cap as {w l}
-set quad_size   {10 4}
-set lower_size  {24 8}
-set tail_size   {64 16}
+set quad_size   {12 6}
+set lower_size  {24 12}
+set tail_size   {128 32}
 set sink_size   {12 3}
-set load_size   {1 {14.16 14.16 14.16 14.16 14.15}}
-set shift_size  {0.5 {14.83 14.83 14.83 14.83 14.83 14.83 14.83 14.83}}
-set cap_size    {6 6}
+set load_size   {1 {11.28 11.28 11.28 11.28 11.3}}
+set shift_size  {0.5 {8.945 8.945 8.945 8.945}}
+set cap_size    {12 12}
 
 # -----------------------------------------------------------------------------
 # Side columns
@@ -48,7 +48,7 @@ dict with cell {}
 
 set x_bl  [expr {$x_bank_end + $shift_gap}]
 set x_bin [expr {$x_bl + $shift_span}]
-set x_cap [expr {$x_bin - $w_cap / 2.0 - 2.0}]
+set x_cap [expr {$x_bin - $w_cap / 2.0 + 0.5}]
 set y_cap $y_gate_sw
 set y_shift [expr {$y_q - 0.6}]
 
@@ -108,10 +108,12 @@ foreach sign {-1 1} tag {P N} {
     }
     set y_end [lindex $ends 0 3]
 
-    # bypass cap over the bank, B on the top plate
+    # Bypass cap over the banks, BL on the top plate. The bottom plate is
+    # taken down at the outer edge onto the B trunk, and the top plate at the
+    # inner side, where the BL line from the lower pair's gate meets it.
     set cap [mirror::capacitor XCS$tag $w_cap $l_cap [expr {$sign * $x_cap}] $y_cap]
-    lassign [core::cap_bottom $cap [expr {-$sign * ($w_cap / 2.0 - 0.5)}]] x_plate
-    if {$sign < 0} {core::cap_top $cap left} else {core::cap_top $cap}
+    core::cap_bottom $cap [expr {$sign * ($w_cap / 2.0 - 0.5)}]
+    lassign [core::cap_top $cap [expr {$sign < 0 ? "right" : "left"}]] x_plate
     foreach x [list [expr {$x_plate - $mirror::x0}] [expr {$sign * $x_bin}]] {
         mirror::m3 [expr {$x - 0.15}] [expr {$x + 0.15}] $y_cap
     }
@@ -136,7 +138,8 @@ foreach sign {-1 1} tag {P N} {
     mirror::v3 $x $y_sink
     mirror::m4 $x $y_end $y_sink
     mirror::v3 [expr {$sign * $x_sw}] $y_gate_sw
-    core::wire metal4 0.3 [expr {$mirror::x0 + $sign * $x_sw}] $y_cap $x_plate $y_cap
+    set x_far [expr {$sign * max($sign * ($x_plate - $mirror::x0), $x_bl)}]
+    mirror::m4h [expr {$sign * $x_sw}] $x_far $y_cap
 
     # sink sources and ring to VSS
     lassign [core::tie $sink S 1.5] ring_left x_tie y_tie

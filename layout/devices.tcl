@@ -146,15 +146,39 @@ proc core::capacitor {name w l x y} {
 # -----------------------------------------------------------------------------
 # Terminals
 # -----------------------------------------------------------------------------
-# Diffusion k of nf + 1 is a drain for even k and a source for odd k.
+# Diffusion k of nf + 1 is a drain for even k and a source for odd k,
+# counted from the right on a device flipped sideways.
 proc core::fingers {dev side} {
     set nf [dict get $dev nf]
     set start [expr {$side eq "D" ? 0 : 1}]
+    set step [dict get $dev pitch]
+    if {[dict exists $dev sideways] && [dict get $dev sideways]} {set step [expr {-$step}]}
     set xs {}
     for {set k $start} {$k <= $nf} {incr k 2} {
-        lappend xs [expr {[dict get $dev x] + ($k - $nf / 2.0) * [dict get $dev pitch]}]
+        lappend xs [expr {[dict get $dev x] + ($k - $nf / 2.0) * $step}]
     }
-    return $xs
+    return [lsort -real $xs]
+}
+
+# An odd finger count ends on a drain at the left and a source at the right,
+# so the left twin of a mirrored pair is flipped to keep P and N alike.
+proc core::flip {name dev} {
+    set x [dict get $dev x]
+    set y [dict get $dev y]
+    select cell $name
+    sideways
+    select clear
+    set dev [core::origin $name $dev]
+    set dx [expr {$x - [dict get $dev x]}]
+    set dy [expr {$y - [dict get $dev y]}]
+    if {abs($dx) > 0.001 || abs($dy) > 0.001} {
+        select cell $name
+        move ${dx}um ${dy}um
+        select clear
+        set dev [core::origin $name $dev]
+    }
+    dict set dev sideways 1
+    return $dev
 }
 
 # y of the gate bar (metal2) used: above an NMOS, below a PMOS
@@ -254,6 +278,8 @@ proc core::cap_top {dev {side right}} {
 # block's left edge, so that every P device and net has its N twin at -x.
 namespace eval mirror {
     variable x0 0.0
+    # highest tail row drawn so far, which every later gate takes
+    variable y_tail_floor 0.0
 }
 
 proc mirror::axis {x} {
@@ -301,6 +327,11 @@ proc mirror::m3v {x y1 y2} {
 proc mirror::m4 {x y1 y2} {
     variable x0
     core::wire metal4 0.3 [expr {$x0 + $x}] $y1 [expr {$x0 + $x}] $y2
+}
+
+proc mirror::m4h {x1 x2 y} {
+    variable x0
+    core::wire metal4 0.3 [expr {$x0 + $x1}] $y [expr {$x0 + $x2}] $y
 }
 
 # via3 with a metal3 pad of the minimum area
@@ -512,6 +543,8 @@ proc mirror::compact {outer outer_size inner inner_size switch switch_size tail 
     set y_sw   [expr {$y_row + $hh_row + 0.62 + $hh_sw}]
     set bank_top [expr {$y_q + 2 * ([tcl::mathfunc::max {*}$lengths] / 2.0 + 0.2) + 0.65}]
     set y_tail [expr {max($y_sw + $hh_sw, $bank_top) + 0.62 + $hh_tail}]
+    set y_tail [expr {max($y_tail, $mirror::y_tail_floor)}]
+    set mirror::y_tail_floor $y_tail
     set y_vss  [expr {$y_tail + $hh_tail + 0.8}]
     set y_vdd  [expr {$y_vss + 1.3}]
     mirror::axis $half
@@ -531,13 +564,17 @@ proc mirror::compact {outer outer_size inner inner_size switch switch_size tail 
         core::strap [dict get $devices $name] S -0.6
     }
 
-    # common sources: the outer pair's bar passes over the inner pair
-    set y_src_out [expr {$y_row + 0.95}]
-    set y_src_in  [expr {$y_row + 0.4}]
-    lassign [core::strap [dict get $devices $out_left] D 0.95] x_src_out
-    core::strap [dict get $devices $out_right] D 0.95
-    lassign [core::strap [dict get $devices $in_left] D 0.4] x_src_in
-    core::strap [dict get $devices $in_right] D 0.4
+    # Common sources: the outer pair's bar passes over the inner pair. The
+    # drain vias of a short finger end 0.235 um below its top, and each bar's
+    # via pad must stay on them.
+    set dy_out [expr {min(0.95, min($f_out, $f_in) / 2.0 - 0.39)}]
+    set dy_in  [expr {min(0.4, $dy_out - 0.55)}]
+    set y_src_out [expr {$y_row + $dy_out}]
+    set y_src_in  [expr {$y_row + $dy_in}]
+    lassign [core::strap [dict get $devices $out_left] D $dy_out] x_src_out
+    core::strap [dict get $devices $out_right] D $dy_out
+    lassign [core::strap [dict get $devices $in_left] D $dy_in] x_src_in
+    core::strap [dict get $devices $in_right] D $dy_in
     set x_riser [expr {$x_sw - $nf_sw / 2.0 * 0.51}]
     set x_src_in [expr {max($mirror::x0 - $x_src_in, $x_riser)}]
     mirror::m3 [expr {$x_src_out - $mirror::x0}] [expr {-($x_src_out - $mirror::x0)}] $y_src_out
@@ -554,6 +591,7 @@ proc mirror::compact {outer outer_size inner inner_size switch switch_size tail 
     lassign [core::strap $tail_dev D -1.5] - - y_tail_drain
     foreach sign {-1 1} name [list $sw_left $sw_right] y_src [list $y_src_out $y_src_in] {
         set dev [mirror::mos $name $w_sw 0.13 $nf_sw [expr {$sign * $x_sw}] $y_sw 1]
+        if {$sign < 0 && $nf_sw % 2} {set dev [core::flip $name $dev]}
         dict set devices $name $dev
         lassign [core::strap $dev D -0.6] - - y_drain
         lassign [core::strap $dev S 0.6] - - y_source

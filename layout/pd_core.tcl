@@ -141,6 +141,11 @@ foreach cell {cml_latch cml_mux cml_xor charge_pump} {
     set width($cell) [expr {$x2 - $x1}]
     set height($cell) [expr {$y2 - $y1}]
 }
+foreach cell {cml_latch cml_mux cml_xor} {
+    if {abs([lindex [dict get $core::pins $cell VDD] 2] - [lindex [dict get $core::pins cml_latch VDD] 2]) > 0.001} {
+        error "$cell has its rails off the latch's"
+    }
+}
 set gap      3.0
 set pitch    1.2
 set y_low    32.0
