@@ -78,18 +78,49 @@ proc top::join {name x} {
     return [top::track_y $name]
 }
 
-proc top::drop {net x y1 y2} {
+# the first drop of another net that a drop would come too close to
+proc top::crowd {net x low high} {
     variable drops
-    set low [expr {min($y1, $y2)}]
-    set high [expr {max($y1, $y2)}]
     foreach drop $drops {
         lassign $drop other ox olow ohigh
         if {$other eq $net || abs($ox - $x) >= 0.51} continue
         if {$low > $ohigh + 0.21 || $high < $olow - 0.21} continue
-        error "drop of $net at $x ($low to $high) meets $other at $ox ($olow to $ohigh)"
+        return $drop
+    }
+    return ""
+}
+
+proc top::drop {net x y1 y2} {
+    variable drops
+    set low [expr {min($y1, $y2)}]
+    set high [expr {max($y1, $y2)}]
+    set hit [top::crowd $net $x $low $high]
+    if {$hit ne ""} {
+        error "drop of $net at $x ($low to $high) meets [lindex $hit 0] at [lrange $hit 1 end]"
     }
     lappend drops [list $net $x $low $high]
     core::wire metal4 0.3 $x $y1 $x $y2
+}
+
+# The core pin of a track at the middle of its span, so that both branches
+# are equally long: via3 and via4 up to a metal5 pad, placed at the first
+# free point out from the middle once every drop is down.
+proc top::entry {pin name} {
+    variable tracks
+    set xs [lsort -real [lindex [dict get $tracks $name] 1]]
+    set middle [expr {round(([lindex $xs 0] + [lindex $xs end]) / 0.1) * 0.05}]
+    set y [top::track_y $name]
+    for {set k 0} {$k < 40} {incr k} {
+        set x [expr {$middle + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.3}]
+        if {[top::crowd $pin $x [expr {$y - 0.15}] [expr {$y + 0.15}]] ne ""} continue
+        top::join $name $x
+        top::drop $pin $x [expr {$y - 0.15}] [expr {$y + 0.15}]
+        core::via via4 $x $y
+        core::rect metal5 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        core::label $pin metal5 $x $y
+        return $x
+    }
+    error "no room for the $pin pin on $name"
 }
 
 # a block pin down or up to a track
@@ -185,7 +216,6 @@ foreach inst {XL1 XERR XL2} {top::supplies $inst low}
 set x_vss -2.6
 set x_vdd -3.4
 set x_ib  -4.2
-set x_entry -6.0
 foreach name {vss_rail vdd_rail ib} x [list $x_vss $x_vdd $x_ib] net {VSS VDD IB} {
     top::drop $net $x [top::join ${name}_low $x] [top::join ${name}_high $x]
 }
@@ -193,13 +223,9 @@ foreach name {vss_rail vdd_rail ib} x [list $x_vss $x_vdd $x_ib] net {VSS VDD IB
 # -----------------------------------------------------------------------------
 # Clock
 # -----------------------------------------------------------------------------
-# One track a phase, entered from the left end. XL2 and XL3 take the clock
-# crossed, as they open while CK is low, and the MUX passes X3 while CK is
-# high.
-foreach side {p n} pin {CK_P CK_N} {
-    top::extend ck$side $x_entry
-    core::label $pin metal3 [expr {$x_entry + 0.2}] [top::track_y ck$side]
-}
+# One track a phase, its pin at the middle (below). XL2 and XL3 take the
+# clock crossed, as they open while CK is low, and the MUX passes X3 while CK
+# is high.
 foreach inst {XL1 XL2 XL3 XL4} crossed {0 1 1 0} {
     foreach side {p n} {
         set pin [expr {($side eq "p") != $crossed ? "CK_P" : "CK_N"}]
@@ -213,8 +239,6 @@ top::pin_to XMUX SEL_N ckn
 # Data
 # -----------------------------------------------------------------------------
 foreach side {p n} pin {D_P D_N} {
-    top::extend d$side $x_entry
-    core::label $pin metal3 [expr {$x_entry + 0.2}] [top::track_y d$side]
     top::pin_to XL1 $pin d$side
     top::pin_to XL2 $pin d$side
 }
@@ -308,6 +332,13 @@ core::via via3 $x_vss $y_source
 core::label IB metal4 $x_ib [expr {$y_low + 0.3}]
 core::label VSS metal4 $x_vss [expr {$y_low + 0.3}]
 core::label VDD metal4 $x_vdd [expr {$y_low + 0.3}]
+
+# -----------------------------------------------------------------------------
+# Data and clock pins
+# -----------------------------------------------------------------------------
+foreach pin {CK_P CK_N D_P D_N} name {ckp ckn dp dn} {
+    top::entry $pin $name
+}
 
 top::draw_tracks
 gds write build/layout/pd_core.gds
