@@ -103,9 +103,11 @@ proc pump::tie {net dev dy} {
     return [list $x1 $x2 $y]
 }
 
-proc pump::ring {net dev dy} {
-    lassign [core::ring_tap $dev left $dy] x y
-    pump::add metal3 $net [expr {$x - 0.35}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+proc pump::ring {net dev dy {side left}} {
+    lassign [core::ring_tap $dev $side $dy] x y
+    set out [expr {$side eq "left" ? -0.35 : 0.35}]
+    pump::add metal3 $net [expr {min($x, $x + $out) - 0.15 * ($side eq "left" ? 0 : 1)}] [expr {$y - 0.15}] \
+        [expr {max($x, $x + $out) + 0.15 * ($side eq "left" ? 1 : 0)}] [expr {$y + 0.15}]
     return [list $x $y]
 }
 
@@ -251,8 +253,12 @@ proc pump::source_tie {name net dev dy} {
     pump::drop $name $net $x $y
 }
 
+# the ring's left side, or its right side where the left has no room
 proc pump::bulk {name net dev} {
-    lassign [pump::ring $net $dev 0] x y
+    set left [core::ring_x $dev left]
+    set right [core::ring_x $dev right]
+    set x [pump::pick $name $net [list $left $right] [dict get $dev y]]
+    lassign [pump::ring $net $dev 0 [expr {$x == $left ? "left" : "right"}]] x y
     pump::drop $name $net $x $y
 }
 
@@ -537,21 +543,21 @@ foreach {x y} [array get lower] {pump::via3 CZ $x $y}
 # =============================================================================
 # NMOS row
 # =============================================================================
-# The REF and ERR switch pairs mirror each other about the trim switches,
-# above the array.
+# The switch pairs come first, at the left edge where ERR and REF enter, the
+# REF pair inside the ERR pair, so that the fast gate lines stay short.
 set x 2.0
 set edges {}
 set trunk_left  53.9
 set trunk_right 58.7
 foreach {name w l nf} {
-    bias  4    0.5  2
-    refp  9    0.13 3
     errp  18   0.13 6
-    e0    2    0.13 1
-    e1    4    0.13 1
-    e2    8    0.13 2
-    errn  18   0.13 6
+    refp  9    0.13 3
     refn  9    0.13 3
+    errn  18   0.13 6
+    e2    8    0.13 2
+    e1    4    0.13 1
+    e0    2    0.13 1
+    bias  4    0.5  2
     reps  2.25 0.13 1
     ab    2    0.5  1
     t1a   10   0.5  5
