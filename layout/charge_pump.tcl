@@ -103,9 +103,11 @@ proc pump::tie {net dev dy} {
     return [list $x1 $x2 $y]
 }
 
-proc pump::ring {net dev dy} {
-    lassign [core::ring_tap $dev left $dy] x y
-    pump::add metal3 $net [expr {$x - 0.35}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+proc pump::ring {net dev dy {side left}} {
+    lassign [core::ring_tap $dev $side $dy] x y
+    set out [expr {$side eq "left" ? -0.35 : 0.35}]
+    pump::add metal3 $net [expr {min($x, $x + $out) - 0.15 * ($side eq "left" ? 0 : 1)}] [expr {$y - 0.15}] \
+        [expr {max($x, $x + $out) + 0.15 * ($side eq "left" ? 1 : 0)}] [expr {$y + 0.15}]
     return [list $x $y]
 }
 
@@ -177,6 +179,21 @@ proc pump::link {net x name1 name2} {
     pump::note $name2 $net $x
 }
 
+# a link at the first gap whose metal4 and cuts clear what is drawn
+proc pump::link_any {net gaps name1 name2} {
+    set y1 [pump::track_y $name1 $net]
+    set y2 [pump::track_y $name2 $net]
+    foreach x $gaps {
+        set box [list [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] \
+            [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]]
+        if {[pump::clash metal4 $net {*}$box] ne ""} continue
+        if {[pump::via_clash $x $y1] ne "" || [pump::via_clash $x $y2] ne ""} continue
+        pump::link $net $x $name1 $name2
+        return $x
+    }
+    error "no gap for a $net link at $gaps"
+}
+
 proc pump::draw_tracks {} {
     variable tracks
     variable drops
@@ -236,8 +253,12 @@ proc pump::source_tie {name net dev dy} {
     pump::drop $name $net $x $y
 }
 
+# the ring's left side, or its right side where the left has no room
 proc pump::bulk {name net dev} {
-    lassign [pump::ring $net $dev 0] x y
+    set left [core::ring_x $dev left]
+    set right [core::ring_x $dev right]
+    set x [pump::pick $name $net [list $left $right] [dict get $dev y]]
+    lassign [pump::ring $net $dev 0 [expr {$x == $left ? "left" : "right"}]] x y
     pump::drop $name $net $x $y
 }
 
@@ -276,9 +297,15 @@ proc pump::gate_any {name net dev y place} {
 proc pump::mos {name type w l nf x y} {
     variable made
     set finger [expr {double($w) / $nf}]
+    set drain_cover 90
+    set source_cover 90
+    if {$name in {refp errp errn refn}} {
+        set drain_cover -45
+        set source_cover +45
+    }
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::sg13_lv_$type $name w $finger l $l nf $nf \
-        conn_gates 1 guard 1 viasrc 90 viadrn 90
+        conn_gates 1 guard 1 viasrc $source_cover viadrn $drain_cover
     set dev [core::origin $name [dict create type $type w $finger l $l nf $nf \
         pitch [expr {$l + 0.38}]]]
     set cell [instance list celldef $name]
@@ -398,6 +425,11 @@ set unit_net {REF {NREF 0.0} ERRA {NERR 0.0} ERRB {NERR 0.0} T2 {T2 0.0}
 set trunk_x  {NREF 54.5 T1 55.05 NERR 55.6 T0 56.15 T2 56.7 NRP 57.25 IB 57.8}
 set vss_xs   [list $array_x [expr {$array_x + 20 * $unit_pitch}]]
 
+# The trim units in the REF and ERR rows rise on metal4 straight to the
+# channel. Run along their rows, T1 and T0 put 19 fF and 31 fF on the
+# common sources NREF and NERR.
+set risen {T0 T1}
+
 set units [dict create]
 for {set r 0} {$r < 7} {incr r} {
     set yc [expr {$array_y + $r * $row_pitch}]
@@ -416,7 +448,13 @@ for {set r 0} {$r < 7} {incr r} {
         }
         lassign [dict get $unit_net $group] net dy
         lassign [core::strap $dev D $dy] xd
-        dict lappend row_tracks $net [list $xd $dy]
+        if {$group in $risen} {
+            set yd [expr {$yc + $dy}]
+            pump::pad $net $xd $yd
+            pump::drop low $net $xd $yd
+        } else {
+            dict lappend row_tracks $net [list $xd $dy]
+        }
         core::gate_via $dev $xc
         dict lappend row_tracks IB [list $xc 1.22]
     }
@@ -505,25 +543,22 @@ foreach {x y} [array get lower] {pump::via3 CZ $x $y}
 # =============================================================================
 # NMOS row
 # =============================================================================
-# The REF and ERR switch pairs mirror each other about the trim switches,
-# above the array. XMreps is drawn as two 3u fingers in parallel, because
-# its own sizes give the generator's cell name for XMrefp. XMbias has three
-# 1.78u fingers, 5.34u against 5.33u, to stay on the grid.
+# The switch pairs come first, at the left edge where ERR and REF enter, the
+# REF pair inside the ERR pair, so that the fast gate lines stay short.
 set x 2.0
 set edges {}
 set trunk_left  53.9
 set trunk_right 58.7
 foreach {name w l nf} {
-    bias  5.34 0.5  3
-    refp  24   0.13 6
-    errp  40   0.13 10
-    e0    2    0.13 1
-    e1    4    0.13 1
+    errp  18   0.13 6
+    refp  9    0.13 3
+    refn  9    0.13 3
+    errn  18   0.13 6
     e2    8    0.13 2
-    errn  40   0.13 10
-    refn  24   0.13 6
-    reps0 3    0.13 1
-    reps1 3    0.13 1
+    e1    4    0.13 1
+    e0    2    0.13 1
+    bias  4    0.5  2
+    reps  2.25 0.13 1
     ab    2    0.5  1
     t1a   10   0.5  5
     n1a   8    1    2
@@ -574,8 +609,7 @@ foreach {name d d_ch g g_ch s} {
     e2    NERR  low  TRIM2  high T2
     errn  EDMP  high ERR_N  high NERR
     refn  PIN   high REF_N  high NREF
-    reps0 RIN   high VDD    high NRP
-    reps1 RIN   high VDD    high NRP
+    reps  RIN   high VDD    high NRP
     ab    PB    high IB     low  VSS
     t1a   TA    low  IB     low  VSS
     n1a   UP    high R      high TA
@@ -661,8 +695,12 @@ foreach {name d g s} {
 # Links between channels
 # =============================================================================
 # through the gaps of the device rows
-pump::link G [expr {[dict get $edges rnd] + $gap / 2}] low high
-pump::link R [expr {[dict get $edges pbo] + $gap / 2}] low high
+set gaps {}
+foreach name {rnd pbo pbd db da n1b n1a} {
+    lappend gaps [expr {[dict get $edges $name] + $gap / 2}]
+}
+pump::link_any G $gaps low high
+pump::link_any R [lrange $gaps 1 end] low high
 pump::link VDD [expr {[dict get $edges edd] + $gap / 2}] high rail_high
 
 pump::draw_tracks

@@ -89,12 +89,19 @@ proc core::pin {cell name x y} {
 # guard ring closer than the 0.30 um that pSD needs from an NMOS gate. From
 # 0.5 um gates up, full via columns bring the finger's metal2 within 0.21 um
 # of the gate bar, so they cover 90 % of the finger.
-proc core::mos {name type w l nf x y} {
+#
+# A fast device may take its drain vias on the upper half of each finger and
+# its source vias on the lower half (drain -50, source +50), so that drain
+# and source metal2 never run side by side and each strap crosses only the
+# metal1 of the other side.
+proc core::mos {name type w l nf x y {drain_cover ""} {source_cover ""}} {
     set finger [expr {double($w) / $nf}]
     set cover [expr {$l >= 0.5 ? 90 : 100}]
+    if {$drain_cover eq ""} {set drain_cover $cover}
+    if {$source_cover eq ""} {set source_cover $cover}
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::sg13_lv_$type $name w $finger l $l nf $nf \
-        conn_gates 1 guard 1 viasrc $cover viadrn $cover
+        conn_gates 1 guard 1 viasrc $source_cover viadrn $drain_cover
     return [core::origin $name [dict create type $type w $finger l $l nf $nf \
         pitch [expr {$l + 0.38}]]]
 }
@@ -139,15 +146,39 @@ proc core::capacitor {name w l x y} {
 # -----------------------------------------------------------------------------
 # Terminals
 # -----------------------------------------------------------------------------
-# Diffusion k of nf + 1 is a drain for even k and a source for odd k.
+# Diffusion k of nf + 1 is a drain for even k and a source for odd k,
+# counted from the right on a device flipped sideways.
 proc core::fingers {dev side} {
     set nf [dict get $dev nf]
     set start [expr {$side eq "D" ? 0 : 1}]
+    set step [dict get $dev pitch]
+    if {[dict exists $dev sideways] && [dict get $dev sideways]} {set step [expr {-$step}]}
     set xs {}
     for {set k $start} {$k <= $nf} {incr k 2} {
-        lappend xs [expr {[dict get $dev x] + ($k - $nf / 2.0) * [dict get $dev pitch]}]
+        lappend xs [expr {[dict get $dev x] + ($k - $nf / 2.0) * $step}]
     }
-    return $xs
+    return [lsort -real $xs]
+}
+
+# An odd finger count ends on a drain at the left and a source at the right,
+# so the left twin of a mirrored pair is flipped to keep P and N alike.
+proc core::flip {name dev} {
+    set x [dict get $dev x]
+    set y [dict get $dev y]
+    select cell $name
+    sideways
+    select clear
+    set dev [core::origin $name $dev]
+    set dx [expr {$x - [dict get $dev x]}]
+    set dy [expr {$y - [dict get $dev y]}]
+    if {abs($dx) > 0.001 || abs($dy) > 0.001} {
+        select cell $name
+        move ${dx}um ${dy}um
+        select clear
+        set dev [core::origin $name $dev]
+    }
+    dict set dev sideways 1
+    return $dev
 }
 
 # y of the gate bar (metal2) used: above an NMOS, below a PMOS
@@ -247,6 +278,8 @@ proc core::cap_top {dev {side right}} {
 # block's left edge, so that every P device and net has its N twin at -x.
 namespace eval mirror {
     variable x0 0.0
+    # highest tail row drawn so far, which every later gate takes
+    variable y_tail_floor 0.0
 }
 
 proc mirror::axis {x} {
@@ -254,14 +287,22 @@ proc mirror::axis {x} {
     set x0 $x
 }
 
-proc mirror::mos {name w l nf cx cy} {
+# A fast device takes its drain vias high and its source vias low, or the
+# reverse with flip set.
+proc mirror::mos {name w l nf cx cy {flip 0}} {
     variable x0
     set finger [expr {double($w) / $nf}]
     set half_w [expr {$nf / 2.0 * ($l + 0.38) + 0.51}]
     set half_h [expr {$finger / 2.0 + 0.59}]
     set x [expr {$x0 + $cx - $half_w}]
     set y [expr {$cy - $half_h}]
-    set dev [core::mos $name nmos $w $l $nf $x $y]
+    if {$l < 0.5 && $flip} {
+        set dev [core::mos $name nmos $w $l $nf $x $y +50 -50]
+    } elseif {$l < 0.5} {
+        set dev [core::mos $name nmos $w $l $nf $x $y -50 +50]
+    } else {
+        set dev [core::mos $name nmos $w $l $nf $x $y]
+    }
     if {abs([dict get $dev x] - $x0 - $cx) > 0.004 || abs([dict get $dev y] - $cy) > 0.004} {
         error "$name placed off its centre"
     }
@@ -286,6 +327,11 @@ proc mirror::m3v {x y1 y2} {
 proc mirror::m4 {x y1 y2} {
     variable x0
     core::wire metal4 0.3 [expr {$x0 + $x}] $y1 [expr {$x0 + $x}] $y2
+}
+
+proc mirror::m4h {x1 x2 y} {
+    variable x0
+    core::wire metal4 0.3 [expr {$x0 + $x1}] $y [expr {$x0 + $x2}] $y
 }
 
 # via3 with a metal3 pad of the minimum area
@@ -370,13 +416,6 @@ proc mirror::tail {name w nf y} {
     return [list $dev $y_tie $y_drain]
 }
 
-# The tail's gate line out to the NB pin at the left edge
-proc mirror::bias {dev half} {
-    set y [mirror::gate $dev -10.0]
-    mirror::m3 -10.0 [expr {-$half + 0.15}] $y
-    mirror::label NB [expr {-$half + 0.3}] $y
-}
-
 # The clock or select pair over the tail: sources joined to the tail's drain
 # strap at x_tail, gates contacted at x_gate, rings dropped at x_vss.
 # Returns the heights of the drain straps and the gate bar.
@@ -392,41 +431,6 @@ proc mirror::switch_pair {names w nf x_pair y x_gate x_vss x_tail y_tail} {
         mirror::m4 [expr {$sign * $x_tail}] $y_tail $y_source
     }
     return [list $y_drain $y_gate]
-}
-
-# Two mirrored pairs, the second stacked over the first, each with its
-# sources joined across the centre. Returns the devices, the source bars'
-# heights and the drain straps' heights, lower pair first.
-proc mirror::stacked_pairs {pairs w_lower nf_lower w_upper nf_upper x_pair y_lower y_upper x_vss} {
-    set devices {}
-    set sources {}
-    set drains {}
-    foreach names $pairs w [list $w_lower $w_upper] nf [list $nf_lower $nf_upper] \
-            y [list $y_lower $y_upper] {
-        lassign $names left_name right_name
-        set left [mirror::mos $left_name $w 0.13 $nf -$x_pair $y]
-        set right [mirror::mos $right_name $w 0.13 $nf $x_pair $y]
-        lassign [core::strap $left S -0.5] x1 - y_source
-        lassign [core::strap $right S -0.5] - x2
-        core::wire metal3 0.3 $x1 $y_source $x2 $y_source
-        lassign [core::strap $left D 0.5] - - y_drain
-        core::strap $right D 0.5
-        mirror::ring $left left -1.0 -$x_vss
-        mirror::ring $right right -1.0 $x_vss
-        lappend devices $left $right
-        lappend sources $y_source
-        lappend drains $y_drain
-    }
-    return [list $devices $sources $drains]
-}
-
-# The switch pair's drains up to the stacked pairs' source bars
-proc mirror::drain_risers {x y_drain y_bars} {
-    foreach sign {-1 1} y_bar $y_bars {
-        mirror::v3 [expr {$sign * $x}] $y_drain
-        mirror::v3 [expr {$sign * $x}] $y_bar
-        mirror::m4 [expr {$sign * $x}] $y_drain $y_bar
-    }
 }
 
 # Each load folded into four segments in series at the given distances from
@@ -465,9 +469,186 @@ proc mirror::output {name x y_pin heights} {
     mirror::m4 $x [tcl::mathfunc::min {*}$heights] $y_pin
 }
 
-# the rings' drop to the VSS rail
-proc mirror::ring_drop {x y_vss y_tie y_top} {
-    mirror::v3 $x $y_vss
-    mirror::v3 $x $y_tie
-    mirror::m4 $x $y_vss $y_top
+
+# -----------------------------------------------------------------------------
+# Compact two-pair gate
+# -----------------------------------------------------------------------------
+# The latch and the MUX share one floor plan. Its bottom edge faces the
+# routing channel and carries every pin. The two input pairs form one row
+# just above the pins (the outer pair, then the inner pair at the centre
+# line), the switch pair sits over the gaps between them, and the tail
+# spans the cell above. Each load is a bank of segments beside the row,
+# its output end level with the row's output strap.
+#
+# The generator's source fingers are the inner ones, so the outputs take
+# them and the drain fingers carry the common sources up.
+proc mirror::dims {w nf {l 0.13}} {
+    set finger [expr {double($w) / $nf}]
+    return [list $finger [expr {$finger / 2.0 + 0.59}] [expr {$nf / 2.0 * ($l + 0.38) + 0.51}]]
+}
+
+# A load of n segments from the VDD end (segment 0, outermost) to the
+# output end (segment n - 1), linked low after an even segment and high
+# after an odd one. Returns the VDD end and the output end.
+proc mirror::bank {tag sign w lengths x_inner y_out pitch} {
+    set n [llength $lengths]
+    set cy [expr {$y_out + [lindex $lengths end] / 2.0 + 0.2}]
+    set ends {}
+    for {set k 0} {$k < $n} {incr k} {
+        set x [expr {$sign * ($x_inner + $pitch * ($n - 1 - $k))}]
+        set seg [mirror::resistor XR${tag}$k $w [lindex $lengths $k] $x $cy]
+        lappend ends [concat [core::res_end $seg R1] [core::res_end $seg R2]]
+    }
+    for {set k 0} {$k < $n - 1} {incr k} {
+        lassign [lindex $ends $k] tx0 ty0 bx0 by0
+        lassign [lindex $ends [expr {$k + 1}]] tx1 ty1 bx1 by1
+        if {$k % 2 == 0} {
+            core::wire metal3 0.3 $bx0 $by0 $bx1 $by1
+        } else {
+            core::wire metal3 0.3 $tx0 $ty0 $tx1 $ty1
+        }
+    }
+    return [list [lrange [lindex $ends 0] 0 1] [lrange [lindex $ends end] 2 3]]
+}
+
+# Draws the gate from its device names and sizes ({w nf} each, the load as
+# {w lengths}), with the outer pair's gate vias, and returns its geometry.
+# A margin widens the cell on both sides beyond the loads.
+proc mirror::compact {outer outer_size inner inner_size switch switch_size tail tail_size load tags
+                      {margin 0.0}} {
+    lassign $outer_size w_out nf_out
+    lassign $inner_size w_in nf_in
+    lassign $switch_size w_sw nf_sw
+    lassign $tail_size w_tail nf_tail
+    lassign $load w_load lengths
+    lassign [mirror::dims $w_out $nf_out] f_out hh_out hw_out
+    lassign [mirror::dims $w_in $nf_in] f_in hh_in hw_in
+    lassign [mirror::dims $w_sw $nf_sw] f_sw hh_sw hw_sw
+    lassign [mirror::dims $w_tail $nf_tail 0.5] f_tail hh_tail hw_tail
+
+    # columns and rows
+    set x_q    0.9
+    set x_in   [expr {$hw_in + 0.32}]
+    set x_sw   [expr {$x_in + $hw_in + 0.32}]
+    set x_out  [expr {$x_in + $hw_in + 0.64 + $hw_out}]
+    set x_bank [expr {$x_out + $hw_out + 1.5}]
+    set n_seg  [llength $lengths]
+    set pitch  2.0
+    set half   [expr {max($x_bank + $pitch * ($n_seg - 1) + 0.8, $hw_tail + 0.3) + $margin}]
+    set hh_row [expr {max($hh_out, $hh_in)}]
+    # every gate puts its rows at the latch's heights, so that a row of cells
+    # has its rails in line
+    set y_row  [expr {2.4 + max($hh_row, 2.59)}]
+    set y_q    [expr {$y_row - 0.6}]
+    set y_sw   [expr {$y_row + $hh_row + 0.62 + $hh_sw}]
+    set bank_top [expr {$y_q + 2 * ([tcl::mathfunc::max {*}$lengths] / 2.0 + 0.2) + 0.65}]
+    set y_tail [expr {max($y_sw + $hh_sw, $bank_top) + 0.62 + $hh_tail}]
+    set y_tail [expr {max($y_tail, $mirror::y_tail_floor)}]
+    set mirror::y_tail_floor $y_tail
+    set y_vss  [expr {$y_tail + $hh_tail + 0.8}]
+    set y_vdd  [expr {$y_vss + 1.3}]
+    mirror::axis $half
+
+    mirror::rails $half $y_vss $y_vdd
+
+    # input row
+    lassign $outer out_left out_right
+    lassign $inner in_left in_right
+    set devices [dict create]
+    foreach sign {-1 1} names [list [list $out_left $in_left] [list $out_right $in_right]] {
+        lassign $names name_out name_in
+        dict set devices $name_out [mirror::mos $name_out $w_out 0.13 $nf_out [expr {$sign * $x_out}] $y_row]
+        dict set devices $name_in [mirror::mos $name_in $w_in 0.13 $nf_in [expr {$sign * $x_in}] $y_row]
+    }
+    foreach name [list $out_left $out_right $in_left $in_right] {
+        core::strap [dict get $devices $name] S -0.6
+    }
+
+    # Common sources: the outer pair's bar passes over the inner pair. The
+    # drain vias of a short finger end 0.235 um below its top, and each bar's
+    # via pad must stay on them.
+    set dy_out [expr {min(0.95, min($f_out, $f_in) / 2.0 - 0.39)}]
+    set dy_in  [expr {min(0.4, $dy_out - 0.55)}]
+    set y_src_out [expr {$y_row + $dy_out}]
+    set y_src_in  [expr {$y_row + $dy_in}]
+    lassign [core::strap [dict get $devices $out_left] D $dy_out] x_src_out
+    core::strap [dict get $devices $out_right] D $dy_out
+    lassign [core::strap [dict get $devices $in_left] D $dy_in] x_src_in
+    core::strap [dict get $devices $in_right] D $dy_in
+    set x_riser [expr {$x_sw - $nf_sw / 2.0 * 0.51}]
+    set x_src_in [expr {max($mirror::x0 - $x_src_in, $x_riser)}]
+    mirror::m3 [expr {$x_src_out - $mirror::x0}] [expr {-($x_src_out - $mirror::x0)}] $y_src_out
+    mirror::m3 [expr {-abs($x_src_in)}] [expr {abs($x_src_in)}] $y_src_in
+
+    # outer pair's gates
+    set y_gate_out [mirror::gate_low [dict get $devices $out_left] -$x_out]
+    mirror::gate_low [dict get $devices $out_right] $x_out
+    set y_gate_in [expr {$y_row - $f_in / 2.0 - 0.22}]
+
+    # switch pair: drains low, down to the common sources
+    lassign $switch sw_left sw_right
+    set tail_dev [mirror::mos $tail $w_tail 0.5 $nf_tail 0 $y_tail]
+    lassign [core::strap $tail_dev D -1.5] - - y_tail_drain
+    foreach sign {-1 1} name [list $sw_left $sw_right] y_src [list $y_src_out $y_src_in] {
+        set dev [mirror::mos $name $w_sw 0.13 $nf_sw [expr {$sign * $x_sw}] $y_sw 1]
+        if {$sign < 0 && $nf_sw % 2} {set dev [core::flip $name $dev]}
+        dict set devices $name $dev
+        lassign [core::strap $dev D -0.6] - - y_drain
+        lassign [core::strap $dev S 0.6] - - y_source
+        set y_gate_sw [mirror::gate_low $dev [expr {$sign * $x_sw}]]
+        set x [expr {$sign * $x_riser}]
+        mirror::v3 $x $y_drain
+        mirror::v3 $x $y_src
+        mirror::m4 $x $y_src $y_drain
+        set x [expr {$sign * $x_sw}]
+        mirror::v3 $x $y_source
+        mirror::v3 $x $y_tail_drain
+        mirror::m4 $x $y_source $y_tail_drain
+    }
+
+    # tail: sources tied to the ring on both sides, rings up to VSS
+    lassign [core::tie $tail_dev S 1.5] ring_left x_tie y_tie
+    lassign [core::ring_tap $tail_dev right 1.5] ring_right
+    core::wire metal3 0.3 $x_tie $y_tie $ring_right $y_tie
+    foreach x [list $ring_left $ring_right] {
+        core::wire metal3 0.3 $x $y_tie $x $y_vss
+    }
+    set y_nb [mirror::gate_low $tail_dev -6.0]
+    mirror::m3 -6.0 [expr {-$half + 0.15}] $y_nb
+    mirror::label NB [expr {-$half + 0.3}] $y_nb
+
+    # Rings joined in metal1 across the gaps (inner to inner, inner to outer,
+    # outer to switch, switch to tail). A joint goes 0.05 um past the ring's
+    # centre line, as further in it would come within 0.18 um of the gate bar.
+    set x_ring [expr {$x_in - $hw_in - 0.05}]
+    core::rect metal1 [expr {$mirror::x0 - $x_ring}] [expr {$y_row - 0.3}] \
+        [expr {$mirror::x0 + $x_ring}] [expr {$y_row + 0.3}]
+    set y_out_top  [expr {$y_row + $hh_out - 0.05}]
+    set y_sw_low   [expr {$y_sw - $hh_sw + 0.05}]
+    set y_sw_top   [expr {$y_sw + $hh_sw - 0.05}]
+    set y_tail_low [expr {$y_tail - $hh_tail + 0.05}]
+    set x_bridge   [expr {($x_out - $hw_out + $x_sw + $hw_sw) / 2.0}]
+    foreach sign {-1 1} {
+        core::rect metal1 [expr {$mirror::x0 + $sign * ($x_in + $hw_in - 0.05)}] [expr {$y_row - 0.3}] \
+            [expr {$mirror::x0 + $sign * ($x_out - $hw_out + 0.05)}] [expr {$y_row + 0.3}]
+        set x [expr {$mirror::x0 + $sign * $x_bridge}]
+        core::rect metal1 [expr {$x - 0.2}] $y_out_top [expr {$x + 0.2}] $y_sw_low
+        core::rect metal1 [expr {$x - 0.2}] $y_sw_top [expr {$x + 0.2}] $y_tail_low
+    }
+
+    # loads, output end at the output strap, VDD end up to the rail
+    foreach sign {-1 1} tag $tags {
+        lassign [mirror::bank $tag $sign $w_load $lengths $x_bank $y_q $pitch] top out
+        lassign $top xt yt
+        set x [expr {$xt - $mirror::x0}]
+        mirror::v3 $x $yt
+        mirror::v3 $x $y_vdd
+        mirror::m4 $x $yt $y_vdd
+        mirror::m3 [expr {$sign * $x_bank}] [expr {$sign * $x_q}] $y_q
+    }
+
+    return [dict create devices $devices half $half y_pin 0.3 y_row $y_row y_q $y_q \
+        x_q $x_q x_in $x_in x_out $x_out x_sw $x_sw y_gate_out $y_gate_out y_gate_in $y_gate_in \
+        y_gate_sw $y_gate_sw x_bank $x_bank x_bank_end [expr {$x_bank + $pitch * ($n_seg - 1)}] \
+        y_tail $y_tail y_nb $y_nb y_vss $y_vss y_vdd $y_vdd y_sw $y_sw]
 }
