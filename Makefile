@@ -10,7 +10,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 DESIGN  := $(PYTHON) -m daylink.spice
 
 .PHONY: test unit layout layout-png extract cell-caps signoff sim lock design closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune
-.PHONY: xor-compare loop-plan
+.PHONY: xor-compare loop-plan pin-levels
 .PHONY: null-drift acquisition crossed crossed-blocks crossed-macro clean
 
 # -----------------------------------------------------------------------------
@@ -117,6 +117,11 @@ null-drift:
 
 acquisition:
 	$(RECORD) $@ -- $(PYTHON) -m daylink.acquisition --corner {corner} --out build/design/$@.{corner}
+
+# D and CK levels at the core pins in the macro on the tester, which the
+# core's own pd_null bench copies into its sources
+pin-levels: extract
+	$(RECORD) $@ -- $(PYTHON) -m daylink.pin_levels --extracted --corner {corner} --out build/design/$@.{corner}
 
 # the XOR forms side by side, with the slow crossing added
 xor-compare:
