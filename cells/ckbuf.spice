@@ -55,11 +55,13 @@ XMTS   TS     IB     VSS    VSS  sg13_lv_nmos w=80u l=0.5u ng=20 as=14.3p ad=14.
 * The loads hang from a common resistor that holds the clock high level
 * 50 mV below VDD, just above where the clock devices enter triode. A higher
 * clock starves the gate tails at -40 C, and a lower one lets the closed clock
-* device leak into the held latch.
+* device leak into the held latch. The 0.6 V swing, against 0.45 V, raises
+* the slow corner's untrimmed pump null by 7 % to 9 % of REF relative to
+* typical and fast.
 XRCM   VDD    CKTOP  VSS  rsil w=10u l=27.7u b=0    $ 20 ohm, 50 mV at 2.6 mA
-XRCP   CKTOP  CK_P   VSS  rsil w=2u l=49.36u b=0    $ 0.45 V swing
-XRCN   CKTOP  CK_N   VSS  rsil w=2u l=49.36u b=0
+XRCP   CKTOP  CK_P   VSS  rsil w=2u l=65.7u b=0    $ 233 ohm, 0.6 V swing
+XRCN   CKTOP  CK_N   VSS  rsil w=2u l=65.7u b=0
 XMDP   CK_N   SO_P   SD     VSS  sg13_lv_nmos w=28u l=0.13u ng=14 as=5.1p ad=5.1p ps=35.1u pd=35.1u    $ 0.09 mA/um
 XMDN   CK_P   SO_N   SD     VSS  sg13_lv_nmos w=28u l=0.13u ng=14 as=5.1p ad=5.1p ps=35.1u pd=35.1u
-XMTD   SD     IB     VSS    VSS  sg13_lv_nmos w=208u l=0.5u ng=52 as=36.04p ad=36.04p ps=230.02u pd=230.02u    $ 52 units, 2.6 mA for a 70 ps edge into five clock pairs
+XMTD   SD     IB     VSS    VSS  sg13_lv_nmos w=208u l=0.5u ng=52 as=36.04p ad=36.04p ps=230.02u pd=230.02u    $ 52 units, 2.6 mA, an 84 ps edge into five clock pairs
 .ends ckbuf
