@@ -15,33 +15,33 @@ OUTBUF = ROOT / "cells" / "outbuf.spice"
 # Stimulus levels
 # -----------------------------------------------------------------------------
 # Common mode and single-ended amplitude (V) at the core's D and CK pins in the
-# macro on the tester, from a pump_null current run at code 4 and zero delay
-# without mismatch: the mean and the 3.285 GHz fundamental of each side over
-# three LO cycles, averaged over the two sides. Both pins carry near sines
-# (third harmonic 1 % of the fundamental on D and 4 % on CK), so the sources
-# are sines. Each drives its pin through the load rsil of the stage that
-# drives it in the macro, with that stage's wire load.
+# macro on the tester, at code 4 and zero delay without mismatch, on the
+# extracted core: the mean and the 3.285 GHz fundamental of each side over
+# three LO cycles, averaged over the two sides. Both pins carry near sines, so
+# the sources are sines. Each drives its pin through the load rsil of the
+# stage that drives it in the macro, with that stage's wire load. The tables
+# are copied from `make pin-levels` (daylink/pin_levels.py), which must be run
+# again after a change to the limiter, ckbuf or the core's input pairs.
 PIN_LEVELS = {
     #                  D cm    D amp   CK cm   CK amp
-    "tt_1v20_27C":    (0.842,  0.185,  0.847,  0.149),
-    "ss_1v14_m40C":   (0.881,  0.146,  0.885,  0.109),
-    "ff_1v26_105C":   (0.801,  0.125,  0.805,  0.174),
+    "tt_1v20_27C":    (0.842,  0.187,  0.868,  0.227),
+    "ss_1v14_m40C":   (0.881,  0.148,  0.900,  0.171),
+    "ff_1v26_105C":   (0.801,  0.129,  0.832,  0.258),
 }
 
-# The load rsil and the core's input capacitance take 8 % to 13 % off each
-# fundamental, so each source amplitude is its pin amplitude times the ratio
-# below, measured on this bench at each corner. The pins then match the
-# macro's within 1 %.
+# The load rsil and the core's input capacitance take 7 % to 15 % off each
+# fundamental, so each source amplitude is its pin amplitude times this ratio,
+# measured on this bench at each corner.
 SOURCE_LOSS = {
     #                  D       CK
-    "tt_1v20_27C":    (1.098,  1.137),
-    "ss_1v14_m40C":   (1.088,  1.113),
-    "ff_1v26_105C":   (1.122,  1.149),
+    "tt_1v20_27C":    (1.095,  1.151),
+    "ss_1v14_m40C":   (1.076,  1.126),
+    "ff_1v26_105C":   (1.114,  1.172),
 }
 
 # output resistances: the limiter's third-stage load and ckbuf's driver load
 D_LOAD = "rsil w=1u l=48u b=0"
-CK_LOAD = "rsil w=2u l=49.36u b=0"
+CK_LOAD = "rsil w=2u l=65.7u b=0"
 
 # With no coupling network on the pins, the net current settles within 0.1 %
 # of REF by 1.8 ns at ff_1v26_105C and by 1.2 ns at tt and ss.
