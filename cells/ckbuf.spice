@@ -53,12 +53,13 @@ XMTS   TS     IB     VSS    VSS  sg13_lv_nmos w=80u l=0.5u ng=20 as=14.3p ad=14.
 * Clock driver
 * -----------------------------------------------------------------------------
 * The loads hang from a common resistor that holds the clock high level
-* 50 mV below VDD, just above where the clock devices enter triode. A higher
-* clock starves the gate tails at -40 C, and a lower one lets the closed clock
-* device leak into the held latch. The 0.6 V swing, against 0.45 V, raises
-* the slow corner's untrimmed pump null by 7 % to 9 % of REF relative to
-* typical and fast.
-XRCM   VDD    CKTOP  VSS  rsil w=10u l=27.7u b=0    $ 20 ohm, 50 mV at 2.6 mA
+* 0.26 V below VDD. The clock's level sets where the latches sample against
+* where ERR ends, and it moves the two apart differently at each corner. This
+* level puts the untrimmed pump null of ss, tt and ff within 16 % of REF of
+* one another, against 31 % with the high level 50 mV below VDD. It costs the
+* latch tails drain room at ss, -40 C, where the gate swings fall to about
+* 0.27 V.
+XRCM   VDD    CKTOP  VSS  rsil w=10u l=138.5u b=0    $ 100 ohm, 0.26 V at 2.6 mA
 XRCP   CKTOP  CK_P   VSS  rsil w=2u l=65.7u b=0    $ 233 ohm, 0.6 V swing
 XRCN   CKTOP  CK_N   VSS  rsil w=2u l=65.7u b=0
 XMDP   CK_N   SO_P   SD     VSS  sg13_lv_nmos w=28u l=0.13u ng=14 as=5.1p ad=5.1p ps=35.1u pd=35.1u    $ 0.09 mA/um
