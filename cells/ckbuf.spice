@@ -57,8 +57,8 @@ XMTS   TS     IB     VSS    VSS  sg13_lv_nmos w=80u l=0.5u ng=20 as=14.3p ad=14.
 * where ERR ends, and it moves the two apart differently at each corner. This
 * level puts the untrimmed pump null of ss, tt and ff within 16 % of REF of
 * one another, against 31 % with the high level 50 mV below VDD. It costs the
-* latch tails drain room at ss, -40 C, where the gate swings fall to about
-* 0.27 V.
+* latch tails drain room at ss, -40 C, where the latch, MUX and REF outputs
+* swing only 0.18 V to 0.28 V single-ended.
 XRCM   VDD    CKTOP  VSS  rsil w=10u l=138.5u b=0    $ 100 ohm, 0.26 V at 2.6 mA
 XRCP   CKTOP  CK_P   VSS  rsil w=2u l=65.7u b=0    $ 233 ohm, 0.6 V swing
 XRCN   CKTOP  CK_N   VSS  rsil w=2u l=65.7u b=0
