@@ -75,13 +75,16 @@ build/layout/pd_core.gds: $(LAYOUT_SOURCES)
 # Design runs
 # -----------------------------------------------------------------------------
 # Each target prints its figures at the three corners and records them, with
-# any failure, in design/results/TARGET.txt.
+# any failure, in design/results/TARGET.txt. The runs that simulate pd_core
+# whole take its extraction, and the other decks take the schematics with the
+# wire estimates of design/core_wires.sp.
 RECORD    = $(PYTHON) -m daylink.record
 
-design: closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune null-drift acquisition
+design: closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune null-drift acquisition \
+        xor-compare loop-plan
 
-closed-loop:
-	$(RECORD) $@ -- $(PYTHON) -m daylink.closed_loop --corner {corner} --out build/design/$@.{corner}
+closed-loop: extract
+	$(RECORD) $@ -- $(PYTHON) -m daylink.closed_loop --extracted --corner {corner} --out build/design/$@.{corner}
 
 # on the drawn core's extraction, at both temperature ends of ss and ff
 latch: extract
@@ -112,11 +115,11 @@ outbuf:
 vco-tune:
 	$(RECORD) $@ --temps -- $(DESIGN) design/vco_tune.sp --corner {corner} {temp} --out build/design/$@.{corner}{temp_tag}
 
-null-drift:
-	$(RECORD) $@ -- $(PYTHON) -m daylink.null_drift --corner {corner} --out build/design/$@.{corner}
+null-drift: extract
+	$(RECORD) $@ -- $(PYTHON) -m daylink.null_drift --extracted --corner {corner} --out build/design/$@.{corner}
 
-acquisition:
-	$(RECORD) $@ -- $(PYTHON) -m daylink.acquisition --corner {corner} --out build/design/$@.{corner}
+acquisition: extract
+	$(RECORD) $@ -- $(PYTHON) -m daylink.acquisition --extracted --corner {corner} --out build/design/$@.{corner}
 
 # D and CK levels at the core pins in the macro on the tester, which the
 # core's own pd_null bench copies into its sources
@@ -155,8 +158,8 @@ crossed-blocks:
 	    $(DESIGN) $$deck --corner {corner} --out build/crossed/$$(basename $$deck .sp).{corner}; \
 	done; true
 
-crossed-macro:
+crossed-macro: extract
 	-$(RECORD) crossed --append --corners ss_1v14_105C ff_1v26_m40C -- \
-	  $(PYTHON) -m daylink.prbs --corner {corner} --out build/crossed/prbs.{corner}
+	  $(PYTHON) -m daylink.prbs --extracted --corner {corner} --out build/crossed/prbs.{corner}
 	-$(RECORD) crossed --append --corners tt_1v14_27C tt_1v26_27C -- \
-	  $(PYTHON) -m daylink.prbs --corner {corner} --trim-corner tt_1v20_27C --out build/crossed/prbs.{corner}
+	  $(PYTHON) -m daylink.prbs --extracted --corner {corner} --trim-corner tt_1v20_27C --out build/crossed/prbs.{corner}

@@ -42,7 +42,7 @@ def acquired_ns(outcome):
 
 def main(argv=None):
     args = arguments("acquisition from 85 MHz above and below the carrier").parse_args(argv)
-    context = Context(args.corner, args.out, vin=args.vin)
+    context = Context(args.corner, args.out, vin=args.vin, extracted=args.extracted)
     vdd = context.vdd
     coarse_code, trim_code = prbs.production_codes(context)
     report("coarse_code", coarse_code, "{:d}")

@@ -28,11 +28,13 @@ class Context:
 
     Under signoff the header, netlist and run folder come from the SIGNOFF_*
     variables. Outside it (design runs) the corner is named and the header is
-    made from the locked corner table. includes lists the files that a bench
-    adds to the signed-off cells: the top level and the outside coil by default.
+    made from the locked corner table, and extracted takes the drawn core's
+    reduced extraction in place of its schematic. includes lists the files
+    that a bench adds to the signed-off cells: the top level and the outside
+    coil by default.
     """
 
-    def __init__(self, corner=None, folder=None, vin=None, includes=(TOP, COIL)):
+    def __init__(self, corner=None, folder=None, vin=None, includes=(TOP, COIL), extracted=False):
         self.signoff = "SIGNOFF_HEADER" in os.environ
         self.includes = [pathlib.Path(path) for path in includes]
         if self.signoff:
@@ -51,7 +53,7 @@ class Context:
             self.corner = corner or "tt_1v20_27C"
             entry = spice.corner(self.corner)
             self.header_text = spice.header(self.corner)
-            self.netlist_text = spice.cell_includes()
+            self.netlist_text = spice.cell_includes(extracted)
             self.folder = pathlib.Path(folder or ROOT / "build" / "bench" / self.corner)
             self.vdd = float(entry["vdd"])
             self.temp = float(entry["temp"])
@@ -137,6 +139,8 @@ def arguments(description):
     parser.add_argument("--corner", default=None, help="corner name, outside signoff")
     parser.add_argument("--out", default=None, help="run folder, outside signoff")
     parser.add_argument("--vin", type=float, default=0.040)
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the drawn core's reduced extraction, outside signoff")
     return parser
 
 

@@ -33,7 +33,7 @@ def main(argv=None):
     parser = arguments("closed loop locking to a carrier 20 MHz off")
     parser.add_argument("--coarse", type=int, default=None)
     args = parser.parse_args(argv)
-    context = Context(args.corner, args.out, vin=args.vin)
+    context = Context(args.corner, args.out, vin=args.vin, extracted=args.extracted)
     coarse_code = args.coarse
     if coarse_code is None:
         coarse_code, _ = oscillator.nearest_code(

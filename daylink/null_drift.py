@@ -43,7 +43,7 @@ def ratio(currents):
 
 def main(argv=None):
     args = arguments("pump null at the temperature ends with the 27 C trim code").parse_args(argv)
-    context = Context(args.corner, args.out, vin=args.vin)
+    context = Context(args.corner, args.out, vin=args.vin, extracted=args.extracted)
     vdd = context.vdd
     shift = SLOPE_RAD / (2 * math.pi) * LO_PERIOD
 

@@ -193,7 +193,7 @@ def curve(context, vin, coarse_code=0):
 
 def main(argv=None):
     args = arguments("detector characteristic with the 27 C trim").parse_args(argv)
-    context = Context(args.corner, args.out, vin=args.vin)
+    context = Context(args.corner, args.out, vin=args.vin, extracted=args.extracted)
     outcome = curve(context, context.vin)
     report("slope_pct_ps", outcome["slope_pct_ps"])
     report("plus_quarter_pct", outcome["plus_quarter_pct"])

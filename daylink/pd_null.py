@@ -157,7 +157,7 @@ def trim(context):
 
 def main(argv=None):
     args = arguments("pump null of pd_core alone after trim at zero phase error").parse_args(argv)
-    context = Context(args.corner, args.out, includes=(OUTBUF,))
+    context = Context(args.corner, args.out, includes=(OUTBUF,), extracted=args.extracted)
     outcome = trim(context)
     bench.report_trim(outcome, extra=("d_pin_mv", "ck_pin_mv"))
     return 0

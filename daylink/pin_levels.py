@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from daylink import measure, pd_null, pump_null, spice
+from daylink import measure, pd_null, pump_null
 from daylink.bench import BenchError, Context, arguments, NOMINAL_CODE
 
 VIN = 0.040
@@ -48,15 +48,10 @@ def core_loss(context):
 
 
 def main(argv=None):
-    parser = arguments("D and CK levels at the core pins, for the core's own bench")
-    parser.add_argument("--extracted", action="store_true",
-                        help="simulate the drawn core's reduced extraction (make extract)")
-    args = parser.parse_args(argv)
-    macro = Context(args.corner, args.out and f"{args.out}/macro")
-    core = Context(args.corner, args.out and f"{args.out}/core", includes=(pd_null.OUTBUF,))
-    if args.extracted:
-        for context in (macro, core):
-            context.netlist_text = spice.cell_includes(extracted=True)
+    args = arguments("D and CK levels at the core pins, for the core's own bench").parse_args(argv)
+    macro = Context(args.corner, args.out and f"{args.out}/macro", extracted=args.extracted)
+    core = Context(args.corner, args.out and f"{args.out}/core", includes=(pd_null.OUTBUF,),
+                   extracted=args.extracted)
     d_cm, d_amp, ck_cm, ck_amp = macro_pins(macro)
     d_loss, ck_loss = core_loss(core)
     for name, value in (("d_cm_v", d_cm), ("d_amp_v", d_amp), ("ck_cm_v", ck_cm),

@@ -109,11 +109,12 @@ def main(argv=None):
     parser.add_argument("--trim-corner", default=None,
                         help="take the codes at this corner's process and supply, outside signoff")
     args = parser.parse_args(argv)
-    context = Context(args.corner, args.out, vin=args.vin)
+    context = Context(args.corner, args.out, vin=args.vin, extracted=args.extracted)
 
     trim_context = context
     if args.trim_corner:
-        trim_context = Context(args.trim_corner, context.folder / "trim", vin=args.vin)
+        trim_context = Context(args.trim_corner, context.folder / "trim", vin=args.vin,
+                                extracted=args.extracted)
     coarse_code, trim_code = production_codes(trim_context, args.coarse, args.trim)
     report("coarse_code", coarse_code, "{:d}")
     report("trim_code", trim_code, "{:d}")

@@ -103,7 +103,7 @@ def trim(context, vin, coarse_code=0, temp=None, vtune=None):
 
 def main(argv=None):
     args = arguments("pump null after trim at zero phase error").parse_args(argv)
-    context = Context(args.corner, args.out, vin=args.vin)
+    context = Context(args.corner, args.out, vin=args.vin, extracted=args.extracted)
     outcome = trim(context, context.vin)
     bench.report_trim(outcome)
     return 0

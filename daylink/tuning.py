@@ -33,7 +33,7 @@ def fine_margin(low_hz, high_hz, target=LO_HZ):
 
 def main(argv=None):
     args = arguments("tuning margin at the temperature ends").parse_args(argv)
-    context = Context(args.corner, args.out)
+    context = Context(args.corner, args.out, extracted=args.extracted)
     vdd = context.vdd
 
     frequencies = [oscillator.frequency(context, code, vdd / 2, CHOICE_TEMP)

@@ -575,6 +575,9 @@ against 150 MHz. These are mended with the core, and stay listed until then.
 8. Layout of the core
 =====================
 
+This section records the first drawing of the core. Section 9 describes the
+present one.
+
 8.1 Floor plan
 --------------
 
@@ -683,3 +686,639 @@ pulses with its real loads, which is the open work of section 7.1.
   had been characterised (``make pump-dc`` reads the same loop gain and
   offset as before at TRIM1 low). At ss_1v14_m40C on the schematic the trim
   codes moved from 1 to 3 down to 0 to 3.
+
+9. Core rebuilt for speed
+=========================
+
+The drawn core of section 8 lost the detector's positive half, because its
+fast nodes carried two to four times the capacitance that the schematic had
+estimated. The core was rebuilt against per-node capacitance budgets (the
+DAYLINK Architecture, sections 4.3 and 8), in its cells and its drawing
+together. Figures in this section are from ngspice runs of the schematic
+with the wire estimates of ``design/core_wires.sp`` unless they name the
+extracted core.
+
+9.1 Gate-source voltage at the slow corner
+------------------------------------------
+
+A diode-connected 8 um by 0.13 um device was forced with 0.25 mA, 0.5 mA
+and 1 mA (0.031, 0.063 and 0.125 mA/um) in an operating-point run. The
+table gives its gate-source voltage with the source at 0 V, and in brackets
+with the source at 0.35 V, as under a quad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.031 mA/um
+     - 0.063 mA/um
+     - 0.125 mA/um
+   * - ss_1v14_m40C
+     - 0.72 V (0.76 V)
+     - 0.80 V (0.84 V)
+     - 0.91 V (0.95 V)
+   * - tt_1v20_27C
+     - 0.64 V (0.68 V)
+     - 0.72 V (0.76 V)
+     - 0.84 V (0.88 V)
+   * - ss at 105 C
+     - 0.66 V (0.70 V)
+     - 0.76 V (0.80 V)
+     - 0.89 V (0.93 V)
+
+At ss_1v14_m40C an input pair near 0.1 mA/um therefore leaves its common
+source only 0.2 V to 0.25 V above VSS when its gate is at VDD. A three-level
+gate has a clock or lower pair and a tail below that, and the XOR has one
+level more. No device below a fast pair can be in saturation there, so the
+gates are sized for the current that their tails give at the drain voltage
+that the stack leaves them.
+
+9.2 Tail current at a low drain voltage
+---------------------------------------
+
+A 0.5 um long tail of 20 units set for 1 mA by the core's 50 uA diode was
+swept in drain voltage. At ss_1v14_m40C it gives 0.70 mA at 0.10 V, 0.80 mA
+at 0.15 V, 0.84 mA at 0.20 V and 0.90 mA at 0.30 V. A tail three times as
+wide on a diode three times as wide gives 0.73 mA, 0.78 mA, 0.82 mA and
+0.90 mA, so a wider tail at the same current density buys almost nothing.
+The kit's short devices have a soft knee, and the ``vdss`` that
+``make headroom`` reads is a pessimistic measure of where the current is
+lost.
+
+9.3 XOR form
+------------
+
+The XOR was chosen before it was drawn. ``make xor-compare`` drives each
+form from real latches (L1 and L2 of the first core, clocked through ckbuf
+from a 50 ohm test clock) on a steady carrier at zero phase error, with the
+retimers and 15 fF a side on X and Y and the pump with 15 fF a side on ERR.
+Three forms were run: the first core's cell, a Gilbert cell whose lower
+input comes through a CML shift stage hung from a common rsil of 0.15 V,
+and a Gilbert cell whose lower input comes through a 1 kohm rsil shift
+bypassed by a 12 um by 12 um cmim plate (about seven times the lower gate).
+The table gives ERR's differential crest at the pump pins and its duty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - ss_1v14_m40C
+     - ss at 105 C
+     - tt_1v20_27C
+     - ff_1v26_105C
+   * - First core
+     - 90 mV, 54 %
+     - 122 mV, 94 %
+     - 168 mV, 67 %
+     - 219 mV, 75 %
+   * - Shift stage
+     - 76 mV, 46 %
+     - 188 mV, 75 %
+     - 170 mV, 54 %
+     - 225 mV, 57 %
+   * - Bypassed shift
+     - 69 mV, 47 %
+     - 130 mV, 76 %
+     - 146 mV, 55 %
+     - 188 mV, 59 %
+
+No form came near the crest of 0.36 V. The shift stage costs twice the
+current of the bypassed shift (1.63 mA against 0.82 mA at tt_1v20_27C) and
+delays only one input, by about 48 ps at tt_1v20_27C against 21 ps, so the
+bypassed shift was kept and its cause of loss was looked for. Every form's
+tail ran 50 mV to 200 mV below the model's saturation voltage, and its
+supply current was half its nominal value.
+
+A probe deck drove the bypassed-shift cell from 300 ohm sources with 20 ps
+edges, A static and B a 50 % train of 76 ps pulses, into the pump and 15 fF
+a side. The table gives ERR's differential crest as the cell was changed
+step by step. The loads are 400 ohm throughout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt_1v20_27C
+     - ss_1v14_m40C
+     - ss at 105 C
+     - ff_1v26_105C
+     - ff at -40 C
+   * - Quad 8 um, lower pair 16 um, tail 20 units, 1 kohm shift
+     - 232 mV
+     - 187 mV
+     - 197 mV
+     -
+     -
+   * - Shift cut to 500 ohm (75 mV)
+     - 235 mV
+     - 199 mV
+     - 233 mV
+     -
+     -
+   * - Tail 40 units
+     - 305 mV
+     - 271 mV
+     - 284 mV
+     -
+     -
+   * - Quad 12 um and lower pair 24 um, tail 40 units
+     - 371 mV
+     - 335 mV
+     - 355 mV
+     -
+     -
+   * - Quad 12 um and lower pair 24 um, tail 28 units
+     - 315 mV
+     - 273 mV
+     - 315 mV
+     - 309 mV
+     - 261 mV
+   * - Quad 12 um and lower pair 24 um, tail 32 units (kept)
+     - 339 mV
+     - 297 mV
+     - 333 mV
+     - 320 mV
+     - 282 mV
+   * - The same with 340 ohm loads
+     - 308 mV
+     - 267 mV
+     - 312 mV
+     - 299 mV
+     - 250 mV
+
+The loss was current, not speed. With the wider quad and lower pair the
+lower pair's common source sits higher for the same input, and a smaller
+shift leaves the lower pair its drain room, but the tail still sits at
+0.10 V to 0.12 V at ss_1v14_m40C and gives about 60 % of its nominal
+current. The tail of 32 units is sized for the current that it gives there.
+At ff it runs closer to its nominal 1.6 mA, which the power table of
+section 9.8 counts. The kept cell still misses the crest of 0.36 V by 20 mV
+to 80 mV in the probe, and a tail of 40 units, which reaches 0.34 V to 0.37 V,
+was not kept because it would cost another 0.8 mA at the fast corner.
+
+9.4 Latches, MUX and clock
+--------------------------
+
+The MUX now reads the retimers. X3 holds the bit that L1 took for a whole
+high phase of the clock, and Y4 holds L2's bit for a whole low phase, so the
+MUX selects X3 while CK is high and Y4, entered crossed, while CK is low.
+Each select window then shows one settled bit, Q carries one bit a half
+period, and the bits of the rising edge still come out inverted. A run of
+40 random half-period bits at tt_1v20_27C gave all 71 samples of Q as
+expected, one half period late. X and Y each drive the ERR XOR and one
+retimer, and X3 and Y4 the REF XOR and the MUX.
+
+The sizes were set on ``design/latch.sp`` with the wire estimates. The
+latch runs 1.2 mA into 420 ohm, with sense and hold pairs of 12 um and clock
+devices of 10 um. A hold pair of 8 um lost its state at ff at -40 C, where
+the closed clock device leaks into the held latch, and 380 ohm loads left
+the swing at 0.26 V there, because rsil falls to 0.68 of typical. The MUX
+input pairs are 16 um, because X3 and Y4 swing only about 0.33 V at -40 C
+and a 10 um pair gave 87 mV on Q at ss_1v14_m40C. The clock driver runs
+2.6 mA, and section 9.8 gives its level and swing. With the clock's high
+level at VDD, the closed clock devices conducted during hold and X3 drifted
+away within one phase.
+
+The table gives ``design/latch.sp`` on the schematic with the wire
+estimates, the new latches and the first XOR of the rebuild, at the locked
+corners with the other temperature end of ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27C
+     - ss_1v14_m40C
+     - ss at 105 C
+     - ff_1v26_105C
+     - ff at -40 C
+     - Budget
+   * - t_CQ and t_DQ (ps)
+     - 38.5, 33.8
+     - 33.0, 32.5
+     - 51.9, 42.7
+     - 40.6, 35.7
+     - 21.2, 28.8
+     - t_CQ 35 at tt, 50 at ss
+   * - Delta (ps)
+     - 4.7
+     - 0.5
+     - 9.1
+     - 4.9
+     - -7.6
+     - 8, spread 7
+   * - Q swing (mV)
+     - 432
+     - 299
+     - 476
+     - 543
+     - 258
+     - 300
+   * - X and Y pulse fraction
+     - 0.74, 0.77
+     - 0.77, 0.82
+     - 0.57, 0.55
+     - 0.71, 0.72
+     - 0.84, 0.90
+     - 0.8
+   * - Clock edge at the latch pins (ps)
+     - 79
+     - 77
+     - 96
+     - 81
+     - 64
+     - about 70
+
+The X and Y pulses miss 0.8 at every corner but ff at -40 C. The latch's own
+hold pair and drains put about 45 fF on its output, as much as its two
+receivers, so its output time constant is about 45 ps at 420 ohm whatever
+the wire. The Delta spread between ss_1v14_m40C and ff_1v26_105C is 4.4 ps,
+inside 7 ps, but the crossed temperature ends spread by 16.7 ps. The tails
+sit 12 mV to 41 mV under the model's saturation voltage at tt_1v20_27C and
+ss_1v14_m40C and about 120 mV under it at ss at 105 C (``design/headroom_core.sp``),
+which section 9.2 puts in proportion.
+
+9.5 Pump and loop filter
+------------------------
+
+The REF current was raised from 0.6 mA to 0.8 mA by the sink bias alone
+(its diode halved to two units), so that the common-centroid array kept its
+unit counts. The switch pairs were cut to one gate input of the XOR, 18 um
+for ERR and 9 um for REF, both near 0.09 mA/um. At 0.11 mA/um a 0.35 V drive
+left the off switch conducting and REF read 730 uA of 844 uA. ``make pump-dc``
+gives a null drift of 3.0 %/V to 3.8 %/V over 0.30 V to VDD - 0.30 V and
+the replica amplifier 33 dB to 54 dB of loop gain with 83 to 95 degrees of
+margin at the three corners and both crossed temperature ends. The pump
+draws 3.05 mA at tt_1v20_27C against 2.47 mA before.
+
+The filter moved to 200 ohm and C1 = 56 pF. ``design/loop_plan.py`` takes
+K_PD from a slope of 1.0 %/ps and 1.31 %/ps of the REF current, with a
+transition density of 1 and 0.88, K_VCO from ``make vco-tune``, C2 of
+3.0 pF and 3.5 pF for the whole fine-control net and 130 ps of latency. It
+gives a worst margin of 58.6 to 59.5 degrees at the three corners and
+both crossed temperature ends, with crossovers of 37 MHz to 72 MHz, and
+55.5 degrees over K_VCO of 600 MHz/V to 1000 MHz/V and I_R of 0.6 mA to
+0.85 mA. The bench of the loop_margin row, not built yet, will take its place.
+
+9.6 Detector characteristic
+---------------------------
+
+``design/pd_phase.sp`` drives ckbuf from a 50 ohm test clock and the core
+from a steady carrier through 50 ohm, steps the carrier's phase in 19 ps
+steps and reads the pump's net current into the fine-control net, held at
+VDD/2, at trim code 4, as a share of the mean REF current. The phase axis
+is taken from a fixed clock delay, so zero on it is about 20 ps early at
+tt_1v20_27C, and it does not follow each corner's own clock delay. The
+table gives the net current in percent of REF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core and corner
+     - -38 ps
+     - -19 ps
+     - 0 ps
+     - +19 ps
+     - +38 ps
+     - +57 ps
+   * - First core, schematic, tt_1v20_27C
+     - -47
+     - -37
+     - -16
+     - 2
+     - 15
+     - 19
+   * - New core, schematic, tt_1v20_27C
+     - -65
+     - -50
+     - -25
+     - 0
+     - 20
+     - 30
+   * - New core, schematic, twice the wire estimates, tt_1v20_27C
+     - -57
+     - -49
+     - -22
+     - 4
+     -
+     -
+   * - New core, extracted, tt_1v20_27C
+     - -71
+     - -52
+     - -23
+     - 6
+     - 26
+     - 34
+   * - New core, extracted, ss_1v14_m40C
+     - -60
+     - -54
+     - -34
+     - -11
+     - 9
+     - 22
+   * - New core, extracted, ff_1v26_105C
+     - -70
+     - -48
+     - -18
+     - 11
+     - 29
+     - 35
+
+On the extracted core the characteristic crosses zero with a slope of
+1.2 %/ps to 1.5 %/ps, against 0.19 %/ps to 0.40 %/ps for the first drawn
+core in ``pd_curve``, and it spans about 100 % of REF from end to end at
+every corner. The runs with twice the wire estimates, about what the drawn
+core carries, moved it by a few percent only. The new core's characteristic
+is lopsided, because its mean over a period is -10 % to -14 % of REF at
+code 4.
+
+9.7 Layout
+----------
+
+The core was redrawn in four passes, each checked by KLayout DRC and Magic
+and netgen LVS through ``signoff run signoff/pd_core.toml --only
+drc,lvs,pex``. ``make cell-caps`` extracts each block cell alone and prints
+the wiring on its fast pins, and ``make extract`` prints each fast node's
+wiring in the whole core (``layout/node_caps.py``). Wiring is every
+extracted capacitance that is not a device's, coupling included.
+
+The latch, MUX and XOR share one drawing procedure. Every pin is on one edge
+of the cell, the input pairs form one row just above the pins with the
+clock or lower pair over the gaps and the tail along the far edge, and each
+load is folded beside the row with its output end level with the output
+strap. The lower row (XL1, the ERR XOR, XL2) faces up and the upper row
+(XL3, the MUX, the REF XOR, XL4) faces down across one channel of 16
+tracks, which carries D, X, Y, X3, Y4, the clock and Q. The pump lies to the
+right of the channel with its switch pairs at the edge where ERR and REF
+enter. The core measures 323.5 um by 94.4 um (30 531 um2).
+
+The table gives the wiring per side in fF from ``make extract``, for the
+first drawing and the present one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - First drawing
+     - Present drawing
+     - Budget
+   * - D
+     - 20.6, 21.5
+     - 16.4, 16.9
+     - 15
+   * - X
+     - 56.8, 55.0
+     - 30.3, 31.7
+     - 15
+   * - Y
+     - 63.9, 62.1
+     - 33.0, 34.2
+     - 15
+   * - X3
+     - 25.3, 24.7
+     - 34.0, 33.0
+     - 15
+   * - Y4
+     - 35.6, 33.0
+     - 35.9, 35.7
+     - 15
+   * - ERR
+     - 41.0, 41.0
+     - 25.6, 27.9
+     - 15
+   * - REF
+     - 31.3, 41.5
+     - 19.6, 22.4
+     - 15
+   * - Q
+     - 11.0, 10.8
+     - 9.2, 9.3
+     - 15
+   * - CK, per phase
+     - 46.4, 46.5
+     - 34.3, 35.3
+     - 25
+   * - ERR switches' common source
+     - 114.0
+     - 83.5
+     - 15
+   * - REF switches' common source
+     - 86.1
+     - 67.2
+     - 15
+
+Every fast node but Q is still over its budget, by about twice on X, Y, X3
+and Y4. Extracted alone, a latch still carries 11.7 fF on its output, most
+of it the drain-to-source coupling of its own fingers and the cross-couple,
+and an XOR input 8 fF to 10 fF, so X and Y start at 20 fF before any route.
+The pins sit in the middle of cells 35 um to 60 um wide, and the routes
+between partners are 55 um to 95 um long. A narrower latch and XOR, with
+their pins at the ends that face their partners, are the next step. The
+switches' common sources are mostly the straps of the common-centroid sink
+array.
+
+The following failures were met while drawing.
+
+- Writing more than one GDS in one Magic run drops the rsil's EXTBlock layer
+  from every write after the first, and LVS then found no resistors. Each
+  cell is extracted from the core's single GDS (``layout/cells.toml``).
+- The metal1 joints between guard rings reached the gate's metal1 bar and
+  shorted gate pins to the substrate. They now end 0.05 um past the ring's
+  centre line.
+- A stale reduced extraction failed the pex check after a layout change, so
+  ``make extract`` runs before every signoff run.
+- On 2 um fingers the common-source strap pads fell off the half-length via
+  columns (M2.b, M2.d). The strap heights follow the finger width.
+- The XOR's rails sat off the latch's because the load banks differ in
+  height (M3.b). The gates share one tail-row height, and the top-level
+  script stops if a cell's rails are off the latch's.
+- The cap contacts of the XOR's bypass plates had 0.3 um metal3 pads
+  (metal3 minimum area). They are 0.6 um by 0.3 um.
+- Magic takes a cmim's first terminal as its top plate. The bypass caps list
+  BL first, so that B, on the latch's side, is the bottom plate.
+
+9.8 Clock level and the spread of the null
+------------------------------------------
+
+With the new core on the extracted layout, ``pump_null`` at two seeds a
+corner first gave an untrimmed null of +24 % to +30 % at tt_1v20_27C,
+-5 % to +6 % at ss_1v14_m40C and +30 % to +32 % at ff_1v26_105C. The trim
+spans about 25 % of REF, so no discharger count could bring all three
+within it. The flip-referenced zero lay 23 ps to 39 ps after the midpoint of
+the data crossings at the core pins, set by where the latches sample on a
+clock edge of 75 ps to 85 ps. ERR's end is set by t_CQ, and the two move
+apart differently at each corner. ckbuf, which is not drawn, was changed
+alone, and the table gives each change with the untrimmed null at two seeds
+(one nominal run where marked).
+
+.. list-table::
+   :header-rows: 1
+
+   * - ckbuf
+     - tt_1v20_27C
+     - ss_1v14_m40C
+     - ff_1v26_105C
+   * - 0.45 V swing, high level 50 mV under VDD
+     - +24.0 % to +29.9 %
+     - -5.3 % to +6.4 %
+     - +30.4 % to +31.9 %
+   * - The same with 1.7 mA more for a sharper edge
+     - +22.4 % to +28.9 %
+     - -9.7 % to +2.4 %
+     - +29.9 % to +32.4 %
+   * - 0.45 V swing, high level 0.31 V under VDD
+     - +4.2 % to +13.3 %
+     - +5.0 % to +12.9 %
+     - -6.4 % to +0.3 %
+   * - 0.6 V swing, high level 50 mV under VDD
+     - +25.9 % to +31.0 %
+     - +0.2 % to +16.9 %
+     - +26.1 % to +29.4 %
+   * - 0.6 V swing, high level 0.10 V under VDD
+     - +20.3 % to +29.1 %
+     - -0.6 % to +9.9 %
+     - +21.6 % to +25.8 %
+   * - 0.6 V swing, high level 0.16 V under VDD
+     - +15.8 % to +23.1 %
+     - -2.0 % to +7.9 %
+     - +15.3 % to +20.2 %
+   * - 0.6 V swing, high level 0.21 V under VDD
+     - +8.6 % to +17.8 %
+     - -1.7 % to +7.3 %
+     - +3.5 % to +10.9 %
+   * - 0.6 V swing, high level 0.26 V under VDD (kept)
+     - +1.7 % to +10.5 %
+     - +4.0 % to +10.0 %
+     - -5.4 % to +0.5 %
+
+A sharper edge made the spread worse. A lower clock level moves the
+sampling instant and ERR's end toward each other at tt and ff and hardly at
+ss, and the kept level gives trim codes 1 to 5 at the three corners. It
+takes drain room from the latch tails. With the extracted core at
+ss_1v14_m40C, ``design/latch.sp`` then gives X 274 mV, X3 241 mV, Q 236 mV
+and REF 180 mV of single-ended swing, t_CQ 49 ps and Delta 17.7 ps, against
+349 mV, 335 mV, 351 mV and Delta 10.8 ps with the 0.6 V swing at 50 mV under
+VDD. The core's own bench ``pd_null`` drives the pins from sources at the
+levels that the macro gives them, so its tables were made again with
+``make pin-levels`` (``daylink/pin_levels.py``), which reproduced the first
+core's D levels within 2 mV.
+
+9.9 Power
+---------
+
+The table tallies each block's current at tt_1v20_27C from its tail units
+(50 uA each at 100 uA on IREF), or from ``make pump-dc`` for the pump, before
+and after the rebuild. Tails that sit below saturation draw less than their
+count, so the macro's measured power is lower than the tally.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - First core (mA)
+     - Present core (mA)
+     - Change
+   * - limiter
+     - 6.0
+     - 6.0
+     -
+   * - ckbuf
+     - 3.1
+     - 3.7
+     - driver 2.0 mA to 2.6 mA
+   * - four latches
+     - 4.8
+     - 4.8
+     -
+   * - MUX
+     - 1.2
+     - 1.2
+     -
+   * - two XORs
+     - 2.2
+     - 3.8
+     - tails of 16 to 32 units
+   * - charge pump
+     - 2.5
+     - 3.1
+     - I_R 0.6 mA to 0.8 mA
+   * - oscillator
+     - 3.0
+     - 3.0
+     -
+   * - output driver
+     - 2.0
+     - 2.0
+     -
+   * - bias
+     - 0.6
+     - 0.6
+     -
+   * - Total
+     - 25.4 (30.5 mW)
+     - 28.2 (33.8 mW)
+     -
+
+``prbs`` measured 28.77 mW with the first drawn core and 32.36 mW with the
+present one at tt_1v20_27C, against the limit of 36 mW.
+
+9.10 Fast nodes
+---------------
+
+Every fast node of the core is listed below with the gate inputs that it
+drives, the drains on it, its wiring budget per side and the extracted
+wiring per side from ``make extract``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Gate inputs
+     - Drains
+     - Budget (fF)
+     - Extracted (fF)
+   * - D
+     - XL1 and XL2 sense pairs, 12 um each
+     - limiter stage 3 (outside the core)
+     - 15
+     - 16.4, 16.9
+   * - X
+     - XL3 sense pair 12 um, ERR XOR lower pair 24 um through its bypass cap
+     - XL1 sense and hold pairs, hold gates
+     - 15
+     - 30.3, 31.7
+   * - Y
+     - XL4 sense pair 12 um, ERR XOR quad 2 x 12 um
+     - XL2 sense and hold pairs, hold gates
+     - 15
+     - 33.0, 34.2
+   * - X3
+     - REF XOR lower pair 24 um through its bypass cap, MUX A pair 16 um
+     - XL3
+     - 15
+     - 34.0, 33.0
+   * - Y4
+     - REF XOR quad 2 x 12 um, MUX B pair 16 um
+     - XL4
+     - 15
+     - 35.9, 35.7
+   * - ERR
+     - pump ERR switches 18 um
+     - ERR XOR quad
+     - 15
+     - 25.6, 27.9
+   * - REF
+     - pump REF switches 9 um
+     - REF XOR quad
+     - 15
+     - 19.6, 22.4
+   * - Q
+     - output driver input pair (outside the core)
+     - MUX input pairs
+     - 15
+     - 9.2, 9.3
+   * - CK, CK_N
+     - four latch clock devices and the MUX select device, 10 um each
+     - ckbuf driver 28 um (outside the core)
+     - 25
+     - 34.3, 35.3

@@ -303,3 +303,85 @@ each finding with its status.
      - Rests on the detector characteristic of R14, which is not met yet.
        Open.
      - ``make acquisition``
+
+5. Review of the drawn core
+===========================
+
+The drawn core broke the main function, and the plan was read once more
+against it. The table lists each case with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R24
+     - A node budget of 12 ps at 175 uA/um cannot be built, because a pair
+       at 0.25 mA/um needs 1.15 V of gate-source voltage at ss, -40 C.
+     - critical
+     - The core is sized against capacitance per node and binds on pulse
+       fidelity (design notes, sections 9.1 and 9.2).
+     - ``make latch`` on the extracted core prints every fast node's edge
+       and the X, Y and ERR pulse fractions at ss_1v14_m40C, ff_1v26_105C
+       and the other temperature end of each
+   * - R25
+     - ERR's XOR drove 40 um pump switches, so ERR never deasserted.
+     - critical
+     - The pump's switch pairs are one gate input of the XOR (18 um for ERR,
+       9 um for REF) at I_R = 0.8 mA, and the XOR was rebuilt (design
+       notes, sections 9.3 and 9.5).
+     - ``make latch`` (ERR's fraction and crest at the pump pins) and the
+       ``pd_slope``, ``pd_plus_quarter`` and ``pd_minus_quarter`` rows
+   * - R26
+     - The drawn wiring took prbs at typical from 90 to 8 bits.
+     - critical
+     - Compact cells and a floor plan of two rows facing one channel
+       (design notes, section 9.7).
+     - ``prbs_typ`` on the extracted core; ``make extract`` prints each
+       fast node's wiring beside its budget
+   * - R27
+     - X and Y drove three gate inputs each.
+     - major
+     - The MUX reads X3 and Y4 (design notes, section 9.4).
+     - ``make latch``
+   * - R28
+     - The cells alone already put more than the budget on X and Y.
+     - critical
+     - Each cell is extracted alone, and the latch, MUX and XOR were redrawn
+       with every pin on one edge and the loads beside the device row.
+     - ``make cell-caps`` prints each cell's pins against 5 fF and 3 fF;
+       ``make extract`` prints the totals
+   * - R29
+     - No XOR form met the rules as first written.
+     - critical
+     - The forms were compared before drawing, and the bypassed shift was
+       kept with a 75 mV shift, a wider quad and lower pair and a larger
+       tail (design notes, section 9.3).
+     - ``make xor-compare``; ``make latch`` prints the kept form's pulse
+       fractions
+   * - R30
+     - The edge budget failed at the plan's own figures, and each clock
+       phase drives five pairs.
+     - major
+     - The edge is printed against a guide of about 70 ps, and the pulse
+       budgets bind. The clock driver runs 2.6 mA (design notes, section
+       9.4).
+     - ``make latch`` prints the clock edge at the latch pins;
+       ``make extract`` prints each clock phase's wiring against 25 fF
+   * - R31
+     - With the net's whole capacitance the loop had 46 degrees at ss,
+       105 C.
+     - critical
+     - I_R = 0.8 mA, R = 200 ohm, C1 = 56 pF (design notes, section 9.5).
+     - ``make loop-plan`` with python-control; the loop_margin row follows
+       with the model
+   * - R32
+     - A lock 18 ns after release left at most 61 bits in a 60 ns run.
+     - major
+     - The acquisition budget is 16 ns after release, and the run ends at
+       60 ns.
+     - ``make acquisition``
