@@ -1023,14 +1023,38 @@ table gives the net current in percent of REF.
      - 11
      - 29
      - 35
+   * - Kept clock level, extracted, tt_1v20_27C
+     - -50
+     - -41
+     - -13
+     - 12
+     - 27
+     - 32
+   * - Kept clock level, extracted, ss_1v14_m40C
+     - -26
+     - -29
+     - -12
+     - 7
+     - 24
+     - 33
+   * - Kept clock level, extracted, ff_1v26_105C
+     - -51
+     - -41
+     - -11
+     - 14
+     - 27
+     - 31
 
+The rows marked new core were run with the clock's high level 50 mV under
+VDD, and the last three (``make pd-phase``) with the level of section 9.8.
 On the extracted core the characteristic crosses zero with a slope of
 1.2 %/ps to 1.5 %/ps, against 0.19 %/ps to 0.40 %/ps for the first drawn
-core in ``pd_curve``, and it spans about 100 % of REF from end to end at
+core in ``pd_curve``, and it spans 60 % to 100 % of REF from end to end at
 every corner. The runs with twice the wire estimates, about what the drawn
-core carries, moved it by a few percent only. The new core's characteristic
-is lopsided, because its mean over a period is -10 % to -14 % of REF at
-code 4.
+core carries, moved it by a few percent only. With the kept clock level the
+three corners cross zero within 5 ps of one another on this axis. Each
+characteristic is lopsided, because its mean over a period lies several
+percent of REF below zero at code 4.
 
 9.7 Layout
 ----------
@@ -1322,3 +1346,50 @@ wiring per side from ``make extract``.
      - ckbuf driver 28 um (outside the core)
      - 25
      - 34.3, 35.3
+
+9.11 Rows on the rebuilt core
+-----------------------------
+
+``signoff run`` of both configurations on commit be11c1c, with the core's
+extraction, gave the figures below. The drawn core's own configuration ended
+with ``SIGNOFF PASS``: DRC and LVS clean, the missing-contact fault caught,
+and ``pd_null`` between -1.95 % and +2.58 % over ten seeds at each of the
+three corners. The table compares the macro's rows with the first drawn
+core (section 8.3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - First drawn core
+     - Rebuilt core
+   * - prbs at 40 mV, tt, ss and ff (bits)
+     - 8, 90, 6
+     - 90, 90, 8
+   * - prbs at 15 mV, tt (bits)
+     - 7
+     - 13
+   * - power at tt (mW)
+     - 28.77
+     - 30.58
+   * - pump_null after trim, 30 samples (%)
+     - -2.41 to +3.69
+     - -1.95 to +1.99
+   * - trim code, 30 samples
+     - 0 to 7
+     - 1 to 6
+   * - untrimmed null, 30 samples (%)
+     - -12.2 to +21.7
+     - -5.4 to +12.8
+   * - pd_curve slope at tt and ss (%/ps)
+     - 0.40, 0.33
+     - 0.76, 0.63
+   * - pd_curve at +pi/4 and -pi/4, tt (%)
+     - +3.1, -29.6
+     - +15.2, -34.9
+
+At ff_1v26_105C ``prbs`` recovers 8 bits and ``pd_curve`` finds no rising
+zero crossing with the trim code set at 27 C, although ``pump_null``, which
+trims at 105 C, picks codes 1 to 3 there. The null therefore moves between
+27 C and 105 C at ff by more than the characteristic's margin. ``make
+null-drift`` records how far.

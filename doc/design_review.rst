@@ -32,8 +32,10 @@ are make targets, and their recorded results are in the design notes.
        dischargers sink from a PMOS mirror that charges the net, and the REF
        sink discharges it directly.
      - ``make closed-loop`` (must lock 20 MHz off with a final phase error
-       under 10 ps). At tt_1v20_27C it locks with 18 ps at the core pins with
-       trim code 4, so the phase figure is open with the corners.
+       under 10 ps). On the rebuilt, extracted core it locks with 9.7 ps at
+       tt_1v20_27C and 10.3 ps at ss_1v14_m40C, and does not lock at
+       ff_1v26_105C (76.6 MHz off at the end), so the figure is open with
+       the fast corner.
    * - R2
      - About 2 pF of varactor capacitance on the fine-control net, left out of
        C2, drops the phase margin to about 24 degrees.
@@ -49,15 +51,19 @@ are make targets, and their recorded results are in the design notes.
        pair at VSS as the switched current source. That first core did not
        regenerate (design notes, section 5.1), so the gates were rebuilt with
        real tails and a CML clock whose common mode sits 0.2 V below VDD. The
-       tails run 50 mV to 70 mV in triode even at tt_1v20_27C, so the finding
-       is open.
+       tails run 50 mV to 70 mV in triode even at tt_1v20_27C. In the rebuilt
+       core they sit 111 mV to 175 mV under the model's saturation voltage at
+       the three corners, and a tail there gives 70 % to 85 % of its current
+       (design notes, sections 9.1 and 9.2), so the finding is open.
      - ``make headroom`` and ``make latch``; open in the pending list
    * - R4
      - ERR is widened by the latch delay difference Delta, which moves the
        untrimmed null by 19 % to 33 %.
      - critical
      - Delta is budgeted, code 4 is pre-centred on the simulated Delta, and the
-       trim step is about 3.5 %.
+       trim step is about 3.5 %. The rebuilt core's Delta is 17.7 ps to
+       19.3 ps at the three corners, over the budget, but its untrimmed null
+       lies inside codes 1 to 6 at every corner and seed.
      - ``make latch`` prints Delta; ``pump_null`` prints the code and the ERR
        widening at zero phase error; ``pump_untrimmed``
    * - R5
@@ -187,7 +193,9 @@ the change made and the run that covers it.
        a steady carrier, and recovered fewer bits than the three-level core,
        which stays. A second two-level core on a regulated clock top and the
        two-level XORs on the three-level latches followed (sections 5.8 and
-       5.9). Neither recovered 64 bits at all three corners. Open.
+       5.9). Neither recovered 64 bits at all three corners. The rebuilt
+       three-level core (section 9) recovers 90 bits at tt_1v20_27C and
+       ss_1v14_m40C and 8 at ff_1v26_105C on the extracted core. Open at ff.
      - ``make headroom``, ``make latch`` at the three corners and at ss 105 C
        and ff -40 C; ``prbs_40mv`` at every corner; pending rows
        ``core_headroom`` and ``daylink:spec:prbs_40mv``
@@ -197,7 +205,10 @@ the change made and the run that covers it.
      - critical
      - The two-level core's XORs were symmetric, two half cells with the
        inputs' roles swapped; it was not kept (R12). REF and ERR now pass one
-       pump mirror. Open for the core.
+       pump mirror. The rebuilt core keeps the Gilbert XOR with a 75 mV
+       bypassed shift, and its untrimmed null spans -5.4 % to +12.8 % over the
+       corners and seeds, inside the trim (design notes, sections 9.3 and
+       9.8).
      - ``pump_null`` prints ``delta_ps``; project row ``pump_code`` (code 1 to
        6 at every corner and seed)
    * - R14
@@ -205,9 +216,9 @@ the change made and the run that covers it.
        measured it.
      - critical
      - The ``pd_curve`` bench on the tester pins measures it with the 27 C
-       trim code. The rows are missed with the present core, whose XOR
-       outputs stay within 0.2 V differential on the short pulses (design
-       notes, section 5.9).
+       trim code. The rebuilt core gives 0.76 %/ps and 0.63 %/ps at
+       tt_1v20_27C and ss_1v14_m40C and no zero crossing at ff_1v26_105C, so
+       the rows stay missed (design notes, sections 9.6 and 9.11).
      - Project rows ``pd_slope``, ``pd_plus_quarter`` and
        ``pd_minus_quarter``; ``make pd-phase``
    * - R15
@@ -224,8 +235,8 @@ the change made and the run that covers it.
    * - R17
      - OUT swings about 0.15 V per side at ss against 0.25 V.
      - minor
-     - Not fixed with the three-level core (its MUX swing is the limit).
-       Open.
+     - The rebuilt MUX has 16 um input pairs. ``prbs`` reads 224 mV per
+       side at ss_1v14_m40C, against 156 mV before. Open.
      - ``prbs`` prints ``out_swing_mv``; ``make outbuf``; ``make latch``
        prints the OUT swing with the real core
 

@@ -33,7 +33,7 @@ loads.
 ![Layout of pd_core](doc/figures/pd_core_layout.png)
 
 The picture is made by `make layout-png` (`layout/render.py`) from the
-layout that `make layout` builds. The core measures 142.8 um by 208.8 um,
+layout that `make layout` builds. The core measures 323.5 um by 94.4 um,
 and `signoff run signoff/pd_core.toml` prints its area as
 `pd_core.area_um2`.
 
@@ -145,16 +145,17 @@ fault. Magic, netgen and KLayout are needed besides ngspice.
 While designing, one bench at one corner runs with
 `make sim BENCH=prbs CORNER=tt_1v20_27C`. The design runs below are make
 targets outside CI. Each records its figures, failures included, in
-`design/results/`. They simulate the schematic of pd_core, and their recorded
-results were made before the core was drawn, with the schematic's estimated
-wire loads, which the drawn core has since replaced (design notes,
-section 8.3).
+`design/results/`. The runs that simulate pd_core whole take its reduced
+extraction (`--extracted` of `daylink/spice.py` and of the command benches),
+and the block decks take the schematics with the wire estimates of
+`design/core_wires.sp`. Runs recorded before the core was rebuilt say so in
+the design notes.
 
 | Target        | What it shows |
 |---------------|---------------|
 | `closed-loop` | Lock to a steady carrier 20 MHz off, final phase error at the core pins |
-| `latch`       | Latch delays, their difference, node time constant, gate swings and X and Y pulse widths, at both temperature ends |
-| `pd-phase`    | Pump current, ERR and REF duty, X and ERR range and REF mean for a steady carrier stepped in 19 ps steps |
+| `latch`       | Latch delays, their difference, gate swings, each fast node's 10-90 % edge, and the pulse fractions of X, Y and ERR, at both temperature ends |
+| `pd-phase`    | Net pump current as a share of REF, ERR and REF duty, X and ERR range for a steady carrier stepped in 19 ps steps |
 | `headroom`    | Saturation margin of every tail and mirror, with the other temperature end of ss and ff |
 | `testgate`    | Hold error of the test gate at plus and minus the pump current, and its off capacitance |
 | `pump-dc`     | Pump currents and null over the fine-control range, replica amplifier loop gain |
@@ -162,8 +163,15 @@ section 8.3).
 | `outbuf`      | Output swing into 100 fF |
 | `vco-tune`    | Coarse span and step, fine range and gain |
 | `null-drift`  | Pump null with the 27 C trim code at -40 C and 105 C over the fine-control range, and the static phase error it implies |
-| `acquisition` | Whole macro preset 85 MHz above and below the carrier, time to 64 error-free bits |
+| `acquisition` | Whole macro preset 85 MHz above and below the carrier, time to 64 error-free bits (budget 16 ns after release) |
+| `xor-compare` | The XOR forms side by side, ERR's crest and duty at the pump pins |
+| `loop-plan`   | Loop phase margin and crossover with python-control, from a detector slope and the recorded K_VCO and REF current |
+| `pin-levels`  | D and CK levels at the core pins in the macro on the tester, for the tables of `daylink/pd_null.py` |
+| `cell-caps`   | Each block cell extracted alone, its fast pins' wiring against the in-cell budgets |
 | `crossed`     | Each block's shortest bench at the crossed corners, prbs at ss 105 C and ff -40 C and at the supply ends |
+
+`make extract` also prints each fast node's wiring in the drawn core beside
+its budget.
 
 ## 5. Layout of the project
 
