@@ -1393,3 +1393,29 @@ zero crossing with the trim code set at 27 C, although ``pump_null``, which
 trims at 105 C, picks codes 1 to 3 there. The null therefore moves between
 27 C and 105 C at ff by more than the characteristic's margin. ``make
 null-drift`` records how far.
+
+9.12 Design runs on the rebuilt core
+------------------------------------
+
+The design runs that hold the whole core were repeated on its extraction.
+``make closed-loop`` locks to a carrier 20 MHz off with 9.7 ps of phase
+error at the core pins at tt_1v20_27C and 10.3 ps at ss_1v14_m40C, and does
+not lock at ff_1v26_105C, where it ends 76.6 MHz off. ``make null-drift``
+gives, with the 27 C code over the fine-control range, a static phase error
+of at most 9.4 ps at tt_1v20_27C and 8.2 ps at ss_1v14_m40C, but 52.2 ps at
+ss at 105 C, 22.8 ps at ff_1v26_105C and 17.6 ps at ff at -40 C, against
+15 ps. The fast corner's failures in ``prbs`` and ``pd_curve`` are this
+drift. ``make acquisition`` now has a budget of 16 ns after release, and its
+run ends at 60 ns as ``prbs`` does. From 85 MHz above the carrier the
+closing error-free run begins at 41.1 ns at tt_1v20_27C, 54.9 ns at
+ss_1v14_m40C and 26.6 ns at ff_1v26_105C, and from 85 MHz below at 54.9 ns
+to 55.8 ns at every corner, where fewer than 64 bits are left. No corner
+acquires within the budget, which ends at 19 ns.
+
+``make crossed`` ran the block decks at the crossed corners and ``prbs`` at
+ss at 105 C and ff at -40 C and at the supply ends with the trims taken at
+1.20 V. ``prbs`` recovers 7 and 8 bits at the crossed temperature ends and
+all 90 at 1.14 V and 1.26 V. At ss at 105 C the latch tails sit 224 mV under
+the saturation voltage and REF swings only 20 mV, the oscillator settles in
+10.4 ns and the largest coarse step is 52.0 MHz. The pending list carries
+these figures.
