@@ -749,8 +749,8 @@ lost.
 ------------
 
 The XOR was chosen before it was drawn. ``make xor-compare`` drives each
-form from real latches (L1 and L2 of the first core, clocked through ckbuf
-from a 50 ohm test clock) on a steady carrier at zero phase error, with the
+form from real latches (L1 and L2 of the first core, clocked through the
+first ckbuf from a 50 ohm test clock, as recorded before they were resized) on a steady carrier at zero phase error, with the
 retimers and 15 fF a side on X and Y and the pump with 15 fF a side on ERR.
 Three forms were run: the first core's cell, a Gilbert cell whose lower
 input comes through a CML shift stage hung from a common rsil of 0.15 V,
@@ -1130,6 +1130,12 @@ first drawing and the present one.
      - 86.1
      - 67.2
      - 15
+
+The first core's drawing was first trimmed in place (drain and source vias
+split over each finger, P and N risers apart, one clock track a branch),
+which took X to 46 fF, Y to 53 fF and each clock phase to 43 fF, but
+``prbs`` at tt_1v20_27C still recovered 6 bits, so routing alone did not
+bring the first core back.
 
 Every fast node but Q is still over its budget, by about twice on X, Y, X3
 and Y4. Extracted alone, a latch still carries 11.7 fF on its output, most

@@ -40,49 +40,53 @@ and `signoff run signoff/pd_core.toml` prints its area as
 ## 1. Results
 
 The table below is the spec table of `signoff run signoff/daylink.toml`
-(signoff 1.6c) in the clean-clone `.ci/run` of commit 6c2f7a8, whose last line
-was `SIGNOFF OPEN`. That `.ci/run` took 17 min 52 s on 8 cores and 110 min of
-CPU. The Core column says what each row simulated of pd_core: its extracted
+(signoff 1.6c) in the clean-clone `.ci/run` of commit a8b023e, whose last line
+was `SIGNOFF OPEN`. That `.ci/run` took 22 min 38 s of wall time on 8 cores,
+and its CPU time was not recorded. The Core column says what each row simulated of pd_core: its extracted
 netlist (reduced as in the design notes, section 8.2), the pump's schematic,
 or nothing. Every other block is a schematic with estimated wire loads, which
 is why signoff words each status "on the schematic". pump_null and the trim
-code were run at ten mismatch seeds at each corner. The rows that are
-missed, and the loop margin and model rows that have no bench yet, stand in
-`signoff/pending` with their reasons, together with the design-run budgets
-that are not met yet.
+code were run at ten mismatch seeds at each corner. The three detector rows
+have no figure, because their bench stopped at ff_1v26_105C, where the
+characteristic with the 27 C trim code never rises through zero. At
+tt_1v20_27C and ss_1v14_m40C it gave a slope of 0.76 %/ps and 0.63 %/ps,
++15.2 % and +12.1 % at +pi/4 and -34.9 % and -26.3 % at -pi/4. The rows that
+are missed, and the loop margin and model rows that have no bench yet, stand
+in `signoff/pending` with their reasons, together with the design-run
+budgets that are not met yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Core | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Consecutive PRBS7 bits without error at 40 mV input, typical | at least 64 | 8 | bits | tt_1v20_27C vin=0.04 | 8 | 8 | extracted | missed |
-| Consecutive PRBS7 bits without error at 40 mV input, every corner, extracted core | at least 64 | 6 | bits | ff_1v26_105C vin=0.04 | 6 | 90 | extracted | missed |
-| Consecutive PRBS7 bits without error at 15 mV input, typical, extracted core | at least 64 | 7 | bits | tt_1v20_27C vin=0.015 | 7 | 7 | extracted | missed (stretch) |
-| Macro power while demodulating | at most 36 | 28.77 | mW | tt_1v20_27C vin=0.04 | 28.77 | 28.77 | extracted | met |
-| Net pump current at zero phase error after trim, share of average REF current | at least -3, at most 3 | 3.687 | % | ff_1v26_105C sample 4 | -2.411 | 3.687 | extracted | missed |
-| Net pump current at zero phase error at the nominal trim code, printed only | no limit | 11.39 | % | tt_1v20_27C sample 1 | -12.16 | 21.73 | extracted | measured (stretch) |
-| Margin of 3.285 GHz inside the fine range at -40 and 105 C, coarse code set at 27 C | at least 60 | 138.6 | MHz | ss_1v14_m40C | 138.6 | 157.3 | extracted | met |
+| Consecutive PRBS7 bits without error at 40 mV input, typical | at least 64 | 90 | bits | tt_1v20_27C vin=0.04 | 90 | 90 | extracted | met |
+| Consecutive PRBS7 bits without error at 40 mV input, every corner, extracted core | at least 64 | 8 | bits | ff_1v26_105C vin=0.04 | 8 | 90 | extracted | missed |
+| Consecutive PRBS7 bits without error at 15 mV input, typical, extracted core | at least 64 | 13 | bits | tt_1v20_27C vin=0.015 | 13 | 13 | extracted | missed (stretch) |
+| Macro power while demodulating | at most 36 | 30.58 | mW | tt_1v20_27C vin=0.04 | 30.58 | 30.58 | extracted | met |
+| Net pump current at zero phase error after trim, share of average REF current | at least -3, at most 3 | 1.987 | % | ss_1v14_m40C sample 9 | -1.952 | 1.987 | extracted | met |
+| Net pump current at zero phase error at the nominal trim code, printed only | no limit | 10.5 | % | tt_1v20_27C sample 1 | -5.429 | 12.76 | extracted | measured (stretch) |
+| Margin of 3.285 GHz inside the fine range at -40 and 105 C, coarse code set at 27 C | at least 60 | 140.9 | MHz | ss_1v14_m40C | 140.9 | 159.6 | extracted | met |
 | Oscillator start-up: supply ramp to tank amplitude within 10 % of final | at most 10 | 8.4 | ns | ss_1v14_m40C | 6.8 | 8.4 | none | met |
 | Loop phase margin, model with detector and oscillator gains from transistor runs | at least 50 |  | deg |  |  |  |  | not measured |
 | Model against transistors, average pump current at +-pi/4 phase error | at most 10 |  | % |  |  |  |  | not measured |
-| REF sink current with the fine-control net at 0.30 V, share of its value at VDD/2 | at least 80 | 102.94 | % | ff_1v26_105C | 102.94 | 103.71 | pump schematic | met |
-| ERR source current with the fine-control net at VDD - 0.30 V, share of its value at VDD/2 | at least 80 | 92.368 | % | ff_1v26_105C | 92.368 | 93.7 | pump schematic | met |
-| Detector slope at zero phase error, share of average REF current per ps, 27 C trim code | at least 1 | 0.1864 | %/ps | ff_1v26_105C | 0.1864 | 0.4015 | extracted | missed |
-| Net pump current at +pi/4 phase error (clock late), share of average REF current | at least 40 | -1.637 | % | ss_1v14_m40C | -1.637 | 3.064 | extracted | missed |
-| Net pump current at -pi/4 phase error (clock early), share of average REF current | at most -40 | -16.27 | % | ff_1v26_105C | -29.59 | -16.27 | extracted | missed |
-| Trim code chosen by the production trim | at least 1, at most 6 | 0 | code | tt_1v20_27C sample 2 | 0 | 7 | extracted | missed |
+| REF sink current with the fine-control net at 0.30 V, share of its value at VDD/2 | at least 80 | 102.8 | % | ff_1v26_105C | 102.8 | 103.44 | pump schematic | met |
+| ERR source current with the fine-control net at VDD - 0.30 V, share of its value at VDD/2 | at least 80 | 90.863 | % | ff_1v26_105C | 90.863 | 93.635 | pump schematic | met |
+| Detector slope at zero phase error, share of average REF current per ps, 27 C trim code | at least 1 |  | %/ps |  |  |  |  | not measured |
+| Net pump current at +pi/4 phase error (clock late), share of average REF current | at least 40 |  | % |  |  |  |  | not measured |
+| Net pump current at -pi/4 phase error (clock early), share of average REF current | at most -40 |  | % |  |  |  |  | not measured |
+| Trim code chosen by the production trim | at least 1, at most 6 | 1 | code | tt_1v20_27C sample 1 | 1 | 6 | extracted | met |
 
 The drawn core's own configuration, `signoff run signoff/pd_core.toml`, ended
 with `SIGNOFF PASS` in the same `.ci/run`: KLayout DRC and Magic and netgen
 LVS clean, the extraction accepted, the planted missing-contact fault caught
-by LVS, and its one row met on the extracted core.
+by LVS, and its one row met on the extracted core at ten seeds at each of
+the three corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Net pump current of the drawn core at zero phase error after trim, share of average REF current | at least -3, at most 3 | -2.397 | % | tt_1v20_27C sample 7 | -2.397 | 1.792 | met |
+| Net pump current of the drawn core at zero phase error after trim, share of average REF current | at least -3, at most 3 | 2.575 | % | ss_1v14_m40C sample 5 | -1.949 | 2.575 | met |
 
-Mismatch of this row runs at tt_1v20_27C, at ten seeds; the core area is
-29 820 um2. The pump compliance rows keep the pump's schematic, because they
-hold ERR and REF at static CML levels, which the drawn core's pins cannot
-set.
+The core's area is 30 531 um2 (`pd_core.area_um2`). The pump compliance
+rows keep the pump's schematic, because they hold ERR and REF at static CML levels, which the
+drawn core's pins cannot set.
 
 ## 2. Pins
 
