@@ -97,15 +97,7 @@ foreach sign {-1 1} tag {P N} {
             core::rect metal2 [expr {$ex - 0.3}] [expr {$ey - 0.15}] [expr {$ex + 0.3}] [expr {$ey + 0.15}]
         }
     }
-    for {set k 0} {$k < $n_shift - 1} {incr k} {
-        lassign [lindex $ends $k] tx0 ty0 bx0 by0
-        lassign [lindex $ends [expr {$k + 1}]] tx1 ty1 bx1 by1
-        if {$k % 2 == 0} {
-            core::wire metal3 0.3 $tx0 $ty0 $tx1 $ty1
-        } else {
-            core::wire metal3 0.3 $bx0 $by0 $bx1 $by1
-        }
-    }
+    core::serpentine $ends high
     set y_end [lindex $ends 0 3]
 
     # Bypass cap over the banks, BL on the top plate. The bottom plate is

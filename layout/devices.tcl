@@ -499,16 +499,23 @@ proc mirror::bank {tag sign w lengths x_inner y_out pitch} {
         set seg [mirror::resistor XR${tag}$k $w [lindex $lengths $k] $x $cy]
         lappend ends [concat [core::res_end $seg R1] [core::res_end $seg R2]]
     }
-    for {set k 0} {$k < $n - 1} {incr k} {
+    core::serpentine $ends low
+    return [list [lrange [lindex $ends 0] 0 1] [lrange [lindex $ends end] 2 3]]
+}
+
+# Links a row of resistor segments, each given as {top x, top y, bottom x,
+# bottom y}, end to end on metal3, the first link at the side named.
+proc core::serpentine {ends first} {
+    set sides [expr {$first eq "high" ? {top bottom} : {bottom top}}]
+    for {set k 0} {$k < [llength $ends] - 1} {incr k} {
         lassign [lindex $ends $k] tx0 ty0 bx0 by0
         lassign [lindex $ends [expr {$k + 1}]] tx1 ty1 bx1 by1
-        if {$k % 2 == 0} {
-            core::wire metal3 0.3 $bx0 $by0 $bx1 $by1
-        } else {
+        if {[lindex $sides [expr {$k % 2}]] eq "top"} {
             core::wire metal3 0.3 $tx0 $ty0 $tx1 $ty1
+        } else {
+            core::wire metal3 0.3 $bx0 $by0 $bx1 $by1
         }
     }
-    return [list [lrange [lindex $ends 0] 0 1] [lrange [lindex $ends end] 2 3]]
 }
 
 # Draws the gate from its device names and sizes ({w nf} each, the load as
