@@ -10,7 +10,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 DESIGN  := $(PYTHON) -m daylink.spice
 
 .PHONY: test unit layout layout-png extract cell-caps signoff sim lock design closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune
-.PHONY: xor-compare loop-plan pin-levels
+.PHONY: xor-compare loop-plan pin-levels ck-level
 .PHONY: null-drift acquisition crossed crossed-blocks crossed-macro clean
 
 # -----------------------------------------------------------------------------
@@ -80,7 +80,7 @@ build/layout/pd_core.gds: $(LAYOUT_SOURCES)
 # wire estimates of design/core_wires.sp.
 RECORD    = $(PYTHON) -m daylink.record
 
-design: closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune null-drift acquisition \
+design: closed-loop latch pd-phase ck-level headroom testgate pump-dc limiter outbuf vco-tune null-drift acquisition \
         xor-compare loop-plan
 
 closed-loop: extract
@@ -92,6 +92,10 @@ latch: extract
 
 pd-phase: extract
 	$(RECORD) $@ -- $(DESIGN) design/pd_phase.sp --extracted --corner {corner} --out build/design/$@.{corner}
+
+# clock high level and swing at -40, 27 and 105 C, on the drawn core's clock pins
+ck-level: extract
+	$(RECORD) $@ -- $(DESIGN) design/ck_level.sp --extracted --corner {corner} --out build/design/$@.{corner}
 
 headroom:
 	$(RECORD) $@ --temps -- $(DESIGN) design/headroom_front.sp --corner {corner} {temp} --out build/design/$@.front.{corner}{temp_tag}

@@ -60,6 +60,18 @@ XMTS   TS     IB     VSS    VSS  sg13_lv_nmos w=80u l=0.5u ng=20 as=14.3p ad=14.
 * latch tails drain room at ss, -40 C, where the latch, MUX and REF outputs
 * swing only 0.18 V to 0.28 V single-ended.
 XRCM   VDD    CKTOP  VSS  rsil w=10u l=138.5u b=0    $ 100 ohm, 0.26 V at 2.6 mA
+
+* The level follows rsil's temperature coefficient. At the fast corner it
+* grew by 72 mV from 27 C to 105 C and moved the pump null by -11 % of REF
+* against the 27 C trim. XMCL, a quarter of VDD under VDD at its gate, stays
+* below threshold except where the threshold is low and the die hot. It takes
+* 0.6 mA of the tail at ff, 105 C, 0.16 mA at ff, 27 C and under 0.03 mA at
+* tt, 27 C and ss, -40 C.
+XMCL   CKTOP  VCL    VDD    VDD  sg13_lv_pmos w=500u l=0.13u ng=125 as=85p ad=85p ps=585u pd=585u
+XRCL1  VDD    VCL    VSS  rsil w=0.5u l=357u b=0    $ 5 kohm
+XRCL2  VCL    VSS    VSS  rsil w=0.5u l=1071u b=0    $ 15 kohm
+XCCL   VCL    VDD    cap_cmim w=14.14u l=14.14u
+
 XRCP   CKTOP  CK_P   VSS  rsil w=2u l=65.7u b=0    $ 233 ohm, 0.6 V swing
 XRCN   CKTOP  CK_N   VSS  rsil w=2u l=65.7u b=0
 XMDP   CK_N   SO_P   SD     VSS  sg13_lv_nmos w=28u l=0.13u ng=14 as=5.1p ad=5.1p ps=35.1u pd=35.1u    $ 0.09 mA/um

@@ -24,9 +24,9 @@ OUTBUF = ROOT / "cells" / "outbuf.spice"
 # again after a change to the limiter, ckbuf or the core's input pairs.
 PIN_LEVELS = {
     #                  D cm    D amp   CK cm   CK amp
-    "tt_1v20_27C":    (0.842,  0.189,  0.684,  0.217),
+    "tt_1v20_27C":    (0.842,  0.189,  0.686,  0.217),
     "ss_1v14_m40C":   (0.881,  0.150,  0.765,  0.169),
-    "ff_1v26_105C":   (0.801,  0.129,  0.606,  0.216),
+    "ff_1v26_105C":   (0.801,  0.129,  0.671,  0.232),
 }
 
 # The load rsil and the core's input capacitance take 7 % to 15 % off each

@@ -1425,3 +1425,106 @@ all 90 at 1.14 V and 1.26 V. At ss at 105 C the latch tails sit 224 mV under
 the saturation voltage and REF swings only 20 mV, the oscillator settles in
 10.4 ns and the largest coarse step is 52.0 MHz. The pending list carries
 these figures.
+
+9.13 Clock level over temperature
+---------------------------------
+
+With the production trim at 27 C, ``make null-drift`` gave a pump null of
+-11.0 % of REF at ff_1v26_105C and a static phase error of 22.8 ps, and
+``pd_curve`` found no rising zero crossing there. ``design/ck_level.sp``
+(``make ck-level``) drives ckbuf from the test clock into the extracted
+core's clock pins at -40 C, 27 C and 105 C and prints the clock's high level
+under VDD. At the fast corner that level grew from 253 mV at 27 C to 325 mV
+at 105 C, because the common resistor is rsil (+3100 ppm/K) and carries a
+fixed current. With that one resistor held at its 27 C value in a trial run
+(its ``trise`` set to -78 K, not kept), the null at ff at 105 C with the 27 C
+code moved from -11.0 % to -1.0 %. The same trial showed what a level flat
+over temperature would do elsewhere, as the table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Null, rsil level (%)
+     - Null, level held at 27 C (%)
+   * - ff_1v26_105C at 105 C
+     - -11.0
+     - -1.0
+   * - ff_1v26_105C at -40 C
+     - -17.0
+     - -17.5
+   * - tt_1v20_27C at 105 C
+     - -3.5
+     - -3.9
+   * - tt_1v20_27C at -40 C
+     - -7.1
+     - -2.5
+   * - ss_1v14_m40C at 105 C
+     - -14.4
+     - -7.1
+   * - ss_1v14_m40C at -40 C
+     - -5.0
+     - +4.1
+
+A flat level would move the slow corner at -40 C by +9 %, where the untrimmed
+null of one seed already needs code 1, so it was not built. The fast corner
+at 105 C needs the shallower level, and ss at -40 C needs none. ckbuf now
+has a PMOS bypass (XMCL, 500 um) from VDD to the loads' top node, with its
+gate held a quarter of VDD under VDD by an rsil divider. It stays below
+threshold except where the threshold is low and the die hot, so it takes
+0.6 mA of the 2.6 mA tail at ff at 105 C, 0.16 mA at ff at 27 C and less
+than 0.03 mA at tt at 27 C and at ss at -40 C. The divider draws 60 uA.
+``make ck-level`` gives the clock's high level under VDD before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, -40 / 27 / 105 C (mV)
+     - With the bypass, -40 / 27 / 105 C (mV)
+   * - tt_1v20_27C
+     - 200 / 249 / 313
+     - 199 / 246 / 295
+   * - ss_1v14_m40C
+     - 192 / 242 / 296
+     - 190 / 239 / 293
+   * - ff_1v26_105C
+     - 208 / 253 / 325
+     - 205 / 238 / 249
+
+A 60 um bypass with its gate a third of VDD under VDD moved the null at
+ff at 105 C only to -5.6 % at code 2. With 400 um, 500 um and 600 um at a
+quarter of VDD the 27 C trim picks code 1 at ff, and the null at 105 C with
+that code was -5.3 %, -2.8 % and -0.7 %. The wider the bypass, the higher
+the untrimmed null that ``pump_null`` trims at 105 C. At ff_1v26_105C (ten
+seeds, ``signoff sim``) it lay between 6.5 % and 12.5 % with codes 1 and 2
+at 500 um, and between 8.8 % and 14.5 % at 600 um, beyond the 12.8 % of
+the worst slow seed. The 500 um bypass was kept, so that the untrimmed
+spread of the three corners stays as it was.
+
+``make null-drift`` then gives a static phase error with the 27 C code of
+6.1 ps at ff_1v26_105C, against 22.8 ps. The 27 C trim at ff now picks
+code 1 instead of 2, so the error at ff at -40 C, where the bypass is off,
+grew from 17.6 ps to 21.9 ps. At tt the worst error moved from 9.4 ps to
+11.0 ps at 105 C, and at ss at 105 C from 52.2 ps to 49.3 ps.
+``prbs`` at tt_1v20_27C, run again with ``signoff sim``, still recovers
+90 bits and draws 30.68 mW against 30.58 mW. The core's own bench takes its clock
+levels from ``make pin-levels``, which now gives the fast corner's clock pins
+a common mode of 0.671 V against 0.606 V, and ``pd_null`` at ten seeds at
+tt_1v20_27C and ff_1v26_105C stays between -2.32 % and +1.87 % with codes 0
+to 2 at ff, where the untrimmed null lies between 10.7 % and 15.8 %.
+
+With the bypass, ``pd_curve`` at ff_1v26_105C crosses zero, with a slope of
+0.46 %/ps, +2.4 % at +pi/4, -33.9 % at -pi/4 and a mean of -12.7 % over one
+LO period of phase (``signoff sim``, extracted core). ``prbs`` at 40 mV
+there still recovers only 8 bits. Its fine-control voltage falls from
+0.63 V at release to about 0.5 V at the end, because the characteristic's
+mean over a beat pulls the net down while the oscillator, set at 27 C, runs
+below the carrier at 105 C. The positive half of the characteristic is cut
+short at every corner. ``make pd-phase`` at tt_1v20_27C prints the range of
+X's differential, which rests near -0.3 V between pulses. At zero on that
+bench's axis the X pulse reaches only +0.15 V, and with the clock 38 ps
+later it never crosses zero (-0.04 V at most), so the ERR XOR stays asserted
+and the net current saturates near +30 % of REF. Pulses that short reach full swing only on the node capacitance of
+section 9.10's budgets, and the drawn X, Y, X3 and Y4 carry about twice
+that wiring.

@@ -281,8 +281,11 @@ each finding with its status.
      - critical
      - The pump's switched branches feed one mirror whose output the static
        sink follows through a replica held at the net by an amplifier
-       (design notes, sections 4.2 and 4.3).
-     - ``make null-drift`` (budget 15 ps); ``make pump-dc`` prints the null
+       (design notes, sections 4.2 and 4.3). A bypass in ckbuf holds the
+       fast corner's clock level at 105 C near its 27 C value (design notes,
+       section 9.13).
+     - ``make null-drift`` (budget 15 ps); ``make ck-level`` prints the clock
+       level at -40 C, 27 C and 105 C; ``make pump-dc`` prints the null
        against the net and the amplifier's loop gain and margins
    * - R21
      - A block-level null does not stand for the macro.
