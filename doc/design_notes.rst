@@ -1528,3 +1528,31 @@ later it never crosses zero (-0.04 V at most), so the ERR XOR stays asserted
 and the net current saturates near +30 % of REF. Pulses that short reach full swing only on the node capacitance of
 section 9.10's budgets, and the drawn X, Y, X3 and Y4 carry about twice
 that wiring.
+
+The table gives every recorded attempt at ``prbs`` at 40 mV at
+ff_1v26_105C on an extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Error-free bits
+     - Section
+   * - First drawn core
+     - 6
+     - 8.3
+   * - Rebuilt core, clock level 0.26 V under VDD
+     - 8
+     - 9.11
+   * - Rebuilt core, 400 um clock bypass
+     - 6
+     - 9.13
+   * - Rebuilt core, 500 um clock bypass (kept)
+     - 8
+     - 9.13
+   * - Rebuilt core, 600 um clock bypass
+     - 7
+     - 9.13
+
+The row stays open until the X and Y pulses reach full swing, which needs
+the fast nodes within their wiring budgets.
