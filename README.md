@@ -190,4 +190,4 @@ The table below lists the folders.
 | `layout/`   | Magic Tcl scripts of the drawn core, its extraction reducer and picture renderer |
 | `signoff/`  | Sign-off configurations, locked limits and the pending list |
 | `tests/`    | Unit tests, cases and planted faults |
-| `doc/`      | Design review table and design notes |
+| `doc/`      | Design review table, design notes and the production trim on the tester |
