@@ -1556,3 +1556,29 @@ ff_1v26_105C on an extracted core.
 
 The row stays open until the X and Y pulses reach full swing, which needs
 the fast nodes within their wiring budgets.
+
+9.14 Range of the detector characteristic
+-----------------------------------------
+
+For a steady carrier REF stays asserted, so the REF sink carries I_R
+throughout and the idle side of REF adds nothing. The net current into the
+fine-control net is then I_E d - I_R, where I_E is the ERR dischargers'
+current and d the share of time, weighted by how far the switches steer,
+for which ERR is asserted. The architecture's characteristic (plus and minus
+half of I_R at plus and minus pi/4) assumes I_E = 2 I_R and d = 0.5 at zero
+phase error, which gives a range from -I_R to +I_R. The rebuilt core nulls
+with 36 discharger units and the trim's 2 to 8 against REF's 32, so I_E is
+1.19 to 1.38 times I_R and d lies between 0.73 and 0.84 at the null. Its
+characteristic therefore spans at most +19 % to +38 % of I_R above the null
+and -100 % below it, at codes 1 to 4. ``pd_curve`` reads plateaus of +15 %
+at tt_1v20_27C and +13 % at ss_1v14_m40C because ERR never steers the
+switches fully, and ``pump_null`` prints a Delta of 76.1 ps because ERR's
+differential never falls below zero at the pump pins. The lopsided range
+also sets the negative mean over a beat that ``prbs`` meets at the fast
+corner (section 9.13).
+
+The positive half of pi/4 and more needs d near 0.5 at the null, with ERR
+deasserted at full swing for a quarter LO period. That takes ERR gaps of
+76 ps at full swing at the pump pins and a latch Delta near zero, after
+which the discharger count returns to twice REF's. Both rest on edges near
+half of today's 10-90 % times (section 9.10 and the latch runs).
