@@ -1570,8 +1570,9 @@ phase error, which gives a range from -I_R to +I_R. The rebuilt core nulls
 with 36 discharger units and the trim's 2 to 8 against REF's 32, so I_E is
 1.19 to 1.38 times I_R and d lies between 0.73 and 0.84 at the null. Its
 characteristic therefore spans at most +19 % to +38 % of I_R above the null
-and -100 % below it, at codes 1 to 4. ``pd_curve`` reads plateaus of +15 %
-at tt_1v20_27C and +13 % at ss_1v14_m40C because ERR never steers the
+and -100 % below it, at codes 1 to 4. The sliding run of ``pd_curve`` in the
+clean-clone CI of commit 088464a tops out at +16 % at tt_1v20_27C and +15 %
+at ss_1v14_m40C, because ERR never steers the
 switches fully, and ``pump_null`` prints a Delta of 76.1 ps because ERR's
 differential never falls below zero at the pump pins. The lopsided range
 also sets the negative mean over a beat that ``prbs`` meets at the fast
