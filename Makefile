@@ -10,7 +10,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 DESIGN  := $(PYTHON) -m daylink.spice
 
 .PHONY: test unit layout layout-png extract cell-caps signoff sim lock design closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune
-.PHONY: xor-compare loop-plan pin-levels ck-level
+.PHONY: xor-compare loop-plan pin-levels ck-level area
 .PHONY: null-drift acquisition crossed crossed-blocks crossed-macro clean
 
 # -----------------------------------------------------------------------------
@@ -60,6 +60,10 @@ cell-caps: build/layout/pd_core.gds
 build/extracted/pd_core.reduced.spice: build/layout/pd_core.gds layout/reduce.py
 	signoff extract layout/extract.toml
 	$(PYTHON) layout/reduce.py build/extracted/pd_core.spice $@
+
+# the whole macro's area, estimated at the drawn core's density
+area: build/layout/pd_core.gds
+	$(PYTHON_EXE) design/area_estimate.py $<
 
 # the committed picture of the layout, made anew after a layout change
 layout-png: build/layout/pd_core.gds
