@@ -10,7 +10,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 DESIGN  := $(PYTHON) -m daylink.spice
 
 .PHONY: test unit layout layout-png extract cell-caps signoff sim lock design closed-loop latch pd-phase headroom testgate pump-dc limiter outbuf vco-tune
-.PHONY: xor-compare loop-plan pin-levels ck-level area
+.PHONY: xor-compare loop-plan pin-levels ck-level area figures
 .PHONY: null-drift acquisition crossed crossed-blocks crossed-macro clean
 
 # -----------------------------------------------------------------------------
@@ -64,6 +64,10 @@ build/extracted/pd_core.reduced.spice: build/layout/pd_core.gds layout/reduce.py
 # the whole macro's area, estimated at the drawn core's density
 area: build/layout/pd_core.gds
 	$(PYTHON_EXE) design/area_estimate.py $<
+
+# the datasheet's plots, from the last sign-off run of the macro
+figures:
+	$(PYTHON) doc/figures.py
 
 # the committed picture of the layout, made anew after a layout change
 layout-png: build/layout/pd_core.gds

@@ -18,6 +18,8 @@ SLIDE_FIT_S = 12e-12
 SLIDE_MARGIN_S = 20e-12
 FLAT_LIMIT_PCT = 5.0
 POINT_TOLERANCE_S = 0.1e-12
+# the slid characteristic, kept in the run folder for the datasheet's figure
+CHARACTERISTIC_FILE = "characteristic.csv"
 
 
 # -----------------------------------------------------------------------------
@@ -109,6 +111,28 @@ def slide_figures(offsets, shares, fit_span=SLIDE_FIT_S, quarter=QUARTER_S):
             float(np.interp(-quarter, offsets, shares)))
 
 
+def write_characteristic(path, offsets, shares):
+    offsets, shares = _points(offsets, shares)
+    order = np.argsort(offsets)
+    lines = ["offset_ps,share_pct"] + [f"{offsets[index] * 1e12:.3f},{shares[index]:.4f}"
+                                       for index in order]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_characteristic(path):
+    """Phase offsets (s) and shares (%) of a written characteristic."""
+    rows = path.read_text().split()
+    if not rows or rows[0] != "offset_ps,share_pct":
+        raise measure.MeasureError(f"{path} is not a written characteristic")
+    try:
+        values = np.array([[float(field) for field in row.split(",")] for row in rows[1:]])
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from error
+    if values.ndim != 2 or values.shape[1] != 2 or len(values) < 2:
+        raise measure.MeasureError(f"{path} holds no characteristic")
+    return _points(values[:, 0] * 1e-12, values[:, 1])
+
+
 # -----------------------------------------------------------------------------
 # Tester runs
 # -----------------------------------------------------------------------------
@@ -175,6 +199,7 @@ def curve(context, vin, coarse_code=0):
         shares.append(100 * net / reference)
 
     slide_offsets, slide_shares, mean_share = slide(context, vin, zero, code, coarse_code, temp)
+    write_characteristic(context.folder / CHARACTERISTIC_FILE, slide_offsets, slide_shares)
     slide_slope, slide_plus, slide_minus = slide_figures(slide_offsets, slide_shares)
     plus, minus = quarter_shares(offsets, shares)
     near = np.abs(np.asarray(offsets)) < QUARTER_S / 2

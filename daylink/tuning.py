@@ -10,6 +10,8 @@ COMPLIANCE_V = 0.30
 BAND_HZ = 200e6
 CHOICE_TEMP = 27.0
 EXTREME_TEMPS = (-40.0, 105.0)
+# the coarse curve at 27 C, kept in the run folder for the datasheet's figure
+COARSE_FILE = "coarse.csv"
 
 
 def largest_step_in_band(frequencies, target=LO_HZ, band=BAND_HZ):
@@ -41,6 +43,9 @@ def main(argv=None):
     if any(frequencies[code + 1] >= frequencies[code] for code in range(15)):
         raise BenchError("coarse frequency does not fall with every code: "
                          + ", ".join(f"{f / 1e9:.4f}" for f in frequencies))
+    lines = ["code,frequency_ghz"] + [f"{index},{hertz / 1e9:.6f}"
+                                      for index, hertz in enumerate(frequencies)]
+    (context.folder / COARSE_FILE).write_text("\n".join(lines) + "\n")
     code = min(range(16), key=lambda index: abs(frequencies[index] - LO_HZ))
     report("code", code, "{:d}")
     report("span_low_ghz", frequencies[15] / 1e9)

@@ -116,3 +116,24 @@ def test_slide_figures_need_the_quarters():
     offsets = np.linspace(-20e-12, 20e-12, 9)
     with pytest.raises(measure.MeasureError):
         pd_curve.slide_figures(offsets, 1.3 * offsets * 1e12)
+
+
+def test_written_characteristic_reads_back_sorted(tmp_path):
+    path = tmp_path / "characteristic.csv"
+    pd_curve.write_characteristic(path, [20e-12, -40e-12, 0.0], [15.0, -30.0, 1.5])
+    offsets, shares = pd_curve.read_characteristic(path)
+    assert offsets * 1e12 == pytest.approx([-40.0, 0.0, 20.0])
+    assert shares == pytest.approx([-30.0, 1.5, 15.0])
+
+
+def test_garbled_characteristic_fails(tmp_path):
+    path = tmp_path / "characteristic.csv"
+    path.write_text("offset_ps,share_pct\n1.0,abc\n2.0,3.0\n")
+    with pytest.raises(measure.MeasureError):
+        pd_curve.read_characteristic(path)
+    path.write_text("time,value\n1.0,2.0\n2.0,3.0\n")
+    with pytest.raises(measure.MeasureError):
+        pd_curve.read_characteristic(path)
+    path.write_text("offset_ps,share_pct\n")
+    with pytest.raises(measure.MeasureError):
+        pd_curve.read_characteristic(path)
