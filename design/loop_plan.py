@@ -8,14 +8,12 @@ import pathlib
 import re
 import sys
 
-import control
-import numpy as np
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from daylink.bench import LO_PERIOD  # noqa: E402
+from daylink.loop_margin import LoopError, margin  # noqa: E402
 
 RESULTS = ROOT / "design" / "results"
 
@@ -31,48 +29,15 @@ LATENCY_PS    = 130.0
 MIN_PM_DEG    = 50.0
 
 
-class LoopError(RuntimeError):
-    pass
-
-
 # -----------------------------------------------------------------------------
 # Loop model
 # -----------------------------------------------------------------------------
+# The loop_margin bench holds the model, so that the plan and the bench agree.
 
 def detector_gain(slope_pct_ps, iref_a, density=1.0):
     """K_PD in A per radian of LO phase from a steady-carrier slope."""
     slope_per_s = slope_pct_ps / 100.0 * 1e12
     return density * slope_per_s * iref_a * LO_PERIOD / (2 * math.pi)
-
-
-def open_loop(k_pd, kvco_hz_v, r_ohm, c1_f, c2_f):
-    """Rational part of the loop gain; the latency is applied as exact phase."""
-    if k_pd * kvco_hz_v <= 0:
-        raise LoopError("loop gain product K_PD * K_VCO is not positive")
-    filter_tf = control.tf([r_ohm * c1_f, 1.0],
-                           [r_ohm * c1_f * c2_f, c1_f + c2_f, 0.0])
-    vco_tf = control.tf([2 * math.pi * kvco_hz_v], [1.0, 0.0])
-    return k_pd * filter_tf * vco_tf
-
-
-def margin(k_pd, kvco_hz_v, r_ohm, c1_f, c2_f, latency_s):
-    """Phase margin in degrees and crossover in hertz."""
-    loop = open_loop(k_pd, kvco_hz_v, r_ohm, c1_f, c2_f)
-
-    # The magnitude falls monotonically, so bisect on it in log frequency.
-    low, high = 1e3, 1e12
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(loop(1j * middle)) > 1.0:
-            low = middle
-        else:
-            high = middle
-    crossover = math.sqrt(low * high)
-    phase = math.degrees(np.angle(loop(1j * crossover)))
-    if phase > 0:
-        phase -= 360.0
-    phase -= math.degrees(crossover * latency_s)
-    return 180.0 + phase, crossover / (2 * math.pi)
 
 
 # -----------------------------------------------------------------------------
