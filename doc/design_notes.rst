@@ -1583,3 +1583,83 @@ deasserted at full swing for a quarter LO period. That takes ERR gaps of
 76 ps at full swing at the pump pins and a latch Delta near zero, after
 which the discharger count returns to twice REF's. Both rest on edges near
 half of today's 10-90 % times (section 9.10 and the latch runs).
+
+10. Loop
+========
+
+10.1 Loop margin
+----------------
+
+The loop_margin bench measures the loop's gains at the corner's process and
+supply and at -40 C, 27 C and 105 C, and computes the phase margin with
+python-control, with 130 ps of detector latency applied as phase. K_PD is
+the net current at zero phase error plus and minus 0.1 rad on the tester
+pins with the 27 C trim code, times a transition density of 0.88. K_VCO and
+the whole capacitance of the fine-control net come from one run with TEST
+low, in which a 400 uA current step carries the net across the lock point.
+The net's voltage, averaged over each tank period, is fitted to that
+capacitance in parallel with the filter, whose R and C1 come from an AC run
+of the filter alone. The table gives the figures of the first runs on the
+extracted core, made before the clock bypass of section 9.13.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - K_PD (uA/rad)
+     - K_VCO (MHz/V)
+     - R (ohm)
+     - C1 (pF)
+     - Net (pF)
+     - Margin (deg)
+     - Crossover (MHz)
+   * - tt_1v20_27C
+     - -40, 27, 105
+     - 231, 225, 102
+     - 1148, 939, 792
+     - 158, 199, 248
+     - 56.0
+     - 3.89, 3.76, 3.66
+     - 56.3, 58.6, 54.1
+     - 42.2, 41.0, 21.2
+   * - ss_1v14_m40C
+     - -40, 27, 105
+     - 122, 109, 38
+     - 1369, 853, 882
+     - 180, 226, 281
+     - 61.6
+     - 3.54, 3.56, 3.37
+     - 57.0, 55.7, 46.96
+     - 31.0, 22.1, 11.4
+   * - ff_1v26_105C
+     - -40, 27, 105
+     - 354, 306, 167
+     - 991, 884, 693
+     - 136, 172, 214
+     - 50.4
+     - 4.22, 4.14, 4.02
+     - 53.0, 55.3, 51.8
+     - 48.3, 45.5, 26.0
+
+At ss at 105 C the mean REF current falls to 290 uA, against 420 uA at
+27 C, because REF swings only tens of millivolts there (section 9.12), and
+K_PD falls with it. The margin of 46.96 degrees misses the 50 degrees of the
+row. The planted fault shortens the filter resistor tenfold, which puts the
+zero far above the crossover, and a run at tt_1v20_27C on a patched copy gave
+6.7 degrees.
+
+Three things went wrong on the way. The tank puts about 50 mV peak to peak of
+ripple on the net, so the first capacitance fit left 16 mV rms against a
+35 mV step, and averaging over each tank period brought it to 1 mV. With
+TEST high the tank ran 11 MHz faster than with TEST low at the same net
+voltage (3.3275 GHz against 3.3166 GHz at tt_1v20_27C), so a slope taken
+from one point of each set-up was wrong by a factor of up to three, and
+both points now come from the TEST-low run. The coarse choice and the
+tuning row measure with TEST high, so they see the same offset. The net's
+capacitance reads 3.36 pF with a 200 uA step and 3.76 pF with 400 uA at
+tt_1v20_27C, so it is good to about 10 %, and it lies above the 3.0 pF to
+3.5 pF of the architecture. K_VCO at -40 C reaches 1148 MHz/V at tt and
+1369 MHz/V at ss, above the 600 MHz/V to 1000 MHz/V that the architecture
+expects. A corner takes 7 to 8 minutes of CPU, most of it the flip searches
+at -40 C and 105 C.

@@ -391,8 +391,12 @@ against it. The table lists each case with the run that covers it.
        105 C.
      - critical
      - I_R = 0.8 mA, R = 200 ohm, C1 = 56 pF (design notes, section 9.5).
-     - ``make loop-plan`` with python-control; the loop_margin row follows
-       with the model
+       The loop_margin bench measures K_PD, K_VCO, R, C1 and the net's
+       capacitance at -40 C, 27 C and 105 C. It gives 46.96 degrees at ss at
+       105 C, where the mean REF current falls, so the row stays open
+       (design notes, section 10.1).
+     - Spec row ``loop_pm`` (``loop_margin``) with the planted
+       loop-filter resistor fault; ``make loop-plan``
    * - R32
      - A lock 18 ns after release left at most 61 bits in a 60 ns run.
      - major
