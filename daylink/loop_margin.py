@@ -227,12 +227,7 @@ def net_body(coarse_code, vc, stop_s, saves):
 Vtest     test 0 dc 0
 Vtune     vtune 0 dc {{vdd/2}}
 Vlo_sel   lo_sel 0 dc 0
-Rtclk_p   tclk_p vterm 50
-Rtclk_n   tclk_n vterm 50
-Rin_p     in_p vterm 50
-Rin_n     in_n vterm 50
-Vterm     vterm 0 dc {{vdd/2}}
-Iprobe    0 xdut.vc pwl({step})
+{oscillator.QUIET_INPUTS}Iprobe    0 xdut.vc pwl({step})
 {tank_seed(f" v(xdut.vc)={vc:.4f} v(xdut.xfilter.mid)={vc:.4f}")}{transient(stop_s, saves, "net.dat")}"""
 
 

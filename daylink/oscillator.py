@@ -8,18 +8,22 @@ SETTLE_S = 2.0e-9
 OBSERVE_S = 2.0e-9
 
 
+# TCLK and IN terminated at VDD/2, as a tester leaves them while the tank runs
+QUIET_INPUTS = """Rtclk_p   tclk_p vterm 50
+Rtclk_n   tclk_n vterm 50
+Rin_p     in_p vterm 50
+Rin_n     in_n vterm 50
+Vterm     vterm 0 dc {vdd/2}
+"""
+
+
 def tank_body(code, vc):
     """The macro on the tester: TEST high with VTUNE forcing the fine net, IN quiet."""
     return f"""{macro(code, 4)}
 Vtest     test 0 dc {{vdd}}
 Vtune     vtune 0 dc {vc:.4f}
 Vlo_sel   lo_sel 0 dc 0
-Rtclk_p   tclk_p vterm 50
-Rtclk_n   tclk_n vterm 50
-Rin_p     in_p vterm 50
-Rin_n     in_n vterm 50
-Vterm     vterm 0 dc {{vdd/2}}
-{tank_seed()}{transient(SETTLE_S + OBSERVE_S, ["v(lc_p)", "v(lc_n)"], "tank.dat")}"""
+{QUIET_INPUTS}{tank_seed()}{transient(SETTLE_S + OBSERVE_S, ["v(lc_p)", "v(lc_n)"], "tank.dat")}"""
 
 
 def frequency(context, code, vc, temp=None):

@@ -32,6 +32,17 @@ def source(bench, corner, name):
     return path
 
 
+def finish(figure, axes, out, title, xlabel, ylabel):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
 def detector(out):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
@@ -42,14 +53,8 @@ def detector(out):
     for sign in (-1, 1):
         axes.axvline(sign * quarter_ps, color="grey", linewidth=0.8, linestyle=":")
     axes.axhline(0, color="grey", linewidth=0.8)
-    axes.set_xlabel("phase error (ps), clock late positive")
-    axes.set_ylabel("net pump current (% of REF)")
-    axes.set_title("Detector characteristic, 27 C trim code, extracted core")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
+    finish(figure, axes, out, "Detector characteristic, 27 C trim code, extracted core",
+           "phase error (ps), clock late positive", "net pump current (% of REF)")
 
 
 def coarse(out):
@@ -61,14 +66,8 @@ def coarse(out):
             raise FigureError(f"coarse curve at {corner} has shape {data.shape}")
         axes.plot(data[:, 0], data[:, 1], marker="o", markersize=3, label=corner)
     axes.axhline(LO_GHZ, color="grey", linewidth=0.8)
-    axes.set_xlabel("COARSE code")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Coarse bands at 27 C, fine control at VDD/2")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
+    finish(figure, axes, out, "Coarse bands at 27 C, fine control at VDD/2", "COARSE code",
+           "frequency (GHz)")
 
 
 def main():
