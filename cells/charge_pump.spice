@@ -3,15 +3,16 @@
 * =============================================================================
 
 .subckt charge_pump ERR_P ERR_N REF_P REF_N TRIM2 TRIM1 TRIM0 VC IB VDDR VDD VSS
-+ err_units=18
++ erra_units=16 errb_units=18
 
 * -----------------------------------------------------------------------------
 * Unit counts
 * -----------------------------------------------------------------------------
 * Every switched sink is built of one unit finger (2u x 0.5u, 25 uA at
 * 50 uA on IB). REF is 32 units (I_R = 0.8 mA), the replica 8 units and the
-* trim LSB 2 units. err_units alone sets the discharger ratio and centres
-* code 4 on the ERR widening of the core.
+* trim LSB 2 units. The discharger counts alone set the discharger ratio.
+* 34 units put code 4 near the middle of the untrimmed null over the corners
+* and mismatch seeds, which 36 units left 5 % of REF high.
 *
 * REF and ERR reach VC through the same PMOS mirror. ERR and the idle side of
 * REF charge VC, and a static sink of I_R takes the current back, so the net
@@ -37,10 +38,10 @@ XMrefn  PIN   REF_N NREF VSS  sg13_lv_nmos w=9u l=0.13u ng=3 as=2.04p ad=2.04p p
 * ERR dischargers
 * -----------------------------------------------------------------------------
 * Two separate sinks so that each mismatches on its own draw.
-XMerra  NERR  IB    VSS  VSS  sg13_lv_nmos w={err_units*2u} l=0.5u ng={err_units}
-+ as={(err_units+1)*0.34p} ad={(err_units+1)*0.34p} ps={(err_units+1)*2.34u} pd={(err_units+1)*2.34u}
-XMerrb  NERR  IB    VSS  VSS  sg13_lv_nmos w={err_units*2u} l=0.5u ng={err_units}
-+ as={(err_units+1)*0.34p} ad={(err_units+1)*0.34p} ps={(err_units+1)*2.34u} pd={(err_units+1)*2.34u}
+XMerra  NERR  IB    VSS  VSS  sg13_lv_nmos w={erra_units*2u} l=0.5u ng={erra_units}
++ as={(erra_units+1)*0.34p} ad={(erra_units+1)*0.34p} ps={(erra_units+1)*2.34u} pd={(erra_units+1)*2.34u}
+XMerrb  NERR  IB    VSS  VSS  sg13_lv_nmos w={errb_units*2u} l=0.5u ng={errb_units}
++ as={(errb_units+1)*0.34p} ad={(errb_units+1)*0.34p} ps={(errb_units+1)*2.34u} pd={(errb_units+1)*2.34u}
 
 * trim units, enabled by static switches
 XMt0    T0    IB    VSS  VSS  sg13_lv_nmos w=4u  l=0.5u ng=2 as=1.02p ad=1.02p ps=7.02u  pd=7.02u

@@ -7,7 +7,7 @@
 * -----------------------------------------------------------------------------
 * Zero resistor and integrating capacitor
 * -----------------------------------------------------------------------------
-XR1     VC    MID   VSS  rsil w=2u l=56.14u b=0    $ 200 ohm
+XR1     VC    MID   VSS  rsil w=2u l=79u b=0    $ 280 ohm, for the measured detector gain
 * C1 of 56 pF as eight 7 pF plates
 XC1a    MID   VSS   cap_cmim w=68.27u l=68.27u
 XC1b    MID   VSS   cap_cmim w=68.27u l=68.27u

@@ -1584,6 +1584,48 @@ deasserted at full swing for a quarter LO period. That takes ERR gaps of
 which the discharger count returns to twice REF's. Both rest on edges near
 half of today's 10-90 % times (section 9.10 and the latch runs).
 
+9.15 Centring of the discharger trim
+------------------------------------
+
+The clean-clone CI of commit 040defb, the first with the clock bypass of
+section 9.13, failed the trim code row: one seed at ss_1v14_m40C needed
+code 0. The bypass added devices ahead of pd_core in the netlist, so every
+seed drew new mismatch, and the untrimmed null of the thirty seeds spread
+from -5.3 % to +16.0 % of REF, with a standard deviation of 6.5 % at
+ss_1v14_m40C against about 2 % at the other two corners. The bypass itself
+is off at ss at -40 C. The trim covers about -10.5 % to +14.7 % with codes
+1 to 6 (4.2 % a code), and the seeds sat about 5 % high in that window at
+every corner, because the 36 discharger units had been set on an earlier core. Two ERR-a units, a point-symmetric pair of the sink array,
+became dummies, so the dischargers hold 34 units and the untrimmed null
+falls by about 4.8 %. The drawn core's own configuration then passed, with
+``pd_null`` between -2.06 % and +2.24 % and codes 2 to 6 over its thirty
+seeds, and ``pump_null`` (``signoff sim``, ten seeds a corner) gave the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed null (%)
+     - Trimmed null (%)
+     - Codes
+   * - tt_1v20_27C
+     - -2.5 to +5.2
+     - -2.12 to +1.33
+     - 3 to 5
+   * - ss_1v14_m40C
+     - -9.1 to +11.8
+     - -1.91 to +1.85
+     - 1 to 6
+   * - ff_1v26_105C
+     - +2.3 to +8.7
+     - -2.10 to +1.48
+     - 2 to 3
+
+The slow corner still uses both end codes. Its spread comes from mismatch,
+at four times the 1.5 % of the architecture's budget, and it stays on the
+pending list.
+
 10. Loop
 ========
 
@@ -1663,3 +1705,41 @@ tt_1v20_27C, so it is good to about 10 %, and it lies above the 3.0 pF to
 1369 MHz/V at ss, above the 600 MHz/V to 1000 MHz/V that the architecture
 expects. A corner takes 7 to 8 minutes of CPU, most of it the flip searches
 at -40 C and 105 C.
+
+10.2 Filter resistor for the measured gain
+------------------------------------------
+
+The detector gain is lower than the loop plan assumed (K_PD of 40 uA/rad to
+350 uA/rad, against 450 uA/rad for 2 I_R / pi at a density of 0.88), so every crossover of section
+10.1 lay below the geometric mean of the filter's zero and pole, where the
+margin peaks, and at ss at 105 C it fell onto the zero. The loop model of
+the bench, fed with the figures of section 10.1, gave a worst margin of
+54.4, 55.9, 55.0 and 53.9 degrees with R raised by 1.25, 1.4, 1.5 and 1.6
+times. The filter resistor is now 280 ohm (rsil 2 um by 79 um), and C1
+stays at 56 pF. ``loop_margin`` (``signoff sim``, extracted core, with the
+centred trim of section 9.15) then gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin at -40, 27, 105 C (deg)
+     - Crossover at -40, 27, 105 C (MHz)
+     - R at -40, 27, 105 C (ohm)
+   * - tt_1v20_27C
+     - 58.5, 58.2, 60.5
+     - 52.7, 53.6, 31.9
+     - 221, 278, 346
+   * - ss_1v14_m40C
+     - 61.5, 61.8, 58.1
+     - 38.5, 29.1, 14.3
+     - 251, 317, 394
+   * - ff_1v26_105C
+     - 55.5, 55.8, 57.6
+     - 58.0, 55.6, 34.6
+     - 190, 240, 298
+
+``make loop-plan``, which assumes the specified slope of 1.0 %/ps to
+1.31 %/ps, gives 51.5 to 56.6 degrees with the new resistor, against 58.6
+to 59.5 degrees with 200 ohm. Once the detector reaches its specified gain,
+R must come down again. The planted fault now draws the resistor 7.9 um long.

@@ -392,9 +392,10 @@ against it. The table lists each case with the run that covers it.
      - critical
      - I_R = 0.8 mA, R = 200 ohm, C1 = 56 pF (design notes, section 9.5).
        The loop_margin bench measures K_PD, K_VCO, R, C1 and the net's
-       capacitance at -40 C, 27 C and 105 C. It gives 46.96 degrees at ss at
-       105 C, where the mean REF current falls, so the row stays open
-       (design notes, section 10.1).
+       capacitance at -40 C, 27 C and 105 C. It gave 46.96 degrees at ss at
+       105 C, where the mean REF current falls, and R was raised to 280 ohm
+       for the measured detector gain (design notes, sections 10.1 and
+       10.2).
      - Spec row ``loop_pm`` (``loop_margin``) with the planted
        loop-filter resistor fault; ``make loop-plan``
    * - R32

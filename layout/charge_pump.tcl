@@ -392,7 +392,8 @@ pump::track rail_high VDD  83.0 0.5 [expr {$right_edge - 0.5}]
 # unit at (c, r) has its twin at (20 - c, 6 - r), so each centroid is the
 # array's centre.
 #   rows 1, 5   REF 16 each, trim 1 at columns 5 and 15
-#   rows 2, 4   ERR-a and ERR-b interleaved 9 and 9, trim 0 at column 10
+#   rows 2, 4   ERR-a and ERR-b interleaved 8 and 9, trim 0 at column 10,
+#               a dummy at column 1 of row 2 and 19 of row 4
 #   row 3       trim 2 and replica alternating, 4 and 4 each side
 proc pump::unit_group {c r} {
     if {$c == 0 || $c == 20 || $r == 0 || $r == 6} {return dummy}
@@ -407,6 +408,7 @@ proc pump::unit_group {c r} {
             return REF
         }
         2 {
+            if {$c == 1} {return dummy}
             if {$c == 10} {return T0}
             if {$c in {1 3 5 7 9 12 14 16 18}} {return ERRA}
             return ERRB
@@ -472,7 +474,7 @@ for {set r 0} {$r < 7} {incr r} {
         dict lappend trunk_low $net $y
     }
 }
-foreach {group count} {REF 32 ERRA 18 ERRB 18 T0 2 T1 4 T2 8 REP 8} {
+foreach {group count} {REF 32 ERRA 16 ERRB 18 T0 2 T1 4 T2 8 REP 8} {
     if {[dict get $units $group] != $count} {
         error "sink array has [dict get $units $group] $group units, not $count"
     }
