@@ -117,7 +117,9 @@ and until it becomes steadily low, the midpoint of that window is the
 decision flip, and zero phase error lies a quarter LO period later. At that
 phase the trim code whose VTUNE current is nearest zero is kept, found by
 bisection from code 4. The benches `daylink/oscillator.py` and
-`daylink/pump_null.py` carry out these steps on the macro's pins. The
+`daylink/pump_null.py` carry out these steps on the macro's pins, and the
+DAYLINK production trim in `doc/` gives them as a tester runs them, with the
+limits of each step. The
 simulated tester keeps one netlist for every run of a sample, so the sample's
 mismatch draw holds, and moves the TCLK delay and the TRIM pins by PWL
 sources. A sample takes six or seven runs and 63 s to 99 s of CPU at
@@ -145,7 +147,9 @@ extracted netlist for simulation (`make extract`, design notes, section 8.2),
 and runs `signoff run` on both configurations: `signoff/daylink.toml` for the
 macro and `signoff/pd_core.toml` for the drawn core, whose own run checks
 DRC, LVS and extraction, its `pd_null` row and the planted missing-contact
-fault. Magic, netgen and KLayout are needed besides ngspice.
+fault. The macro's configuration carries two planted circuit faults, an
+oscillator tail mirror at a quarter of its ratio and a loop-filter resistor
+drawn a tenth of its length. Magic, netgen and KLayout are needed besides ngspice.
 While designing, one bench at one corner runs with
 `make sim BENCH=prbs CORNER=tt_1v20_27C`. The design runs below are make
 targets outside CI. Each records its figures, failures included, in
@@ -171,6 +175,9 @@ the design notes.
 | `xor-compare` | The XOR forms side by side, ERR's crest and duty at the pump pins |
 | `loop-plan`   | Loop phase margin and crossover with python-control, from a detector slope and the recorded K_VCO and REF current |
 | `pin-levels`  | D and CK levels at the core pins in the macro on the tester, for the tables of `daylink/pd_null.py` |
+| `ck-level`    | Clock high level, swing and the loads' top node at -40 C, 27 C and 105 C, on the drawn core's clock pins |
+| `area`        | The macro's area, estimated block by block at the drawn core's density |
+| `figures`     | The datasheet's plots, from the run folders of the last `signoff run` of the macro |
 | `cell-caps`   | Each block cell extracted alone, its fast pins' wiring against the in-cell budgets |
 | `crossed`     | Each block's shortest bench at the crossed corners, prbs at ss 105 C and ff -40 C and at the supply ends |
 
@@ -190,4 +197,4 @@ The table below lists the folders.
 | `layout/`   | Magic Tcl scripts of the drawn core, its extraction reducer and picture renderer |
 | `signoff/`  | Sign-off configurations, locked limits and the pending list |
 | `tests/`    | Unit tests, cases and planted faults |
-| `doc/`      | Design review table, design notes and the production trim on the tester |
+| `doc/`      | Datasheet, production trim on the tester, design notes and design review table |
