@@ -1553,6 +1553,9 @@ ff_1v26_105C on an extracted core.
    * - Rebuilt core, 600 um clock bypass
      - 7
      - 9.13
+   * - Rebuilt core, 500 um clock bypass, centred trim, 280 ohm filter
+     - 6
+     - 9.15, 10.2
 
 The row stays open until the X and Y pulses reach full swing, which needs
 the fast nodes within their wiring budgets.
@@ -1624,7 +1627,11 @@ figures below.
 
 The slow corner still uses both end codes. Its spread comes from mismatch,
 at four times the 1.5 % of the architecture's budget, and it stays on the
-pending list.
+pending list. With 34 units the dischargers hold 1.19 to 1.31 times I_R at
+codes 2 to 4, so the limit of section 9.14 on the positive half still holds.
+The clean-clone CI of commit 267e0ce confirmed these figures on all thirty
+seeds and recovered 90 bits at tt_1v20_27C and ss_1v14_m40C and 6 bits at
+ff_1v26_105C.
 
 10. Loop
 ========

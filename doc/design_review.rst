@@ -62,8 +62,10 @@ are make targets, and their recorded results are in the design notes.
      - critical
      - Delta is budgeted, code 4 is pre-centred on the simulated Delta, and the
        trim step is about 3.5 %. The rebuilt core's Delta is 17.7 ps to
-       19.3 ps at the three corners, over the budget, but its untrimmed null
-       lies inside codes 1 to 6 at every corner and seed.
+       19.3 ps at the three corners, over the budget. Its discharger count
+       was re-centred to 34 units after a seed at ss needed code 0 (design
+       notes, section 9.15), and its untrimmed null lies inside codes 1 to 6
+       at every corner and seed, with both end codes used at ss.
      - ``make latch`` prints Delta; ``pump_null`` prints the code and the ERR
        widening at zero phase error; ``pump_untrimmed``
    * - R5

@@ -40,39 +40,38 @@ and `signoff run signoff/pd_core.toml` prints its area as
 ## 1. Results
 
 The table below is the spec table of `signoff run signoff/daylink.toml`
-(signoff 1.6c) in the clean-clone `.ci/run` of commit a8b023e, whose last line
-was `SIGNOFF OPEN`. That `.ci/run` took 22 min 38 s of wall time on 8 cores,
-and its CPU time was not recorded. The Core column says what each row simulated of pd_core: its extracted
-netlist (reduced as in the design notes, section 8.2), the pump's schematic,
-or nothing. Every other block is a schematic with estimated wire loads, which
-is why signoff words each status "on the schematic". pump_null and the trim
-code were run at ten mismatch seeds at each corner. The three detector rows
-have no figure, because their bench stopped at ff_1v26_105C, where the
-characteristic with the 27 C trim code never rises through zero. At
-tt_1v20_27C and ss_1v14_m40C it gave a slope of 0.76 %/ps and 0.63 %/ps,
-+15.2 % and +12.1 % at +pi/4 and -34.9 % and -26.3 % at -pi/4. The rows that
-are missed, and the loop margin and model rows that have no bench yet, stand
-in `signoff/pending` with their reasons, together with the design-run
-budgets that are not met yet.
+(signoff 1.6c) in the clean-clone `.ci/run` of commit 267e0ce, whose last line
+was `SIGNOFF OPEN`. That `.ci/run` took 33 min 4 s of wall time on 8 cores, over the
+30 minutes aimed at, because the loop margin row and its planted fault add
+about eight minutes, and its CPU time was not recorded. The Core column says what each row simulated of
+pd_core: its extracted netlist (reduced as in the design notes, section 8.2),
+the pump's schematic, or nothing. Every other block is a schematic with
+estimated wire loads, which is why signoff words each status "on the
+schematic". pump_null and the trim code were run at ten mismatch seeds at
+each corner. The loop margin row takes its gains from transistor runs of the
+whole macro at -40 C, 27 C and 105 C. The rows that are missed, and the model
+row that has no bench yet, stand in `signoff/pending` with their reasons,
+together with the design-run budgets that are not met yet. Both planted
+circuit faults of the macro were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Core | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Consecutive PRBS7 bits without error at 40 mV input, typical | at least 64 | 90 | bits | tt_1v20_27C vin=0.04 | 90 | 90 | extracted | met |
-| Consecutive PRBS7 bits without error at 40 mV input, every corner, extracted core | at least 64 | 8 | bits | ff_1v26_105C vin=0.04 | 8 | 90 | extracted | missed |
-| Consecutive PRBS7 bits without error at 15 mV input, typical, extracted core | at least 64 | 13 | bits | tt_1v20_27C vin=0.015 | 13 | 13 | extracted | missed (stretch) |
-| Macro power while demodulating | at most 36 | 30.58 | mW | tt_1v20_27C vin=0.04 | 30.58 | 30.58 | extracted | met |
-| Net pump current at zero phase error after trim, share of average REF current | at least -3, at most 3 | 1.987 | % | ss_1v14_m40C sample 9 | -1.952 | 1.987 | extracted | met |
-| Net pump current at zero phase error at the nominal trim code, printed only | no limit | 10.5 | % | tt_1v20_27C sample 1 | -5.429 | 12.76 | extracted | measured (stretch) |
-| Margin of 3.285 GHz inside the fine range at -40 and 105 C, coarse code set at 27 C | at least 60 | 140.9 | MHz | ss_1v14_m40C | 140.9 | 159.6 | extracted | met |
+| Consecutive PRBS7 bits without error at 40 mV input, every corner, extracted core | at least 64 | 6 | bits | ff_1v26_105C vin=0.04 | 6 | 90 | extracted | missed |
+| Consecutive PRBS7 bits without error at 15 mV input, typical, extracted core | at least 64 | 17 | bits | tt_1v20_27C vin=0.015 | 17 | 17 | extracted | missed (stretch) |
+| Macro power while demodulating | at most 36 | 30.68 | mW | tt_1v20_27C vin=0.04 | 30.68 | 30.68 | extracted | met |
+| Net pump current at zero phase error after trim, share of average REF current | at least -3, at most 3 | -2.118 | % | tt_1v20_27C sample 6 | -2.118 | 1.849 | extracted | met |
+| Net pump current at zero phase error at the nominal trim code, printed only | no limit | 0.5139 | % | tt_1v20_27C sample 1 | -9.092 | 11.78 | extracted | measured (stretch) |
+| Margin of 3.285 GHz inside the fine range at -40 and 105 C, coarse code set at 27 C | at least 60 | 138.6 | MHz | ss_1v14_m40C | 138.6 | 157.5 | extracted | met |
 | Oscillator start-up: supply ramp to tank amplitude within 10 % of final | at most 10 | 8.4 | ns | ss_1v14_m40C | 6.8 | 8.4 | none | met |
-| Loop phase margin, model with detector and oscillator gains from transistor runs | at least 50 |  | deg |  |  |  |  | not measured |
+| Loop phase margin, model with detector and oscillator gains from transistor runs | at least 50 | 55.51 | deg | ff_1v26_105C | 55.51 | 58.16 | extracted | met |
 | Model against transistors, average pump current at +-pi/4 phase error | at most 10 |  | % |  |  |  |  | not measured |
-| REF sink current with the fine-control net at 0.30 V, share of its value at VDD/2 | at least 80 | 102.8 | % | ff_1v26_105C | 102.8 | 103.44 | pump schematic | met |
-| ERR source current with the fine-control net at VDD - 0.30 V, share of its value at VDD/2 | at least 80 | 90.863 | % | ff_1v26_105C | 90.863 | 93.635 | pump schematic | met |
-| Detector slope at zero phase error, share of average REF current per ps, 27 C trim code | at least 1 |  | %/ps |  |  |  |  | not measured |
-| Net pump current at +pi/4 phase error (clock late), share of average REF current | at least 40 |  | % |  |  |  |  | not measured |
-| Net pump current at -pi/4 phase error (clock early), share of average REF current | at most -40 |  | % |  |  |  |  | not measured |
-| Trim code chosen by the production trim | at least 1, at most 6 | 1 | code | tt_1v20_27C sample 1 | 1 | 6 | extracted | met |
+| REF sink current with the fine-control net at 0.30 V, share of its value at VDD/2 | at least 80 | 102.8 | % | ff_1v26_105C | 102.8 | 103.45 | pump schematic | met |
+| ERR source current with the fine-control net at VDD - 0.30 V, share of its value at VDD/2 | at least 80 | 91.106 | % | ff_1v26_105C | 91.106 | 93.662 | pump schematic | met |
+| Detector slope at zero phase error, share of average REF current per ps, 27 C trim code | at least 1 | 0.4659 | %/ps | ff_1v26_105C | 0.4659 | 0.7687 | extracted | missed |
+| Net pump current at +pi/4 phase error (clock late), share of average REF current | at least 40 | 2.347 | % | ff_1v26_105C | 2.347 | 15.35 | extracted | missed |
+| Net pump current at -pi/4 phase error (clock early), share of average REF current | at most -40 | -26.79 | % | ss_1v14_m40C | -35.76 | -26.79 | extracted | missed |
+| Trim code chosen by the production trim | at least 1, at most 6 | 1 | code | ss_1v14_m40C sample 3 | 1 | 6 | extracted | met |
 
 The drawn core's own configuration, `signoff run signoff/pd_core.toml`, ended
 with `SIGNOFF PASS` in the same `.ci/run`: KLayout DRC and Magic and netgen
@@ -82,11 +81,13 @@ the three corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Net pump current of the drawn core at zero phase error after trim, share of average REF current | at least -3, at most 3 | 2.575 | % | ss_1v14_m40C sample 5 | -1.949 | 2.575 | met |
+| Net pump current of the drawn core at zero phase error after trim, share of average REF current | at least -3, at most 3 | 2.237 | % | ff_1v26_105C sample 6 | -2.062 | 2.237 | met |
 
-The core's area is 30 531 um2 (`pd_core.area_um2`). The pump compliance
-rows keep the pump's schematic, because they hold ERR and REF at static CML levels, which the
-drawn core's pins cannot set.
+The core's area is 30 531 um2 (`pd_core.area_um2`). The pump compliance rows
+keep the pump's schematic, because they hold ERR and REF at static CML levels,
+which the drawn core's pins cannot set. The datasheet in `doc/` gives these
+figures by corner, with the trim codes and an estimate of the whole macro's
+area.
 
 ## 2. Pins
 
