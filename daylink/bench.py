@@ -134,6 +134,11 @@ wrdata {data_file} {names}
 """
 
 
+def temp_tag(temp):
+    """Run-name tag of a temperature: m40c, 27c, 105c."""
+    return f"{'m' if temp < 0 else ''}{abs(temp):g}c"
+
+
 def arguments(description):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", default=None, help="corner name, outside signoff")

@@ -11,7 +11,7 @@ from scipy.optimize import minimize_scalar
 
 from daylink import measure, oscillator, pump_null
 from daylink.bench import (LO_HZ, LO_PERIOD, NOMINAL_CODE, BenchError, Context, arguments,
-                           cpu_seconds, macro, report, tank_seed, transient)
+                           cpu_seconds, macro, report, tank_seed, temp_tag, transient)
 
 TRIM_TEMP = 27.0
 # 27 C comes first, because its lock point is where the other temperatures start
@@ -180,7 +180,7 @@ def net_capacitance(time, vc, edges, start, step_time, step_a, r, c1, limits=NET
     chosen for the smallest residual. Returns (C_net in F, offset current in A,
     rms residual in V).
     """
-    time, vc = measure._clean(time, vc, "fine-control net")
+    time, vc = measure.clean(time, vc, "fine-control net")
     edges = np.asarray(edges, dtype=float)
     edges = edges[(edges >= start) & (edges <= time[-1])]
     if np.sum(edges > step_time) < 8 or np.sum(edges < step_time) < 2:
@@ -211,10 +211,6 @@ def net_capacitance(time, vc, edges, start, step_time, step_a, r, c1, limits=NET
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
-
-def label(temp):
-    return f"{'m' if temp < 0 else ''}{abs(temp):g}c"
-
 
 def net_body(coarse_code, vc, stop_s, saves):
     """The macro with TEST low and IN quiet, a current step injected into the net.
@@ -272,7 +268,7 @@ let in_im = imag(-i(vac))
 print mid_re mid_im in_re in_im
 .endc
 """
-    log, _ = context.run(f"filter_{label(temp)}", body, temp)
+    log, _ = context.run(f"filter_{temp_tag(temp)}", body, temp)
     values = {}
     for name in ("mid_re", "mid_im", "in_re", "in_im"):
         match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
@@ -303,7 +299,7 @@ def oscillator_side(context):
         for attempt in range(NET_RUNS):
             start = start_voltage(predicted, vdd)
             net = net_run(context, coarse_code, start, r, c1, temp,
-                          f"{label(temp)}_{attempt + 1}")
+                          f"{temp_tag(temp)}_{attempt + 1}")
             (v_a, f_a), (v_b, f_b) = net["points"]
             v_lock, kvco = lock_point(v_a, f_a, v_b, f_b)
             if kvco <= 0 or covers(v_lock, v_a, v_b):
@@ -326,15 +322,12 @@ def detector_side(context, vin, locks):
     code = outcome["code"]
     gains = {}
     for temp in TEMPS:
-        tag = label(temp)
+        tag = temp_tag(temp)
         # the trim's own flip serves at 27 C, as in the pd_curve bench
         if temp == TRIM_TEMP:
             zero = outcome["zero_s"]
         else:
-            flipper = pump_null.Tester(context, vin, temp=temp, name=f"flip_{tag}")
-            flip, _, _ = pump_null.find_flip(lambda delays: flipper.states(delays, code),
-                                             batch=pump_null.PHASES_PER_RUN)
-            zero = flip + LO_PERIOD / 4
+            zero = pump_null.zero_at(context, vin, code, temp)
         tester = pump_null.Tester(context, vin, temp=temp, vtune=locks[temp],
                                   name=f"gain_{tag}")
         plus, plus_ref, *_ = tester.currents(zero + shift, code)
@@ -361,7 +354,7 @@ def main(argv=None):
         vco, gain = oscillators[temp], gains[temp]
         pm, crossover = margin(gain["k_pd"], vco["kvco"], vco["r"], vco["c1"], vco["c_net"],
                                LATENCY_S)
-        tag = label(temp)
+        tag = temp_tag(temp)
         report(f"kpd_ua_rad_{tag}", gain["k_pd"] * 1e6)
         report(f"ref_ua_{tag}", gain["ref_a"] * 1e6)
         report(f"vlock_v_{tag}", vco["v_lock"])

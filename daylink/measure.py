@@ -8,7 +8,7 @@ class MeasureError(ValueError):
     pass
 
 
-def _clean(time, value, name="waveform"):
+def clean(time, value, name="waveform"):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape:
@@ -23,7 +23,7 @@ def _clean(time, value, name="waveform"):
 
 
 def window(time, value, start, stop):
-    time, value = _clean(time, value)
+    time, value = clean(time, value)
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record "
                            f"{time[0]:g} to {time[-1]:g} s")
@@ -33,7 +33,7 @@ def window(time, value, start, stop):
 
 def rising_crossings(time, value, level=0.0):
     """Interpolated instants where value rises through level."""
-    time, value = _clean(time, value)
+    time, value = clean(time, value)
     shifted = value - level
     index = np.flatnonzero((shifted[:-1] < 0) & (shifted[1:] >= 0))
     fraction = -shifted[index] / (shifted[index + 1] - shifted[index])
@@ -63,7 +63,7 @@ def peak_amplitude(time, value, start, stop):
 
 def settle_time(time, envelope, tolerance=0.1, final_span=None):
     """Last instant at which envelope lies outside tolerance of its final value."""
-    time, envelope = _clean(time, envelope, "envelope")
+    time, envelope = clean(time, envelope, "envelope")
     span = final_span if final_span is not None else 0.1 * (time[-1] - time[0])
     final = mean(time, envelope, time[-1] - span, time[-1])
     if final == 0:

@@ -5,7 +5,7 @@ import math
 import sys
 
 from daylink import measure, pump_null
-from daylink.bench import LO_PERIOD, BenchError, Context, arguments, report
+from daylink.bench import LO_PERIOD, BenchError, Context, arguments, report, temp_tag
 
 TRIM_TEMP = 27.0
 # 27 C is printed as the reference, and the budget holds at the ends
@@ -52,11 +52,8 @@ def main(argv=None):
 
     errors = []
     for temp in TEMPS:
-        tag = f"{'m' if temp < 0 else ''}{abs(temp):g}c"
-        flipper = pump_null.Tester(context, context.vin, temp=temp, name=f"flip_{tag}")
-        flip, _, _ = pump_null.find_flip(lambda delays: flipper.states(delays, code),
-                                         batch=pump_null.PHASES_PER_RUN)
-        zero = flip + LO_PERIOD / 4
+        tag = temp_tag(temp)
+        zero = pump_null.zero_at(context, context.vin, code, temp)
         for place, vtune in (("low", COMPLIANCE_V), ("mid", vdd / 2),
                              ("high", vdd - COMPLIANCE_V)):
             tester = pump_null.Tester(context, context.vin, temp=temp, vtune=vtune,

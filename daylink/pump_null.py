@@ -92,6 +92,13 @@ def pin_crossing_offset(data, start, stop):
     return bench.pin_crossing_offset(data, start, stop, D_NETS, CK_NETS)
 
 
+def zero_at(context, vin, code, temp):
+    """Zero phase error at temp with a fixed trim code: the flip, then a quarter LO period."""
+    flipper = Tester(context, vin, temp=temp, name=f"flip_{bench.temp_tag(temp)}")
+    flip, _, _ = find_flip(lambda delays: flipper.states(delays, code), batch=PHASES_PER_RUN)
+    return flip + bench.LO_PERIOD / 4
+
+
 def trim(context, vin, coarse_code=0, temp=None, vtune=None):
     """Production steps on the macro: flip, zero phase error, trim code. Returns a dict."""
     tester = Tester(context, vin, coarse_code, temp, vtune)

@@ -4,7 +4,7 @@
 import sys
 
 from daylink import oscillator
-from daylink.bench import LO_HZ, BenchError, Context, arguments, report
+from daylink.bench import LO_HZ, BenchError, Context, arguments, report, temp_tag
 
 COMPLIANCE_V = 0.30
 BAND_HZ = 200e6
@@ -57,7 +57,7 @@ def main(argv=None):
         low = oscillator.frequency(context, code, COMPLIANCE_V, temp)
         middle = oscillator.frequency(context, code, vdd / 2, temp)
         high = oscillator.frequency(context, code, vdd - COMPLIANCE_V, temp)
-        label = f"{'m' if temp < 0 else ''}{abs(temp):g}c"
+        label = temp_tag(temp)
         report(f"half_low_mhz_{label}", (middle - low) / 1e6)
         report(f"half_high_mhz_{label}", (high - middle) / 1e6)
         margins.append(fine_margin(low, high))

@@ -91,3 +91,8 @@ def test_extracted_deck_needs_the_extraction(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "EXTRACTED_CORE", tmp_path / "missing.spice")
     with pytest.raises(spice.SimulationError):
         spice.cell_includes(extracted=True)
+
+
+def test_temperature_tags_name_runs_apart():
+    from daylink.bench import temp_tag
+    assert [temp_tag(t) for t in (-40.0, 27.0, 105.0)] == ["m40c", "27c", "105c"]
