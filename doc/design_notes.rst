@@ -1573,8 +1573,8 @@ phase error, which gives a range from -I_R to +I_R. The rebuilt core nulls
 with 36 discharger units and the trim's 2 to 8 against REF's 32, so I_E is
 1.19 to 1.38 times I_R and d lies between 0.73 and 0.84 at the null. Its
 characteristic therefore spans at most +19 % to +38 % of I_R above the null
-and -100 % below it, at codes 1 to 4. The sliding run of ``pd_curve`` in the
-clean-clone CI of commit 088464a tops out at +16 % at tt_1v20_27C and +15 %
+and -100 % below it, at codes 1 to 4. The sliding run of ``pd_curve`` on the
+extracted core in the clean-clone CI of commit 088464a tops out at +16 % at tt_1v20_27C and +15 %
 at ss_1v14_m40C, because ERR never steers the
 switches fully, and ``pump_null`` prints a Delta of 76.1 ps because ERR's
 differential never falls below zero at the pump pins. The lopsided range
@@ -1603,7 +1603,7 @@ became dummies, so the dischargers hold 34 units and the untrimmed null
 falls by about 4.8 %. The drawn core's own configuration then passed, with
 ``pd_null`` between -2.06 % and +2.24 % and codes 2 to 6 over its thirty
 seeds, and ``pump_null`` (``signoff sim``, ten seeds a corner) gave the
-figures below.
+figures below, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -1750,3 +1750,6 @@ centred trim of section 9.15) then gives the figures below.
 1.31 %/ps, gives 51.5 to 56.6 degrees with the new resistor, against 58.6
 to 59.5 degrees with 200 ohm. Once the detector reaches its specified gain,
 R must come down again. The planted fault now draws the resistor 7.9 um long.
+In the clean-clone CI of commit 040defb, with 200 ohm, signoff could not
+judge the fault, because loop_pm already failed without it. With 280 ohm the
+row is met, and the CI of commit 267e0ce caught the fault.
