@@ -33,6 +33,14 @@ NET_RUNS = 2
 # filter AC run, near the crossover
 FILTER_HZ = 30e6
 
+# AC run of the fine-control net on the macro, over the crossover band. Above
+# HIGH_BAND_HZ the pump's replica loop has no gain, so the net there is the
+# capacitance that the current-step run measures on the oscillating tank.
+AC_BAND_HZ = (1e6, 1e9)
+AC_POINTS_PER_DECADE = 40
+HIGH_BAND_HZ = (400e6, 1e9)
+HIGH_BAND_POINTS = 8
+
 # net capacitance run
 NET_SETTLE_S = oscillator.SETTLE_S
 NET_OBSERVE_S = oscillator.OBSERVE_S
@@ -70,12 +78,47 @@ def open_loop(k_pd, kvco_hz_v, r_ohm, c1_f, c2_f):
 
 
 def margin(k_pd, kvco_hz_v, r_ohm, c1_f, c2_f, latency_s):
-    """Phase margin in degrees and crossover in hertz."""
+    """Phase margin in degrees and crossover in hertz, with the net as R, C1 and C2."""
     loop = open_loop(k_pd, kvco_hz_v, r_ohm, c1_f, c2_f)
     _, phase_margin, _, crossover = control.margin(loop)
     if not (np.isfinite(phase_margin) and np.isfinite(crossover) and crossover > 0):
         raise LoopError("the loop gain has no unity crossover")
     return phase_margin - math.degrees(crossover * latency_s), crossover / (2 * math.pi)
+
+
+def net_margin(k_pd, kvco_hz_v, frequency, z_net, latency_s):
+    """Phase margin in degrees and crossover in hertz, with the net's impedance as measured.
+
+    z_net holds the impedance of the fine-control net at each frequency. The
+    loop gain K_PD Z 2 pi K_VCO / s exp(-s T) is taken as frequency-response
+    data, and where it crosses unity more than once the worst margin counts.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    z_net = np.asarray(z_net, dtype=complex)
+    if not (np.isfinite(k_pd) and np.isfinite(kvco_hz_v)):
+        raise LoopError("NaN or infinite loop parameter")
+    if k_pd * kvco_hz_v <= 0:
+        raise LoopError("loop gain product K_PD * K_VCO is not positive")
+    if len(frequency) < 10 or len(frequency) != len(z_net):
+        raise measure.MeasureError("net impedance needs at least ten frequencies")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(z_net))):
+        raise measure.MeasureError("NaN or infinite net impedance")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise measure.MeasureError("net impedance frequencies do not rise")
+    omega = 2 * math.pi * frequency
+    gain = k_pd * z_net * 2 * math.pi * kvco_hz_v / (1j * omega) * np.exp(-1j * omega * latency_s)
+    magnitude = np.abs(gain)
+    if not magnitude[0] > 1 > magnitude[-1]:
+        raise LoopError(f"the loop gain does not cross unity between {frequency[0] / 1e6:g} MHz "
+                        f"and {frequency[-1] / 1e6:g} MHz")
+    _, margins, _, _, crossovers, _ = control.stability_margins(control.frd(gain, omega),
+                                                                 returnall=True)
+    inside = [(pm, wc) for pm, wc in zip(np.atleast_1d(margins), np.atleast_1d(crossovers))
+              if omega[0] <= wc <= omega[-1] and np.isfinite(pm)]
+    if not inside:
+        raise LoopError("the loop gain has no unity crossover")
+    phase_margin, crossover = min(inside)
+    return float(phase_margin), float(crossover / (2 * math.pi))
 
 
 def worst(cases):
@@ -208,6 +251,36 @@ def net_capacitance(time, vc, edges, start, step_time, step_a, r, c1, limits=NET
     return c_net, offset, rms
 
 
+def net_impedance(frequency, z_ac, r, c1, c_net, band=HIGH_BAND_HZ, points=HIGH_BAND_POINTS):
+    """The net's impedance in operation from an AC run of the macro at rest.
+
+    At rest the tank does not oscillate, and its varactors put more
+    capacitance on the net than they do in operation. The capacitance
+    parallel to the filter's R and C1 is read from the AC run over band,
+    above the pump's replica loop, and the excess over c_net, which the
+    current-step run measures on the oscillating tank, is taken off at every
+    frequency. Returns (impedance, excess capacitance in F).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    z_ac = np.asarray(z_ac, dtype=complex)
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(z_ac))) or len(z_ac) == 0:
+        raise measure.MeasureError("NaN or infinite net AC result")
+    if np.any(z_ac == 0):
+        raise measure.MeasureError("net AC result holds a zero impedance")
+    omega = 2 * math.pi * frequency
+    admittance = 1 / z_ac
+    parallel = (admittance - 1 / (r + 1 / (1j * omega * c1))).imag / omega
+    pick = (frequency >= band[0]) & (frequency <= band[1])
+    if np.sum(pick) < points:
+        raise BenchError(f"net AC run has {np.sum(pick)} points between {band[0] / 1e6:g} MHz "
+                         f"and {band[1] / 1e6:g} MHz")
+    excess = float(np.mean(parallel[pick])) - c_net
+    if not c_net + excess > 0:
+        raise BenchError(f"net AC run reads {(c_net + excess) * 1e12:.3f} pF above "
+                         f"{band[0] / 1e6:g} MHz")
+    return 1 / (admittance - 1j * omega * excess), excess
+
+
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
@@ -255,6 +328,42 @@ def net_run(context, coarse_code, vc, r, c1, temp, tag):
     return {"points": points, "c_net": c_net, "offset_a": offset, "fit_rms_v": rms}
 
 
+def net_ac_body(coarse_code, vc):
+    """The macro at rest with TEST low and IN quiet, 1 A of AC current into the net.
+
+    A choke holds the net at vc for the operating point and lets it go above
+    a few hertz.
+    """
+    start, stop = AC_BAND_HZ
+    return f"""{macro(coarse_code, NOMINAL_CODE)}
+Vtest     test 0 dc 0
+Vtune     vtune 0 dc {{vdd/2}}
+Vlo_sel   lo_sel 0 dc 0
+{oscillator.QUIET_INPUTS}Vhold     hold 0 dc {vc:.4f}
+Lhold     hold xdut.vc 1
+Iprobe    0 xdut.vc dc 0 ac 1
+.control
+ac dec {AC_POINTS_PER_DECADE} {start:.6e} {stop:.6e}
+let z_re = real(v(xdut.vc))
+let z_im = imag(v(xdut.vc))
+set wr_singlescale
+set wr_vecnames
+wrdata net_ac.dat z_re z_im
+.endc
+"""
+
+
+def net_ac_run(context, coarse_code, vc, temp):
+    """Frequencies and impedance of the fine-control net from the macro's AC run."""
+    _, folder = context.run(f"net_ac_{temp_tag(temp)}", net_ac_body(coarse_code, vc), temp)
+    data = measure.read_columns(folder / "net_ac.dat", ["frequency", "z_re", "z_im"])
+    start, stop = AC_BAND_HZ
+    frequency = data["frequency"]
+    if frequency[0] > start * 1.001 or frequency[-1] < stop * 0.999:
+        raise BenchError(f"net AC run covers {frequency[0]:g} Hz to {frequency[-1]:g} Hz")
+    return frequency, data["z_re"] + 1j * data["z_im"]
+
+
 def filter_run(context, vc, temp):
     """R, C1 and the filter's own C2 from an AC run of the filter alone."""
     body = f"""Vac       vc 0 dc {vc:.4f} ac 1
@@ -281,6 +390,9 @@ print mid_re mid_im in_re in_im
 
 def oscillator_side(context):
     """Coarse code at 27 C, then the lock point, K_VCO, filter and net at each temperature.
+
+    The net's impedance comes from an AC run of the macro at the lock point,
+    with the excess capacitance of the tank at rest taken off.
 
     The first net run at 27 C starts from the lock point that the coarse
     search predicts, and the other temperatures start from the 27 C lock
@@ -310,8 +422,11 @@ def oscillator_side(context):
         if not COMPLIANCE_V <= v_lock <= vdd - COMPLIANCE_V:
             raise BenchError(f"lock point {v_lock:.3f} V at {temp:g} C lies outside the "
                              "fine range")
+        frequency, z_ac = net_ac_run(context, coarse_code, v_lock, temp)
+        z_net, excess = net_impedance(frequency, z_ac, r, c1, net["c_net"])
         results[temp] = dict(net, v_lock=v_lock, kvco=kvco, r=r, c1=c1, c2_filter=c2_filter,
-                             span=(v_a, v_b), runs=attempt + 1)
+                             span=(v_a, v_b), runs=attempt + 1, frequency=frequency,
+                             z_net=z_net, excess=excess)
     return coarse_code, results
 
 
@@ -352,8 +467,11 @@ def main(argv=None):
     cases = []
     for temp in TEMPS:
         vco, gain = oscillators[temp], gains[temp]
-        pm, crossover = margin(gain["k_pd"], vco["kvco"], vco["r"], vco["c1"], vco["c_net"],
-                               LATENCY_S)
+        pm, crossover = net_margin(gain["k_pd"], vco["kvco"], vco["frequency"], vco["z_net"],
+                                   LATENCY_S)
+        lumped, _ = margin(gain["k_pd"], vco["kvco"], vco["r"], vco["c1"], vco["c_net"],
+                           LATENCY_S)
+        at_crossover = np.interp(math.log(crossover), np.log(vco["frequency"]), vco["z_net"])
         tag = temp_tag(temp)
         report(f"kpd_ua_rad_{tag}", gain["k_pd"] * 1e6)
         report(f"ref_ua_{tag}", gain["ref_a"] * 1e6)
@@ -366,6 +484,10 @@ def main(argv=None):
         report(f"filter_c2_pf_{tag}", vco["c2_filter"] * 1e12)
         report(f"cnet_pf_{tag}", vco["c_net"] * 1e12)
         report(f"cnet_fit_mv_{tag}", vco["fit_rms_v"] * 1e3)
+        report(f"rest_excess_pf_{tag}", vco["excess"] * 1e12)
+        report(f"znet_ohm_{tag}", abs(at_crossover))
+        report(f"znet_deg_{tag}", math.degrees(np.angle(at_crossover)))
+        report(f"pm_lumped_deg_{tag}", lumped)
         report(f"pm_deg_{tag}", pm)
         report(f"crossover_mhz_{tag}", crossover / 1e6)
         cases.append({"pm_deg": pm, "crossover_hz": crossover, "temp": temp})

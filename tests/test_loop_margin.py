@@ -38,6 +38,91 @@ def test_latency_and_double_gain():
     assert crossover > 1.3 * CROSSOVER / (2 * math.pi)
 
 
+# -----------------------------------------------------------------------------
+# Loop with the measured net
+# -----------------------------------------------------------------------------
+
+BAND = np.logspace(6, 10, 161)
+
+
+def lumped_net(frequency, conductance=0.0, r=R_OHM, c1=C1_F, c2=C2_F):
+    s = 2j * math.pi * np.asarray(frequency)
+    return 1 / (s * c2 + conductance + 1 / (r + 1 / (s * c1)))
+
+
+def test_net_margin_matches_the_lumped_model():
+    for latency in (0.0, 130e-12):
+        expected, crossover = loop_margin.margin(K_PD, KVCO, R_OHM, C1_F, C2_F, latency)
+        pm, found = loop_margin.net_margin(K_PD, KVCO, BAND, lumped_net(BAND), latency)
+        assert pm == pytest.approx(expected, abs=0.02)
+        assert found == pytest.approx(crossover, rel=1e-3)
+
+
+def test_negative_conductance_costs_margin():
+    # -0.5 mS beside 1 kohm and 1 pF lifts the net's impedance at the crossover
+    pm, crossover = loop_margin.net_margin(K_PD, KVCO, BAND, lumped_net(BAND, -0.5e-3), 0.0)
+    assert pm < PEAK - 8
+    assert crossover > CROSSOVER / (2 * math.pi)
+    lossy, _ = loop_margin.net_margin(K_PD, KVCO, BAND, lumped_net(BAND, 0.5e-3), 0.0)
+    assert lossy > pm
+
+
+def test_net_margin_takes_the_worst_crossover():
+    # a notch of the net's impedance near the crossover adds two more crossings
+    z = lumped_net(BAND) * (1 - 0.8 * np.exp(-np.log(BAND / 4e7) ** 2 / 0.02))
+    pm, _ = loop_margin.net_margin(K_PD, KVCO, BAND, z, 0.0)
+    gain = np.abs(K_PD * z * KVCO / (1j * BAND))
+    assert np.sum(np.diff(np.sign(gain - 1)) != 0) == 3
+    assert pm < PEAK
+
+
+@pytest.mark.parametrize("k_pd,kvco", [(-K_PD, KVCO), (K_PD, -KVCO), (0.0, KVCO)])
+def test_net_margin_refuses_the_wrong_sign(k_pd, kvco):
+    with pytest.raises(loop_margin.LoopError):
+        loop_margin.net_margin(k_pd, kvco, BAND, lumped_net(BAND), 0.0)
+
+
+def test_net_margin_refuses_garbage():
+    z = lumped_net(BAND)
+    z[40] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop_margin.net_margin(K_PD, KVCO, BAND, z, 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop_margin.net_margin(K_PD, KVCO, BAND[::-1], lumped_net(BAND[::-1]), 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop_margin.net_margin(K_PD, KVCO, BAND[:5], lumped_net(BAND[:5]), 0.0)
+    # a band that ends below the crossover
+    low = BAND[BAND < 3e7]
+    with pytest.raises(loop_margin.LoopError):
+        loop_margin.net_margin(K_PD, KVCO, low, lumped_net(low), 0.0)
+
+
+def test_net_impedance_takes_off_the_resting_tank():
+    frequency = np.logspace(6, 9, 121)
+    at_rest = lumped_net(frequency, c2=C2_F + 0.67e-12)
+    z, excess = loop_margin.net_impedance(frequency, at_rest, R_OHM, C1_F, C2_F)
+    assert excess == pytest.approx(0.67e-12, rel=1e-6)
+    assert np.allclose(z, lumped_net(frequency), rtol=1e-9)
+    # a tank that adds capacitance in operation comes out as a negative excess
+    z, excess = loop_margin.net_impedance(frequency, lumped_net(frequency), R_OHM, C1_F,
+                                          C2_F + 0.2e-12)
+    assert excess == pytest.approx(-0.2e-12, rel=1e-6)
+
+
+def test_net_impedance_refuses_garbage():
+    frequency = np.logspace(6, 9, 121)
+    at_rest = lumped_net(frequency)
+    with pytest.raises(BenchError):
+        loop_margin.net_impedance(frequency[:80], at_rest[:80], R_OHM, C1_F, C2_F)
+    # a net that reads as no capacitance at all above the band's start
+    with pytest.raises(BenchError):
+        loop_margin.net_impedance(frequency, lumped_net(frequency, c2=-0.5e-12), R_OHM, C1_F,
+                                  C2_F)
+    at_rest[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop_margin.net_impedance(frequency, at_rest, R_OHM, C1_F, C2_F)
+
+
 @pytest.mark.parametrize("k_pd,kvco", [(-K_PD, KVCO), (K_PD, -KVCO), (0.0, KVCO)])
 def test_wrong_sign_is_refused(k_pd, kvco):
     with pytest.raises(loop_margin.LoopError):
