@@ -116,6 +116,7 @@ testgate:
 pump-dc:
 	$(RECORD) $@ --temps -- $(DESIGN) design/pump_dc.sp --corner {corner} {temp} --out build/design/$@.{corner}{temp_tag}
 	$(RECORD) $@ --temps --append -- $(DESIGN) design/pump_amp.sp --corner {corner} {temp} --out build/design/pump-amp.{corner}{temp_tag}
+	$(RECORD) $@ --temps --append -- $(DESIGN) design/pump_net.sp --corner {corner} {temp} --out build/design/pump-net.{corner}{temp_tag}
 
 limiter:
 	$(RECORD) $@ -- $(DESIGN) design/limiter_ac.sp --corner {corner} --out build/design/$@.ac.{corner}

@@ -76,8 +76,15 @@ XMpo    VC    PIN   VDD  VDD  sg13_lv_pmos w=108u l=0.4u ng=12 as=19.9p ad=19.9p
 XMedd   EDMP  EDMP  VDD  VDD  sg13_lv_pmos w=108u l=0.4u ng=12 as=19.9p ad=19.9p ps=121.4u pd=121.4u
 XMrdd   RDMP  RDMP  VDDR VDD  sg13_lv_pmos w=108u l=0.4u ng=12 as=19.9p ad=19.9p ps=121.4u pd=121.4u
 
-* static REF sink at VC, four replica sinks wide
-XMrno   VC    G     VSS  VSS  sg13_lv_nmos w=96u l=1u ng=16 as=15.3p ad=15.3p ps=110.04u pd=110.04u
+* Static REF sink at VC, four replica sinks wide. Its gate GS takes G through
+* a pass device, which with the sink's own gate is a low-pass at 2 MHz to
+* 7 MHz. Within the replica loop's bandwidth G follows VC, and a sink on G
+* would copy four times the replica node's charging current onto the net, a
+* negative conductance in the CDR loop's crossover band. The low-pass is no
+* slower, because a sink held at its preset value after release pulls the
+* net back toward the preset and stalls acquisition at the slow corner.
+XMrno   VC    GS    VSS  VSS  sg13_lv_nmos w=96u l=1u ng=16 as=15.3p ad=15.3p ps=110.04u pd=110.04u
+XMgf    G     VDD   GS   VSS  sg13_lv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * -----------------------------------------------------------------------------
 * Replica at a quarter scale

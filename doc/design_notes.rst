@@ -154,15 +154,16 @@ replica all draw current at every instant.
 The first amplifier, an NMOS pair beside a pair behind PMOS followers on one
 PMOS diode load, left that load about 0.7 V below VDD, under the shifted
 pair's sources. The replica node was not held (0.93 V with the net at 0.6 V)
-and the null drifted by 42 %/V. Complementary pairs now reach the sink gates
-through mirrors. A Miller capacitor alone left a feed-forward zero near
+and the null drifted by 42 %/V. Complementary pairs now reach the sink gate
+G through mirrors. A Miller capacitor alone left a feed-forward zero near
 95 MHz and 40 degrees of margin at tt, so an rsil of 1.5 kohm is in series
 with it. ``design/pump_amp.sp`` breaks the loop at the amplifier inputs,
 because a break at the sink gates put the Miller capacitor across the break
-and showed a false phase rise. It gives 36 dB to 54 dB of loop gain, 80 to 92
-degrees of phase margin and at least 16.4 dB of gain margin at the three
+and showed a false phase rise. It gives 33 dB to 54 dB of loop gain, 87 to
+102 degrees of phase margin and at least 12.4 dB of gain margin at the three
 corners and both crossed temperature ends, with the net at 0.30 V, VDD/2 and
-VDD - 0.30 V.
+VDD - 0.30 V, since the static sink takes G through a low-pass (section
+10.3).
 
 4.4 Idle sides of the switch pairs
 ----------------------------------
@@ -1753,3 +1754,109 @@ R must come down again. The planted fault now draws the resistor 7.9 um long.
 In the clean-clone CI of commit 040defb, with 200 ohm, signoff could not
 judge the fault, because loop_pm already failed without it. With 280 ohm the
 row is met, and the CI of commit 267e0ce caught the fault.
+
+10.3 The pump's replica loop on the fine-control net
+----------------------------------------------------
+
+The loop margin of section 10.2 took the fine-control net as the filter's R
+and C1 beside one capacitance fitted to a 2 ns record after a current step.
+That record sees the net only above about 100 MHz, and the model held no
+conductance, so whatever the pump did between 10 MHz and 100 MHz never
+reached the margin. The loop_margin bench now runs the macro at rest at the
+lock point, with TEST and LO_SEL low, IN and TCLK quiet through 50 ohm, OUT
+into 100 fF and the net held at its lock voltage through a 1 H choke, and
+drives 1 A of AC current into the net from 1 MHz to 1 GHz. Above 400 MHz,
+where the pump's replica loop has no gain, the net's capacitance beside the
+filter's R and C1 is compared with the step run's figure on the oscillating
+tank, and the difference, the resting tank's varactors, is taken off at
+every frequency (0.2 pF to 0.36 pF, once the pump was mended). The margin is
+computed from that frequency response with python-control, and the lumped
+model's margin is printed beside it. On the circuit of section 4.2 the
+bench gave the margins below (``signoff sim`` of ``loop_margin`` at each
+corner, extracted core, with the lumped model's figures in brackets).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin at -40, 27, 105 C (deg)
+     - Crossover at -40, 27, 105 C (MHz)
+   * - tt_1v20_27C
+     - 35.3 (58.5), 31.1 (58.2), 43.2 (60.5)
+     - 72.5, 68.5, 43.5
+   * - ss_1v14_m40C
+     - 45.1 (61.5), 48.7 (61.8), 61.5 (58.1)
+     - 54.0, 41.5, 19.0
+   * - ff_1v26_105C
+     - 33.2 (55.5), 29.8 (55.8), 41.4 (57.6)
+     - 81.2, 73.7, 48.2
+
+The static REF sink took its gate from G, which the replica amplifier drives
+so that the replica's drain follows VC. Within the amplifier's loop
+bandwidth (27 MHz to 70 MHz at the middle of the fine range) G follows VC
+itself, and the sink, four replicas wide, copies four times the current that
+charges the replica node, the Miller branch of section 4.3 included. The
+pump then puts a negative capacitance and a negative conductance on the
+net. ``design/pump_net.sp`` (``make pump-dc``, pump schematic with REF
+asserted, ERR split evenly and the net at VDD/2) gave -0.19 mS, -0.98 mS and
+-1.54 mS at 10 MHz, 30 MHz and 50 MHz at tt_1v20_27C, and -6.6 pF at 10 MHz,
+about four times the 1.9 pF Miller capacitor. The AC run of the macro read
+the net as 411 ohm at -36 degrees at 45 MHz, where the filter and 3.3 pF
+give about 260 ohm at -27 degrees.
+
+The sink's gate GS now takes G through an NMOS pass device with its gate at
+VDD. With the sink's own gate, about 0.8 pF, it is a low-pass at 2.2 MHz
+to 6.7 MHz over the corners and both temperature ends. A first pass device
+of 0.5 um by 20 um put the low-pass at 0.6 MHz to 1.6 MHz, a decade under the
+loop's zero, and gave 60.7 to 65.4 degrees, but prbs at ss_1v14_m40C fell
+from 90 to 43 bits. The sink then stays at its preset value for a
+microsecond after release, and as the loop moves the net from VDD/2 toward
+the lock point the pump pushes it back. After a 40 mV step of the net the
+pump pushed 21 uA back at ss_1v14_m40C 20 ns later, and the tank hung 4 MHz
+to 25 MHz above the carrier for most of the record. Runs of the macro at
+ss_1v14_m40C with the codes held (coarse 8, trim 3) and the pass device's
+length edited in the extracted netlist recovered 90 bits at 6 um and 8 um,
+and 31 and 43 bits at 10 um and 20 um. A 2 pF capacitor added at GS, which
+takes most of the net's coupling through the sink's gate-drain capacitance,
+or a filter resistor of 350 ohm or 400 ohm also gave 90 bits in such runs.
+None of those was kept. The pass device is 0.5 um by 5 um, and ``make
+pump-dc`` gives the figures below for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+   * - Sink gate low-pass (MHz)
+     - 2.16 (ss, 105 C)
+     - 6.75 (ff, -40 C)
+   * - Pump conductance on the net at 10 MHz, 30 MHz, 50 MHz (mS)
+     - 0.31, 0.45, 0.47
+     - 0.41, 0.55, 0.61
+   * - Least pump conductance from 1 MHz to 200 MHz (mS)
+     - -0.021 (ff, -40 C)
+     - 0.044 (ss, 105 C)
+   * - Push back 20 ns after a 40 mV step of the net (uA)
+     - 6.8 (ff, -40 C)
+     - 11.2 (ss, -40 C)
+   * - Offset of GS from G (uV)
+     - -4.2
+     - 1.6
+
+The null over the net's voltage is where it was, 3.5 %/V to 4.3 %/V of REF
+(``pump_dc.sp``), because the replica still sets the sink at DC. The
+replica loop keeps 87 to 102 degrees of phase margin and at least 12.4 dB
+of gain margin, against at least 15.3 dB before, because G no longer carries
+the sink's gate. With ``signoff sim`` on the extracted core the loop margin
+is 61.9, 58.5 and 59.5 degrees at tt_1v20_27C, ss_1v14_m40C and
+ff_1v26_105C, prbs recovers 90 bits at tt_1v20_27C and ss_1v14_m40C, and
+pump_null at ss_1v14_m40C stays within -1.65 % to +1.57 % with codes 2 to 6.
+
+The pass device is drawn at the end of the pump's NMOS row. On a 0.5 um
+gate the generator's end vias bring metal2 within 0.21 um of the gate bars
+(M2.b), and with its lower gate contact left out the guard ring comes within
+0.30 um of the gate (pSD.j), so the device is drawn with neither ring nor
+end vias. Its ends are led out on metal1 to via stacks beyond the
+diffusion, and the rings beside it tie its substrate. The pump is 2 um
+wider, and the core measures 325.5 um by 94.4 um, 30 719 um2.

@@ -406,3 +406,9 @@ against it. The table lists each case with the run that covers it.
      - The acquisition budget is 16 ns after release, and the run ends at
        60 ns.
      - ``make acquisition``
+   * - R33
+     - The static sink's gate followed VC and put about -1.5 mS on the net
+       near crossover, leaving 29.8 degrees.
+     - critical
+     - Sink gate behind a 2 MHz to 7 MHz low-pass.
+     - ``loop_margin``, net from the macro's AC run; ``make pump-dc``

@@ -299,13 +299,22 @@ proc pump::mos {name type w l nf x y} {
     set finger [expr {double($w) / $nf}]
     set drain_cover 90
     set source_cover 90
+    set guard 1
     if {$name in {refp errp errn refn}} {
         set drain_cover -45
         set source_cover +45
     }
+    # On a narrow gate the end vias' metal2 comes within 0.21u of the gate
+    # bars, and a ring takes the room to lead the ends out on metal1, so the
+    # pass device has neither. The rings beside it tie its substrate.
+    if {$name eq "gf"} {
+        set drain_cover 0
+        set source_cover 0
+        set guard 0
+    }
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::sg13_lv_$type $name w $finger l $l nf $nf \
-        conn_gates 1 guard 1 viasrc $source_cover viadrn $drain_cover
+        conn_gates 1 guard $guard viasrc $source_cover viadrn $drain_cover
     set dev [core::origin $name [dict create type $type w $finger l $l nf $nf \
         pitch [expr {$l + 0.38}]]]
     set cell [instance list celldef $name]
@@ -342,7 +351,7 @@ proc pump::row_device {name type w l nf x_left y_centre} {
 # =============================================================================
 # Floorplan
 # =============================================================================
-set right_edge  121.0
+set right_edge  123.0
 set unit_pitch  2.45
 set row_pitch   3.75
 set array_x     3.0
@@ -365,6 +374,9 @@ foreach net {VSS CZ R G IB NREF T1 NERR T0 T2 NRP TA} {
     }
     set y [expr {round(($y + 0.55) * 100) / 100.0}]
 }
+
+# The sink's filtered gate line runs alone at the channel's foot, clear of G.
+pump::track high GS 57.95
 
 # The static TRIM lines run between the switched ones, so that no two of
 # REF_P, REF_N, ERR_P and ERR_N are neighbours.
@@ -571,6 +583,7 @@ foreach {name w l nf} {
     pbo   4    1    1
     rnd   24   1    4
     rno   96   1    16
+    gf    0.5  5    1
 } {
     set dev [pump::row_device $name nmos $w $l $nf $x $nmos_y]
     if {[dict get $dev x] + [dict get $dev half_w] > $trunk_left && $x < $trunk_right} {
@@ -584,6 +597,10 @@ foreach {name w l nf} {
     set x [expr {[dict get $dev x] + [dict get $dev half_w]}]
     dict set edges $name $x
     set x [expr {$x + $gap}]
+}
+
+if {[dict get $edges gf] > $right_edge - 1.0} {
+    error "NMOS row ends at [dict get $edges gf], past the right edge $right_edge"
 }
 
 proc pump::nmos_terms {name dev d_net d_ch g_net g_ch s_net} {
@@ -621,9 +638,24 @@ foreach {name d d_ch g g_ch s} {
     pbd   PBD   high PBD    high VSS
     pbo   UP    high PBD    high VSS
     rnd   R     high G      high VSS
-    rno   VC    high G      high VSS
+    rno   VC    high GS     high VSS
 } {
     pump::nmos_terms $name [dict get $nmos $name] $d $d_ch $g $g_ch $s
+}
+
+# Each end of the pass device is led out on metal1 to a via stack just
+# beyond its diffusion.
+set dev [dict get $nmos gf]
+pump::gate_to high VDD $dev
+foreach side {D S} sign {-1 1} net {GS G} channel {high low} {
+    set x_end [lindex [core::fingers $dev $side] 0]
+    set x [expr {$x_end + $sign * 0.85}]
+    set y [dict get $dev y]
+    core::rect metal1 [expr {min($x_end, $x) - 0.15}] [expr {$y - 0.15}] \
+        [expr {max($x_end, $x) + 0.15}] [expr {$y + 0.15}]
+    core::stack $x $y
+    pump::pad $net $x $y
+    pump::drop $channel $net $x $y
 }
 
 # =============================================================================

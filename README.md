@@ -167,7 +167,7 @@ the design notes.
 | `pd-phase`    | Net pump current as a share of REF, ERR and REF duty, X and ERR range for a steady carrier stepped in 19 ps steps |
 | `headroom`    | Saturation margin of every tail and mirror, with the other temperature end of ss and ff |
 | `testgate`    | Hold error of the test gate at plus and minus the pump current, and its off capacitance |
-| `pump-dc`     | Pump currents and null over the fine-control range, replica amplifier loop gain |
+| `pump-dc`     | Pump currents and null over the fine-control range, replica amplifier loop gain, the pump's admittance on the fine-control net and its sink gate's low-pass |
 | `limiter`     | Limiter gain, bandwidth and swing |
 | `outbuf`      | Output swing into 100 fF |
 | `vco-tune`    | Coarse span and step, fine range and gain |
