@@ -20,6 +20,13 @@ edge inverted, is the recovered data at OUT. A 4-bit coarse band and a
 3-bit trim of the ERR discharger current are pins, set once on the tester
 by the production trim of section 6. The coil is outside the macro.
 
+The loop does not acquire lock from power-up, nor from below the carrier.
+Before data recovery the fine-control net is preset through TEST with VTUNE
+at VDD/2, and TEST goes low once the oscillator runs. In the project's runs
+on the extracted core this preset led to lock at tt_1v20_27C and
+ss_1v14_m40C, and at typical at 1.14 V and 1.26 V with the trims taken at
+1.20 V. It failed at ff_1v26_105C, which stands on the pending list.
+
 2. Block diagram
 ================
 
@@ -72,7 +79,8 @@ to VDD.
      - ERR discharger trim, code 4 nominal
    * - TEST
      - CMOS in
-     - connects VTUNE to the fine-control net
+     - connects VTUNE to the fine-control net, and presets the net before
+       data recovery
    * - VTUNE
      - analog
      - test force and measure of the fine-control net
@@ -153,12 +161,13 @@ stand on the project's pending list.
      - Limit
      - Status
    * - Error-free PRBS7 run at 40 mV differential peak
-     - tt_1v20_27C, ss_1v14_m40C
+     - tt_1v20_27C, ss_1v14_m40C, net preset to VDD/2 through TEST and
+       released at 3 ns
      - 90 bits
      - at least 64 bits
      - met
    * - Error-free PRBS7 run at 40 mV differential peak
-     - ff_1v26_105C
+     - ff_1v26_105C, net preset to VDD/2 through TEST and released at 3 ns
      - 6 bits
      - at least 64 bits
      - missed
@@ -258,7 +267,8 @@ code nearest 3.285 GHz is kept. With LO_SEL high, a steady carrier on IN and
 the same tone on TCLK, the TCLK delay at which OUT changes polarity is
 found, zero phase error is set a quarter LO period later, and the TRIM code
 whose VTUNE current is nearest zero is kept. The table gives the codes
-that the trim picked in the sign-off run of section 5.
+that the trim picked in the sign-off run of section 5, which runs these
+steps at 27 C with each corner's own supply rather than at 1.20 V.
 
 .. list-table::
    :header-rows: 1
@@ -349,6 +359,13 @@ The drawn core is shown below, as ``make layout-png`` renders it.
 
 Both plots are made by ``make figures`` (``doc/figures.py``) from the run
 folders of ``signoff run signoff/daylink.toml`` in the clean-clone CI of
-commit 267e0ce. Lock acquisition from frequency offsets and the input-level
-sweep come from the real-number model, which is not built yet, so they are
-not shown.
+commit 267e0ce.
+
+``make acquisition`` ran lock acquisition on transistors, with the extracted
+core preset so that the oscillator starts 85 MHz above and 85 MHz below the
+carrier, and it fails. In its recorded run, made before the pump change of
+design notes section 10.3, the error-free run that closes the record began
+from 85 MHz above at 41.1 ns at tt_1v20_27C, 54.9 ns at ss_1v14_m40C and
+26.6 ns at ff_1v26_105C, and from 85 MHz below at 54.9 ns to 55.8 ns at
+every corner, against 19 ns. The input-level sweep comes from the
+real-number model, which is not built yet.

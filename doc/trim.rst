@@ -10,8 +10,12 @@ DAYLINK production trim
 ==============
 
 Every die is trimmed once on the tester at 27 C and 1.20 V. With the trims
-taken there, ``prbs`` recovered data at 1.14 V and 1.26 V (design notes,
-section 9.12). Two codes are set: the coarse band of the
+taken there at typical (coarse 7, trim 3) and the fine-control net preset to
+VDD/2 through TEST, ``prbs`` recovered every bit at typical at 1.14 V and
+1.26 V on the extracted core. No other process corner, code or preset was
+run across the supply. The sign-off benches run these steps at the
+corner's own supply, so the codes in their results are those of that
+supply. Two codes are set: the coarse band of the
 oscillator, COARSE[3:0], and the ERR discharger trim of the charge pump,
 TRIM[2:0]. Both are static pins of the macro, so the codes are held outside it
 (fuses or a register of the host chip). The coarse band puts 3.285 GHz inside

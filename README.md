@@ -11,6 +11,13 @@ transitions, and the sampler output, with the bits of one edge inverted, is
 the recovered data. A 4-bit coarse band and a 3-bit trim of the ERR discharger
 current are set on the tester by the production trim procedure.
 
+The loop does not acquire lock from power-up, nor from below the carrier.
+Before data recovery the fine-control net is preset through TEST with VTUNE
+at VDD/2, and TEST goes low once the oscillator runs. In the project's runs
+on the extracted core this preset led to lock at tt_1v20_27C and
+ss_1v14_m40C, and at typical at 1.14 V and 1.26 V with the trims taken at
+1.20 V. It failed at ff_1v26_105C, which stands on the pending list.
+
 ```
 IN_P/N --> limiter --> D ---------------------------+
                                                     v
@@ -102,14 +109,14 @@ The macro has the following pins.
 | IREF           | current in  | 100 uA reference current sunk by the macro |
 | COARSE[3:0]    | CMOS in     | Coarse band, a set bit switches its capacitor in, code 0 is the highest band |
 | TRIM[2:0]      | CMOS in     | ERR discharger trim, code 4 nominal |
-| TEST           | CMOS in     | Connects VTUNE to the fine-control net |
+| TEST           | CMOS in     | Connects VTUNE to the fine-control net, and presets the net before data recovery |
 | VTUNE          | analog      | Test force and measure of the fine-control net |
 | LO_SEL         | CMOS in     | Clocks the detector from TCLK and turns the oscillator tail off |
 | TCLK_P, TCLK_N | analog in   | Test clock, 50 ohm per side |
 
 ## 3. Production trim
 
-The trim runs on the tester at 27 C with the part's own supply. With TEST high
+The trim runs on the tester at 27 C and 1.20 V. With TEST high
 and VTUNE forced to VDD/2, the oscillator frequency is read for coarse codes
 chosen by bisection, and the code nearest 3.285 GHz is kept. With LO_SEL high
 the oscillator is off, and a steady 3.285 GHz carrier drives IN while the same
@@ -125,7 +132,11 @@ simulated tester keeps one netlist for every run of a sample, so the sample's
 mismatch draw holds, and moves the TCLK delay and the TRIM pins by PWL
 sources. A sample takes six or seven runs and 63 s to 99 s of CPU at
 ss_1v14_m40C on the extracted core. `daylink/pd_curve.py` measures the detector characteristic on
-the same pins with the code trimmed at 27 C.
+the same pins with the code trimmed at 27 C. The sign-off benches run these
+steps at the corner's own supply, not at 1.20 V: `prbs`, `tuning`,
+`loop_margin` and `pd_curve` take the codes at 27 C with the corner's
+process and supply, and `pump_null` trims at the corner's own temperature
+and supply.
 
 ## 4. Running it
 
