@@ -144,7 +144,7 @@ The macro is specified over the conditions below.
 =============================
 
 The figures below are from ``signoff run signoff/daylink.toml`` in the
-clean-clone CI of commit 267e0ce, at the corners tt_1v20_27C, ss_1v14_m40C
+clean-clone CI of commit e4cf7d0, at the corners tt_1v20_27C, ss_1v14_m40C
 and ff_1v26_105C. pd_core is its extracted layout in every row except the
 two pump compliance rows, which keep the pump's schematic, and the
 oscillator start-up, which does not hold pd_core. The other blocks are
@@ -168,32 +168,32 @@ stand on the project's pending list.
      - met
    * - Error-free PRBS7 run at 40 mV differential peak
      - ff_1v26_105C, net preset to VDD/2 through TEST and released at 3 ns
-     - 6 bits
+     - 7 bits
      - at least 64 bits
      - missed
    * - Error-free PRBS7 run at 15 mV differential peak
      - tt_1v20_27C
-     - 17 bits
+     - 16 bits
      - at least 64 bits (stretch)
      - missed
    * - Supply power while demodulating
      - 1.20 V, 27 C, typical
-     - 30.68 mW
+     - 30.63 mW
      - at most 36 mW
      - met
    * - Supply power while demodulating
      - ss_1v14_m40C, ff_1v26_105C
-     - 23.31 mW, 38.77 mW
+     - 23.27 mW, 38.85 mW
      - none
      - printed
    * - Net pump current at zero phase error after trim
      - every corner and seed
-     - -2.12 % to +1.85 % of REF
+     - -1.73 % to +2.01 % of REF
      - within plus and minus 3 %
      - met
    * - Net pump current at zero phase error, code 4
      - every corner and seed
-     - -9.1 % to +11.8 % of REF
+     - -9.0 % to +11.8 % of REF
      - none
      - printed
    * - Trim code
@@ -203,7 +203,7 @@ stand on the project's pending list.
      - met
    * - Margin of 3.285 GHz inside the fine range at -40 C and 105 C
      - coarse code set at 27 C
-     - 138.6 MHz to 157.5 MHz
+     - 139.2 MHz to 157.7 MHz
      - at least 60 MHz
      - met
    * - Oscillator start-up to within 10 % of the final amplitude
@@ -212,28 +212,28 @@ stand on the project's pending list.
      - at most 10 ns
      - met
    * - Loop phase margin, worst of -40 C, 27 C and 105 C
-     - gains from transistor runs
-     - 55.5 deg to 58.2 deg
+     - gains and net impedance from transistor runs
+     - 58.5 deg to 61.9 deg
      - at least 50 deg
      - met
    * - Loop crossover at the worst margin
-     - gains from transistor runs
-     - 14.3 MHz to 58.0 MHz
+     - gains and net impedance from transistor runs
+     - 12.6 MHz to 54.2 MHz
      - none
      - printed
    * - Detector slope at zero phase error
      - 27 C trim code
-     - 0.47 %/ps to 0.77 %/ps of REF
+     - 0.47 %/ps to 0.73 %/ps of REF
      - at least 1 %/ps
      - missed
    * - Net pump current at +pi/4
      - 27 C trim code
-     - +2.3 % to +15.4 % of REF
+     - +4.7 % to +12.4 % of REF
      - at least +40 %
      - missed
    * - Net pump current at -pi/4
      - 27 C trim code
-     - -26.8 % to -35.8 % of REF
+     - -25.4 % to -36.7 % of REF
      - at most -40 %
      - missed
    * - REF sink current at 0.30 V on the net
@@ -248,7 +248,7 @@ stand on the project's pending list.
      - met
    * - OUT swing per side into 100 fF
      - tt_1v20_27C, ss_1v14_m40C
-     - 374 mV, 224 mV
+     - 374 mV, 223 mV
      - at least 250 mV
      - missed at ss
    * - Model against transistors at plus and minus pi/4
@@ -286,18 +286,18 @@ steps at 27 C with each corner's own supply rather than at 1.20 V.
      - 5
      - 2
 
-The trim codes of the mismatch seeds span 3 to 5 at tt_1v20_27C, 1 to 6 at
-ss_1v14_m40C and 2 to 3 at ff_1v26_105C, where the production trim runs at
+The trim codes of the mismatch seeds span 3 to 4 at tt_1v20_27C, 2 to 6 at
+ss_1v14_m40C and 1 to 3 at ff_1v26_105C, where the production trim runs at
 the corner's own temperature.
 
 7. Area
 =======
 
-The drawn core (pd_core) measures 323.5 um by 94.4 um, 30 531 um2. The
+The drawn core (pd_core) measures 325.5 um by 94.4 um, 30 719 um2. The
 other blocks are not drawn. ``make area`` (``design/area_estimate.py``, run
-on commit 267e0ce) estimates each of them from its devices, with capacitor
+on commit e4cf7d0) estimates each of them from its devices, with capacitor
 plates at a fill of 0.8 and transistors and resistors at the density of the
-drawn core, where they cover 0.204 of the area that is not capacitor. The
+drawn core, where they cover 0.203 of the area that is not capacitor. The
 table gives the estimate.
 
 .. list-table::
@@ -308,31 +308,31 @@ table gives the estimate.
      - Area (um2)
    * - bias
      - 255
-     - 1 250
+     - 1 257
    * - limiter
      - 10 445
-     - 35 111
+     - 35 281
    * - ckbuf
      - 9 576
-     - 40 840
+     - 41 062
    * - pd_core (drawn)
-     - 7 846
-     - 30 531
+     - 7 852
+     - 30 719
    * - outbuf
      - 823
-     - 4 033
+     - 4 056
    * - vco (without the coil)
      - 4 863
-     - 16 493
+     - 16 573
    * - loop_filter
      - 38 972
-     - 49 544
+     - 49 550
    * - testgate
      - 935
-     - 4 586
+     - 4 612
    * - Macro
-     - 73 715
-     - 182 387
+     - 73 721
+     - 183 110
 
 The macro is estimated at about 0.18 mm2 without the coil, a quarter of it
 the loop filter's 56 pF.
@@ -359,7 +359,7 @@ The drawn core is shown below, as ``make layout-png`` renders it.
 
 Both plots are made by ``make figures`` (``doc/figures.py``) from the run
 folders of ``signoff run signoff/daylink.toml`` in the clean-clone CI of
-commit 267e0ce.
+commit e4cf7d0.
 
 ``make acquisition`` ran lock acquisition on transistors, with the extracted
 core preset so that the oscillator starts 85 MHz above and 85 MHz below the

@@ -40,45 +40,45 @@ loads.
 ![Layout of pd_core](doc/figures/pd_core_layout.png)
 
 The picture is made by `make layout-png` (`layout/render.py`) from the
-layout that `make layout` builds. The core measures 323.5 um by 94.4 um,
+layout that `make layout` builds. The core measures 325.5 um by 94.4 um,
 and `signoff run signoff/pd_core.toml` prints its area as
 `pd_core.area_um2`.
 
 ## 1. Results
 
 The table below is the spec table of `signoff run signoff/daylink.toml`
-(signoff 1.6c) in the clean-clone `.ci/run` of commit 267e0ce, whose last line
-was `SIGNOFF OPEN`. That `.ci/run` took 33 min 4 s of wall time on 8 cores, over the
-30 minutes aimed at, because the loop margin row and its planted fault add
-about eight minutes, and its CPU time was not recorded. The Core column says what each row simulated of
+(signoff 1.6c) in the clean-clone `.ci/run` of commit e4cf7d0, whose last line
+was `SIGNOFF OPEN`. That `.ci/run` took 18 min 49 s of wall time and 111 min
+of user CPU time on 8 cores. The Core column says what each row simulated of
 pd_core: its extracted netlist (reduced as in the design notes, section 8.2),
 the pump's schematic, or nothing. Every other block is a schematic with
 estimated wire loads, which is why signoff words each status "on the
 schematic". pump_null and the trim code were run at ten mismatch seeds at
 each corner. The loop margin row takes its gains from transistor runs of the
-whole macro at -40 C, 27 C and 105 C. The rows that are missed, and the model
-row that has no bench yet, stand in `signoff/pending` with their reasons,
-together with the design-run budgets that are not met yet. Both planted
-circuit faults of the macro were caught.
+whole macro at -40 C, 27 C and 105 C, and the fine-control net's impedance
+from an AC run of the macro at the lock point. The rows that are missed, and
+the model row that has no bench yet, stand in `signoff/pending` with their
+reasons, together with the design-run budgets that are not met yet. Both
+planted circuit faults of the macro were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Core | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Consecutive PRBS7 bits without error at 40 mV input, typical | at least 64 | 90 | bits | tt_1v20_27C vin=0.04 | 90 | 90 | extracted | met |
-| Consecutive PRBS7 bits without error at 40 mV input, every corner, extracted core | at least 64 | 6 | bits | ff_1v26_105C vin=0.04 | 6 | 90 | extracted | missed |
-| Consecutive PRBS7 bits without error at 15 mV input, typical, extracted core | at least 64 | 17 | bits | tt_1v20_27C vin=0.015 | 17 | 17 | extracted | missed (stretch) |
-| Macro power while demodulating | at most 36 | 30.68 | mW | tt_1v20_27C vin=0.04 | 30.68 | 30.68 | extracted | met |
-| Net pump current at zero phase error after trim, share of average REF current | at least -3, at most 3 | -2.118 | % | tt_1v20_27C sample 6 | -2.118 | 1.849 | extracted | met |
-| Net pump current at zero phase error at the nominal trim code, printed only | no limit | 0.5139 | % | tt_1v20_27C sample 1 | -9.092 | 11.78 | extracted | measured (stretch) |
-| Margin of 3.285 GHz inside the fine range at -40 and 105 C, coarse code set at 27 C | at least 60 | 138.6 | MHz | ss_1v14_m40C | 138.6 | 157.5 | extracted | met |
+| Consecutive PRBS7 bits without error at 40 mV input, every corner, extracted core | at least 64 | 7 | bits | ff_1v26_105C vin=0.04 | 7 | 90 | extracted | missed |
+| Consecutive PRBS7 bits without error at 15 mV input, typical, extracted core | at least 64 | 16 | bits | tt_1v20_27C vin=0.015 | 16 | 16 | extracted | missed (stretch) |
+| Macro power while demodulating | at most 36 | 30.63 | mW | tt_1v20_27C vin=0.04 | 30.63 | 30.63 | extracted | met |
+| Net pump current at zero phase error after trim, share of average REF current | at least -3, at most 3 | 2.009 | % | tt_1v20_27C sample 7 | -1.732 | 2.009 | extracted | met |
+| Net pump current at zero phase error at the nominal trim code, printed only | no limit | 2.432 | % | tt_1v20_27C sample 1 | -8.968 | 11.78 | extracted | measured (stretch) |
+| Margin of 3.285 GHz inside the fine range at -40 and 105 C, coarse code set at 27 C | at least 60 | 139.2 | MHz | ss_1v14_m40C | 139.2 | 157.7 | extracted | met |
 | Oscillator start-up: supply ramp to tank amplitude within 10 % of final | at most 10 | 8.4 | ns | ss_1v14_m40C | 6.8 | 8.4 | none | met |
-| Loop phase margin, model with detector and oscillator gains from transistor runs | at least 50 | 55.51 | deg | ff_1v26_105C | 55.51 | 58.16 | extracted | met |
+| Loop phase margin, model with detector and oscillator gains from transistor runs | at least 50 | 58.49 | deg | ss_1v14_m40C | 58.49 | 61.85 | extracted | met |
 | Model against transistors, average pump current at +-pi/4 phase error | at most 10 |  | % |  |  |  |  | not measured |
-| REF sink current with the fine-control net at 0.30 V, share of its value at VDD/2 | at least 80 | 102.8 | % | ff_1v26_105C | 102.8 | 103.45 | pump schematic | met |
+| REF sink current with the fine-control net at 0.30 V, share of its value at VDD/2 | at least 80 | 102.79 | % | ff_1v26_105C | 102.79 | 103.45 | pump schematic | met |
 | ERR source current with the fine-control net at VDD - 0.30 V, share of its value at VDD/2 | at least 80 | 91.106 | % | ff_1v26_105C | 91.106 | 93.662 | pump schematic | met |
-| Detector slope at zero phase error, share of average REF current per ps, 27 C trim code | at least 1 | 0.4659 | %/ps | ff_1v26_105C | 0.4659 | 0.7687 | extracted | missed |
-| Net pump current at +pi/4 phase error (clock late), share of average REF current | at least 40 | 2.347 | % | ff_1v26_105C | 2.347 | 15.35 | extracted | missed |
-| Net pump current at -pi/4 phase error (clock early), share of average REF current | at most -40 | -26.79 | % | ss_1v14_m40C | -35.76 | -26.79 | extracted | missed |
-| Trim code chosen by the production trim | at least 1, at most 6 | 1 | code | ss_1v14_m40C sample 3 | 1 | 6 | extracted | met |
+| Detector slope at zero phase error, share of average REF current per ps, 27 C trim code | at least 1 | 0.4668 | %/ps | ff_1v26_105C | 0.4668 | 0.7331 | extracted | missed |
+| Net pump current at +pi/4 phase error (clock late), share of average REF current | at least 40 | 4.691 | % | ff_1v26_105C | 4.691 | 12.38 | extracted | missed |
+| Net pump current at -pi/4 phase error (clock early), share of average REF current | at most -40 | -25.37 | % | ss_1v14_m40C | -36.73 | -25.37 | extracted | missed |
+| Trim code chosen by the production trim | at least 1, at most 6 | 6 | code | ss_1v14_m40C sample 4 | 1 | 6 | extracted | met |
 
 The drawn core's own configuration, `signoff run signoff/pd_core.toml`, ended
 with `SIGNOFF PASS` in the same `.ci/run`: KLayout DRC and Magic and netgen
@@ -88,9 +88,9 @@ the three corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Net pump current of the drawn core at zero phase error after trim, share of average REF current | at least -3, at most 3 | 2.237 | % | ff_1v26_105C sample 6 | -2.062 | 2.237 | met |
+| Net pump current of the drawn core at zero phase error after trim, share of average REF current | at least -3, at most 3 | 2.239 | % | ff_1v26_105C sample 4 | -2.001 | 2.239 | met |
 
-The core's area is 30 531 um2 (`pd_core.area_um2`). The pump compliance rows
+The core's area is 30 719 um2 (`pd_core.area_um2`). The pump compliance rows
 keep the pump's schematic, because they hold ERR and REF at static CML levels,
 which the drawn core's pins cannot set. The datasheet in `doc/` gives these
 figures by corner, with the trim codes and an estimate of the whole macro's
