@@ -332,7 +332,7 @@ def net_ac_body(coarse_code, vc):
     """The macro at rest with TEST low and IN quiet, 1 A of AC current into the net.
 
     A choke holds the net at vc for the operating point and lets it go above
-    a few hertz.
+    a few tens of kilohertz, where it resonates with C1.
     """
     start, stop = AC_BAND_HZ
     return f"""{macro(coarse_code, NOMINAL_CODE)}
