@@ -1769,7 +1769,7 @@ drives 1 A of AC current into the net from 1 MHz to 1 GHz. Above 400 MHz,
 where the pump's replica loop has no gain, the net's capacitance beside the
 filter's R and C1 is compared with the step run's figure on the oscillating
 tank, and the difference, the resting tank's varactors, is taken off at
-every frequency (0.2 pF to 0.36 pF, once the pump was mended). The margin is
+every frequency (-0.05 pF to +0.33 pF in the CI of commit e4cf7d0). The margin is
 computed from that frequency response with python-control, and the lumped
 model's margin is printed beside it. On the circuit of section 4.2 the
 bench gave the margins below (``signoff sim`` of ``loop_margin`` at each
