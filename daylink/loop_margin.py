@@ -62,13 +62,17 @@ class LoopError(BenchError):
 # Loop model
 # -----------------------------------------------------------------------------
 
-def open_loop(k_pd, kvco_hz_v, r_ohm, c1_f, c2_f):
-    """Rational part of the loop gain; the latency is applied as exact phase."""
-    values = (k_pd, kvco_hz_v, r_ohm, c1_f, c2_f)
+def check_gains(*values):
+    """Refuses non-finite loop parameters and a K_PD * K_VCO that is not positive."""
     if not all(np.isfinite(value) for value in values):
         raise LoopError("NaN or infinite loop parameter")
-    if k_pd * kvco_hz_v <= 0:
+    if values[0] * values[1] <= 0:
         raise LoopError("loop gain product K_PD * K_VCO is not positive")
+
+
+def open_loop(k_pd, kvco_hz_v, r_ohm, c1_f, c2_f):
+    """Rational part of the loop gain; the latency is applied as exact phase."""
+    check_gains(k_pd, kvco_hz_v, r_ohm, c1_f, c2_f)
     if min(r_ohm, c1_f, c2_f) <= 0:
         raise LoopError("filter values must be positive")
     filter_tf = control.tf([r_ohm * c1_f, 1.0],
@@ -95,10 +99,7 @@ def net_margin(k_pd, kvco_hz_v, frequency, z_net, latency_s):
     """
     frequency = np.asarray(frequency, dtype=float)
     z_net = np.asarray(z_net, dtype=complex)
-    if not (np.isfinite(k_pd) and np.isfinite(kvco_hz_v)):
-        raise LoopError("NaN or infinite loop parameter")
-    if k_pd * kvco_hz_v <= 0:
-        raise LoopError("loop gain product K_PD * K_VCO is not positive")
+    check_gains(k_pd, kvco_hz_v)
     if len(frequency) < 10 or len(frequency) != len(z_net):
         raise measure.MeasureError("net impedance needs at least ten frequencies")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(z_net))):
@@ -285,6 +286,15 @@ def net_impedance(frequency, z_ac, r, c1, c_net, band=HIGH_BAND_HZ, points=HIGH_
 # Runs
 # -----------------------------------------------------------------------------
 
+def at_rest(coarse_code):
+    """The macro with TEST and LO_SEL low and IN and TCLK quiet."""
+    return f"""{macro(coarse_code, NOMINAL_CODE)}
+Vtest     test 0 dc 0
+Vtune     vtune 0 dc {{vdd/2}}
+Vlo_sel   lo_sel 0 dc 0
+{oscillator.QUIET_INPUTS}"""
+
+
 def net_body(coarse_code, vc, stop_s, saves):
     """The macro with TEST low and IN quiet, a current step injected into the net.
 
@@ -292,11 +302,7 @@ def net_body(coarse_code, vc, stop_s, saves):
     gate would add its channel capacitance while it conducts.
     """
     step = (f"0 0 {STEP_START_S:.6e} 0 {STEP_START_S + STEP_EDGE_S:.6e} {STEP_A:.6e}")
-    return f"""{macro(coarse_code, NOMINAL_CODE)}
-Vtest     test 0 dc 0
-Vtune     vtune 0 dc {{vdd/2}}
-Vlo_sel   lo_sel 0 dc 0
-{oscillator.QUIET_INPUTS}Iprobe    0 xdut.vc pwl({step})
+    return f"""{at_rest(coarse_code)}Iprobe    0 xdut.vc pwl({step})
 {tank_seed(f" v(xdut.vc)={vc:.4f} v(xdut.xfilter.mid)={vc:.4f}")}{transient(stop_s, saves, "net.dat")}"""
 
 
@@ -335,11 +341,7 @@ def net_ac_body(coarse_code, vc):
     a few tens of kilohertz, where it resonates with C1.
     """
     start, stop = AC_BAND_HZ
-    return f"""{macro(coarse_code, NOMINAL_CODE)}
-Vtest     test 0 dc 0
-Vtune     vtune 0 dc {{vdd/2}}
-Vlo_sel   lo_sel 0 dc 0
-{oscillator.QUIET_INPUTS}Vhold     hold 0 dc {vc:.4f}
+    return f"""{at_rest(coarse_code)}Vhold     hold 0 dc {vc:.4f}
 Lhold     hold xdut.vc 1
 Iprobe    0 xdut.vc dc 0 ac 1
 .control
