@@ -11,17 +11,18 @@ DAYLINK production trim
 
 Every die is trimmed once on the tester at 27 C and 1.20 V. With the trims
 taken there at typical (coarse 7, trim 3) and the fine-control net preset to
-VDD/2 through TEST, ``prbs`` recovered every bit at typical at 1.14 V and
-1.26 V on the extracted core. No other process corner, code or preset was
-run across the supply. The sign-off benches run these steps at the
-corner's own supply, so the codes in their results are those of that
-supply. Two codes are set: the coarse band of the
-oscillator, COARSE[3:0], and the ERR discharger trim of the charge pump,
-TRIM[2:0]. Both are static pins of the macro, so the codes are held outside it
-(fuses or a register of the host chip). The coarse band puts 3.285 GHz inside
-the fine tuning range at every temperature. The discharger trim nulls the
-pump's net current at zero phase error, so that the loop locks at the eye
-centre as the sampler itself sees it.
+VDD/2 through TEST, ``prbs`` recovered every bit at typical at 1.14 V on the
+extracted core. At 1.26 V, VDD/2 lies below the lock point, and the preset led
+to lock or failed depending on the carrier's phase at release. No other
+process corner, code or preset was run across the supply. The sign-off benches
+run these steps at the corner's own supply, so the codes in their results are
+those of that supply. Two codes are set: the coarse band of the oscillator,
+COARSE[3:0], and the ERR discharger trim of the charge pump, TRIM[2:0]. Both
+are static pins of the macro, so the codes are held outside it (fuses or a
+register of the host chip). The coarse band puts 3.285 GHz inside the fine
+tuning range at every temperature. The discharger trim nulls the pump's net
+current at zero phase error, so that the loop locks at the eye centre as the
+sampler itself sees it.
 
 The procedure runs as the project's Python benches do (``daylink/tuning.py``,
 ``daylink/oscillator.py``, ``daylink/pump_null.py`` and ``daylink/bench.py``).

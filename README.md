@@ -15,8 +15,10 @@ The loop does not acquire lock from power-up, nor from below the carrier.
 Before data recovery the fine-control net is preset through TEST with VTUNE
 at VDD/2, and TEST goes low once the oscillator runs. In the project's runs
 on the extracted core this preset led to lock at tt_1v20_27C and
-ss_1v14_m40C, and at typical at 1.14 V and 1.26 V with the trims taken at
-1.20 V. It failed at ff_1v26_105C, which stands on the pending list.
+ss_1v14_m40C, and at typical at 1.14 V with the trims taken at 1.20 V. At
+typical at 1.26 V, VDD/2 lies below the lock point, and the preset led to
+lock or failed depending on the carrier's phase at release. It failed at
+ff_1v26_105C, which stands on the pending list.
 
 ```
 IN_P/N --> limiter --> D ---------------------------+
